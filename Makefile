@@ -1,0 +1,69 @@
+# celvo: every view of the proving block scia is built from source here.
+#   make          netlists (xschem) and layouts (Magic) of the cells drawn so far
+#   make test     the above, pytest, `signoff run signoff/scia.toml` whole, and the open items
+# Needs $PDK_ROOT with sky130A, and on PATH: xschem, magic, netgen, ngspice, signoff, python3.
+SHELL := /bin/bash
+.DELETE_ON_ERROR:
+
+PYTHON ?= python3
+CELLS := ota
+KIT := $(PDK_ROOT)/sky130A
+MAGICRC := $(KIT)/libs.tech/magic/sky130A.magicrc
+XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
+MODELS := $(KIT)/libs.tech/combined/sky130.lib.spice
+SIZING := designs/scia/sizing.json
+
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+LAYOUTS := $(CELLS:%=build/gds/%.gds)
+
+.PHONY: all netlists layouts tools test pytest signoff pending clean
+
+all: netlists layouts
+
+netlists: tools $(NETLISTS)
+layouts: tools $(LAYOUTS)
+
+# A missing tool or kit file stops the build by name; nothing is skipped.
+tools:
+	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT is not set (it must name the folder that holds sky130A)"; exit 1; }
+	@for f in $(MAGICRC) $(XSCHEMRC) $(MODELS); do \
+	  test -f $$f || { echo "make: kit file missing: $$f"; exit 1; }; done
+	@for t in xschem magic netgen ngspice signoff $(PYTHON); do \
+	  command -v $$t >/dev/null || { echo "make: tool missing: $$t (not on PATH)"; exit 1; }; done
+
+# Schematic netlists (xschem batch, the kit's xschemrc)
+build/xschem/%.spice: designs/scia/xschem/%.sch designs/scia/xschem/%.sym designs/scia/xschem/netlist.sh | tools
+	bash designs/scia/xschem/netlist.sh $* build/xschem
+
+# Layouts (Magic batch, devices from Magic's own generators, sizes from sizing.json)
+build/gds/%.gds: designs/scia/mag/%.tcl designs/scia/mag/lib/rows.tcl $(SIZING) | tools
+	@mkdir -p build/gds build/mag/$*
+	SIZING=$(SIZING) GDS=$@ LEF=build/lef/$*.lef WORK=build/mag/$* \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null > build/mag/$*.out 2>&1 \
+	  || { tail -20 build/mag/$*.out; echo "make: magic failed on $<"; exit 1; }
+	@grep -q "magic drc errors: 0$$" build/mag/$*.out \
+	  || { grep "magic drc errors" build/mag/$*.out; echo "make: $@ has Magic DRC errors"; exit 1; }
+	@test -s $@ || { echo "make: magic wrote no $@"; exit 1; }
+	@test -s build/lef/$*.lef || { echo "make: magic wrote no build/lef/$*.lef"; exit 1; }
+
+pytest: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/scia.toml
+
+pending:
+	@echo "== signoff/pending (open items) =="
+	@cat signoff/pending
+
+test: all
+	@start=$$(date +%s); $(PYTHON) -m pytest -q tests; rc=$$?; \
+	  echo "stage pytest: $$(( ($$(date +%s) - start) / 60 )) min $$(( ($$(date +%s) - start) % 60 )) s"; \
+	  test $$rc -eq 0 || { echo "make: pytest failed"; exit 1; }
+	@start=$$(date +%s); signoff run signoff/scia.toml; rc=$$?; \
+	  echo "stage signoff: $$(( ($$(date +%s) - start) / 60 )) min $$(( ($$(date +%s) - start) % 60 )) s"; \
+	  $(MAKE) --no-print-directory pending; \
+	  test $$rc -eq 0 || { echo "make: signoff run failed"; exit 1; }
+
+clean:
+	rm -rf build
