@@ -37,7 +37,7 @@ build/xschem/%.spice: designs/scia/xschem/%.sch designs/scia/xschem/%.sym design
 
 # Layouts (Magic batch, devices from Magic's own generators, sizes from sizing.json)
 build/gds/%.gds: designs/scia/mag/%.tcl designs/scia/mag/lib/rows.tcl $(SIZING) | tools
-	@mkdir -p build/gds build/mag/$*
+	@rm -rf build/mag/$* && mkdir -p build/gds build/mag/$*
 	SIZING=$(SIZING) GDS=$@ LEF=build/lef/$*.lef WORK=build/mag/$* \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null > build/mag/$*.out 2>&1 \
 	  || { tail -20 build/mag/$*.out; echo "make: magic failed on $<"; exit 1; }

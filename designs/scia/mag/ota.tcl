@@ -12,6 +12,9 @@ foreach v {SIZING GDS LEF WORK} {
 }
 source [file join [file dirname [info script]] lib rows.tcl]
 
+# Any error below ends Magic with exit code 1 (Magic itself exits 0 after a script error).
+if {[catch {
+
 set f [open $::env(SIZING) r]
 set sizing [::json::json2dict [read $f]]
 close $f
@@ -121,4 +124,8 @@ puts "ota.tcl: magic drc errors: $nerr"
 gds write $gds_path
 lef write $lef_path
 save ota
+} err]} {
+    puts stderr "ota.tcl: error: $err"
+    exit 1
+}
 quit -noprompt

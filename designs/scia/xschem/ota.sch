@@ -9,9 +9,9 @@ N -1640 0 560 0 {lab=VSS}
 C {devices/iopin.sym} -1640 -560 0 1 {name=p1 lab=VDD}
 C {devices/iopin.sym} -1640 0 0 1 {name=p2 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} -460 -480 0 0 {name=M3
-L=0.5
-W=4
-nf=2
+L=1
+W=144
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -23,9 +23,9 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} -460 -360 0 0 {name=M5
-L=0.5
-W=4
-nf=2
+L=0.6
+W=60
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -37,9 +37,9 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} -460 -240 0 0 {name=M7
-L=0.5
-W=4
-nf=2
+L=1
+W=32
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -51,9 +51,9 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} -460 -120 0 0 {name=M9
-L=0.5
-W=4
-nf=2
+L=2
+W=32
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -64,10 +64,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} -180 -260 0 0 {name=M1
-L=0.5
-W=4
-nf=2
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -180 -260 0 0 {name=M1
+L=1
+W=40
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -75,7 +75,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 N -440 -560 -440 -510 {lab=VDD}
@@ -116,9 +116,9 @@ C {devices/lab_pin.sym} -80 -260 0 1 {name=l15 sig_type=std_logic lab=VSS}
 N -160 -230 -160 -180 {lab=tail}
 N -160 -180 0 -180 {lab=tail}
 C {sky130_fd_pr/pfet_01v8.sym} 460 -480 0 1 {name=M4
-L=0.5
-W=4
-nf=2
+L=1
+W=144
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -130,9 +130,9 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 460 -360 0 1 {name=M6
-L=0.5
-W=4
-nf=2
+L=0.6
+W=60
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -144,9 +144,9 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 460 -240 0 1 {name=M8
-L=0.5
-W=4
-nf=2
+L=1
+W=32
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -158,9 +158,9 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 460 -120 0 1 {name=M10
-L=0.5
-W=4
-nf=2
+L=2
+W=32
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -171,10 +171,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 180 -260 0 1 {name=M2
-L=0.5
-W=4
-nf=2
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 180 -260 0 1 {name=M2
+L=1
+W=40
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -182,7 +182,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 N 440 -560 440 -510 {lab=VDD}
@@ -223,9 +223,9 @@ C {devices/lab_pin.sym} 80 -260 0 0 {name=l28 sig_type=std_logic lab=VSS}
 N 160 -230 160 -180 {lab=tail}
 N 160 -180 0 -180 {lab=tail}
 C {sky130_fd_pr/nfet_01v8.sym} -20 -100 0 0 {name=MTAIL
-L=0.5
-W=4
-nf=2
+L=1
+W=20
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -244,8 +244,8 @@ C {devices/lab_pin.sym} -60 -100 0 0 {name=l30 sig_type=std_logic lab=IBIAS}
 N 0 -100 80 -100 {lab=VSS}
 C {devices/lab_pin.sym} 80 -100 0 1 {name=l31 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} -1560 -120 0 0 {name=MB1
-L=0.5
-W=4
+L=1
+W=5
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -268,8 +268,8 @@ N -1540 -90 -1540 0 {lab=VSS}
 N -1540 -120 -1460 -120 {lab=VSS}
 C {devices/lab_pin.sym} -1460 -120 0 1 {name=l33 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} -1300 -120 0 0 {name=MB2
-L=0.5
-W=4
+L=1
+W=5
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -282,9 +282,9 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} -1300 -480 0 0 {name=MB3
-L=0.5
-W=4
-nf=2
+L=1
+W=48
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -312,8 +312,8 @@ C {devices/lab_pin.sym} -1250 -300 0 1 {name=l36 sig_type=std_logic lab=vbp}
 N -1320 -120 -1340 -120 {lab=IBIAS}
 C {devices/lab_pin.sym} -1340 -120 0 0 {name=l37 sig_type=std_logic lab=IBIAS}
 C {sky130_fd_pr/nfet_01v8.sym} -1040 -120 0 0 {name=MB4
-L=0.5
-W=4
+L=1
+W=5
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -327,8 +327,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} -1040 -480 0 0 {name=MB5
 L=0.5
-W=4
-nf=2
+W=2.5
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -356,9 +356,9 @@ C {devices/lab_pin.sym} -990 -300 0 1 {name=l40 sig_type=std_logic lab=vbpc}
 N -1060 -120 -1080 -120 {lab=IBIAS}
 C {devices/lab_pin.sym} -1080 -120 0 0 {name=l41 sig_type=std_logic lab=IBIAS}
 C {sky130_fd_pr/nfet_01v8.sym} -780 -120 0 0 {name=MB7
-L=0.5
-W=4
-nf=2
+L=1
+W=1
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -370,9 +370,9 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} -780 -480 0 0 {name=MB6
-L=0.5
-W=4
-nf=2
+L=1
+W=48
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -27,14 +27,14 @@ L 4 100 -40 60 -40 {}
 B 5 97.5 -42.5 102.5 -37.5 {name=VOUTN dir=out}
 L 4 -40 -100 -40 -78.57 {}
 B 5 -42.5 -102.5 -37.5 -97.5 {name=VCMFB dir=in}
-T {VDD} 4 -122 0 0 0.15 0.15 {}
-T {VSS} 4 104 0 0 0.15 0.15 {}
-T {IBIAS} -36 104 0 0 0.15 0.15 {}
+T {VDD} 4 -58 0 0 0.15 0.15 {}
+T {VSS} 4 50 0 0 0.15 0.15 {}
+T {IBIAS} -36 58 0 0 0.15 0.15 {}
 T {VINP} -75 -46 0 0 0.2 0.2 {}
 T {VINN} -75 34 0 0 0.2 0.2 {}
 T {VOUTP} 55 34 0 1 0.2 0.2 {}
 T {VOUTN} 55 -46 0 1 0.2 0.2 {}
-T {VCMFB} -36 -122 0 0 0.15 0.15 {}
+T {VCMFB} -36 -68 0 0 0.15 0.15 {}
 T {+} -92 -58 0 0 0.3 0.3 {}
 T {-} -92 22 0 0 0.3 0.3 {}
 T {@symname} -20 -10 0 0 0.25 0.25 {}

@@ -45,7 +45,11 @@ proc rows::read_viali {magfile} {
             continue
         }
         if {$in && [lindex $line 0] eq "rect"} {
-            lappend out [lrange $line 1 4]
+            set r [lrange $line 1 end]
+            if {[llength $r] != 4 || [llength [lsearch -all -not -regexp $r {^-?[0-9]+$}]] > 0} {
+                error "rows: unreadable rect line in $magfile: $line"
+            }
+            lappend out $r
         }
     }
     if {[llength $out] == 0} { error "rows: no viali contacts in $magfile" }
