@@ -16,7 +16,7 @@ SIZING := designs/scia/sizing.json
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all netlists layouts tools test pytest signoff pending clean
+.PHONY: all netlists layouts tools test pytest pytest-installed signoff pending clean
 
 all: netlists layouts
 
@@ -46,7 +46,7 @@ build/gds/%.gds: designs/scia/mag/%.tcl designs/scia/mag/lib/rows.tcl $(SIZING) 
 	@test -s $@ || { echo "make: magic wrote no $@"; exit 1; }
 	@test -s build/lef/$*.lef || { echo "make: magic wrote no build/lef/$*.lef"; exit 1; }
 
-pytest: all
+pytest: all pytest-installed
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
@@ -56,7 +56,13 @@ pending:
 	@echo "== signoff/pending (open items) =="
 	@cat signoff/pending
 
-test: all
+# pytest is the one package the tests import; it is installed here if this python lacks it.
+pytest-installed:
+	@$(PYTHON) -m pytest --version >/dev/null 2>&1 \
+	  || $(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir pytest \
+	  || { echo "make: pytest is missing and pip could not install it"; exit 1; }
+
+test: all pytest-installed
 	@start=$$(date +%s); $(PYTHON) -m pytest -q tests; rc=$$?; \
 	  echo "stage pytest: $$(( ($$(date +%s) - start) / 60 )) min $$(( ($$(date +%s) - start) % 60 )) s"; \
 	  test $$rc -eq 0 || { echo "make: pytest failed"; exit 1; }

@@ -31,9 +31,8 @@ Bip inp 0 v = {vcm} + 0.5*(v(vac) + v(fb))
 Bin inn 0 v = {vcm} - 0.5*(v(vac) + v(fb))
 Vac vac 0 dc 0 ac 1
 
-* common-mode loop of the bench
 * common-mode loop of the bench: proportional-integral control of VCMFB from the output
-* common-mode error (gain 1 V/V, integrator 1 us/V; the integrator holds the DC error at zero)
+* common-mode error (gain 1 V/V, integrator time constant 1 us; the integrator holds the DC error at zero)
 Bcme cme 0 v = (v(outp) + v(outn))/2 - {vcm}
 Gcmi 0 cmi cme 0 1u
 Ccmi cmi 0 1p

@@ -2,8 +2,10 @@ ota_settle: 0.1 % settling of the ota as a unity-gain follower, 0.25 V step per 
 * The outputs feed the inputs back crosswise through two step sources in series:
 *   VINP = VOUTN + vs/2,  VINN = VOUTP - vs/2,  so vid = vs - vod and vod follows vs.
 * vs steps from 0 to vstep (0.5 V, so each output moves 0.25 V) at t0; 1.2 pF on each output.
-* settle_ns is the time from t0 to the last exit of vod from the band of +-0.1 % of the step
-* around its final value (vod at the end of the window). vfinal_v is printed too.
+* settle_ns is the time from t0 to the last time the error |vod - vfinal| falls back to the edge
+* of the band of +-0.1 % of the step, after which vod stays inside the band; vfinal is vod 1 ns
+* before the end of the window (printed as vfinal_v). A cell still moving at the end of the
+* window reads a settle_ns near the window length (380 ns), above the 240 ns bar.
 * Bench-side common-mode loop: a proportional-integral controller from the output common mode to
 * VCMFB, as in ota_ac.
 .param vdd = 1.8
@@ -13,6 +15,11 @@ ota_settle: 0.1 % settling of the ota as a unity-gain follower, 0.25 V step per 
 .param vstep = 0.5
 .param t0 = 20n
 .param tr = 0.1n
+.param tstop = 400n
+* the same values for the control block below
+.csparam vstep = {vstep}
+.csparam t0 = {t0}
+.csparam tstop = {tstop}
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -25,21 +32,21 @@ Vsp inp outn pwl(0 0 {t0} 0 {t0+tr} {vstep/2})
 Vsn outp inn pwl(0 0 {t0} 0 {t0+tr} {vstep/2})
 
 * common-mode loop of the bench: proportional-integral control of VCMFB from the output
-* common-mode error (gain 1 V/V, integrator 1 us/V; the integrator holds the DC error at zero)
+* common-mode error (gain 1 V/V, integrator time constant 1 us; the integrator holds the DC error at zero)
 Bcme cme 0 v = (v(outp) + v(outn))/2 - {vcm}
 Gcmi 0 cmi cme 0 1u
 Ccmi cmi 0 1p
 Bcm vcmfb 0 v = max(0, min({vdd}, v(cmi) + v(cme)))
 
 .control
-* t0 = 20 ns (the .param above), window 400 ns, step vstep = 0.5 V: the same figures below
-tran 0.02n 400n 0 0.02n
+tran 0.02n $&tstop 0 0.1n
 let vod = v(outp) - v(outn)
-meas tran vfinal_v find vod at=399n
-let band_v = 1e-3 * 0.5
+let t_end = tstop - 1n
+meas tran vfinal_v find vod at=t_end
+let band_v = 1e-3 * vstep
 let err = abs(vod - vfinal_v)
 meas tran t_exit when err=band_v fall=last
-let settle_ns = (t_exit - 20n) * 1e9
+let settle_ns = (t_exit - t0) * 1e9
 echo vfinal_v = $&vfinal_v
 echo settle_ns = $&settle_ns
 .endc

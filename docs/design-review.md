@@ -8,7 +8,7 @@ its rule is written into the configuration or the plan of that part, and its cas
 
 | ID | finding, in short | what shows the fix | state |
 |---|---|---|---|
-| DR1 | CI does not fit 60 min on 2 cores | `.ci/run` prints each stage's minutes; the first extracted transient of `ota` is timed on one core and written into `docs/budget.md` | measured for `ota` (see `docs/budget.md`); the scia benches are not built yet |
+| DR1 | CI does not fit 60 min on 2 cores | `.ci/run` prints each stage's minutes; the first extracted transient of `ota` is timed on one core and written into `docs/budget.md` | measured for `ota`: one extracted `ota_settle` run at `tt` takes 3.2–4.7 s of one core (0.1 ns maximum step; 11.9–14.9 s at 0.02 ns), see `docs/budget.md`; the scia benches are not built yet |
 | DR2 | start-up of the SC CMFB: benches must start at the working point from committed `.ic` fixtures, and print the output common-mode error | project row `cm_error` (`gain.cm_error_mv`, ±20 mV) in `signoff/scia.toml`; a test that every net a bench sets or probes is a label of the top cell | not built yet: no scia layout; `scia:spec:cm_error` is pending |
 | DR3 | `predict_injection` had nothing to measure on scia | the compiled input switch with its dummy gate on its own pin (CKD), the predict bench with the dummy held off, 2 pF each side, `reltol=1e-6` | not built yet: `scia:spec:predict_injection`, `celvo:compiler` pending |
 | DR4 | `dummy_full_width` may not move the offset row | celvo's predicted offset shift beside the simulated one | not built yet: `celvo:faults` pending |
