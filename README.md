@@ -18,6 +18,7 @@ and `signoff` on PATH):
 
     make          # builds every netlist (xschem) and layout (Magic) from source into build/
     make test     # make, then pytest, then `signoff run signoff/scia.toml` whole, then signoff/pending
+                  # (installs pytest with pip first if this python3 lacks it)
 
 `.ci/run` installs what the project uses (pip, with an empty HOME) and calls `make test`.
 A missing tool or kit file stops `make` with a message that names it.
@@ -37,7 +38,8 @@ A missing tool or kit file stops `make` with a message that names it.
     designs/scia/            sizing.json, ota-sizing.md, xschem/, mag/ (Magic Tcl), benches/
     signoff/                 scia.toml, scia.limits.toml (the locked specification), pending
     celvo/                   the tool (Python 3.11)
-    tests/                   pytest; tests/cases/ inputs the project writes, tests/faults/ test bugs
+    tests/                   pytest; tests/cases/ inputs the project writes (tests/faults/, the
+                             planted test bugs, arrives with the first fault)
     docs/                    datasheets, the budget, the design review table
     build/                   everything made (not committed)
 

@@ -37,9 +37,9 @@ extracted by Magic with parasitics "c", each bench with the CMFB loop closed in 
 | 0.1 % settling, unity-gain follower, 0.5 V differential step | `ota_settle_ns` (stretch) | ≤ 240 ns | 24.38 | 22.74 | 22.99 | met |
 
 The gain at the swing edge falls below 72 dB at `ss_hot`: there the cascode M6 of the high
-output and its source M4 keep only about 0.1 V of drain-source voltage above their saturation
-voltage (0.107 V and 0.117 V in the schematic operating point at `ss_hot`, bench `ota_ac` held at
-0.5 V differential), where their output resistance has already fallen. It is a stretch
+output keeps only about 0.1 V of drain-source voltage above its saturation voltage (0.107 V in
+the schematic operating point at `ss_hot`, bench `ota_ac` held at 0.5 V differential), and its
+output conductance rises from 2.3 µS to 5.2 µS (designs/scia/ota-sizing.md). It is a stretch
 row; what it costs the scia nonlinearity row is not analysed yet (`scia:spec:nonlinearity` is
 pending).
 
@@ -60,7 +60,9 @@ metal-3 trunk to the left of the column; each port is labelled on its trunk in t
 
 193 µA from VDD at every corner, the 20 µA of IBIAS included (schematic operating point with
 the bench of `ota_ac`, the kit's continuous models at the three corners; not an extracted run).
-Tail 80 µA, each PMOS source 60 µA, each cascode branch 20 µA, bias branches 3 × 20 µA.
+By the mirror ratios: tail 80 µA, each PMOS source 60 µA, each cascode branch 20 µA, bias
+branches 3 × 20 µA; at the `tt` operating point the tail carries 75.3 µA, each source 57.0 µA and
+each cascode branch 19.4 µA (designs/scia/ota-sizing.md, operating-point table).
 
 ## Not covered yet
 
