@@ -57,27 +57,27 @@ def magic_ota(tmp_path, sizing):
                 str(ROOT / "designs/scia/mag/ota.tcl")], env=env)
 
 
-def test_layout_refuses_sizing_without_a_device(tmp_path):
+def refused_layout(tmp_path, edit):
+    """Run the layout script on sizing.json changed by edit(devices); return its output."""
     sizing = json.loads((ROOT / "designs/scia/sizing.json").read_text())
-    del sizing["ota"]["devices"]["MB7"]
+    edit(sizing["ota"]["devices"])
     p = tmp_path / "sizing.json"
     p.write_text(json.dumps(sizing))
     r = magic_ota(tmp_path, p)
     assert r.returncode != 0
-    assert "differ from the layout" in r.stdout + r.stderr
     assert not (tmp_path / "ota.gds").exists()
+    return r.stdout + r.stderr
+
+
+def test_layout_refuses_sizing_without_a_device(tmp_path):
+    out = refused_layout(tmp_path, lambda devs: devs.pop("MB7"))
+    assert "differ from the layout" in out
 
 
 def test_layout_refuses_narrow_finger(tmp_path):
-    sizing = json.loads((ROOT / "designs/scia/sizing.json").read_text())
-    d = sizing["ota"]["devices"]["MB7"]
-    d["w_um"] = 0.95 * d["nf"]  # just under the 1.0 um finger the bars need
-    p = tmp_path / "sizing.json"
-    p.write_text(json.dumps(sizing))
-    r = magic_ota(tmp_path, p)
-    assert r.returncode != 0
-    assert "below the 1.0 um" in r.stdout + r.stderr
-    assert not (tmp_path / "ota.gds").exists()
+    def narrow(devs):  # just under the 1.0 um finger the bars need
+        devs["MB7"]["w_um"] = 0.95 * devs["MB7"]["nf"]
+    assert "below the 1.0 um" in refused_layout(tmp_path, narrow)
 
 
 def tcl(script):
