@@ -1,6 +1,8 @@
 # celvo: every view of the proving block scia is built from source here.
 #   make          netlists (xschem) and layouts (Magic) of the cells drawn so far
 #   make test     the above, pytest, `signoff run signoff/scia.toml` whole, and the open items
+#   make explore  schematic-level decks of the ota at the three corners, tables in build/explore/
+#   make crossings  the ota's benches, extracted, at the crossings of the specification's ranges
 # Needs $PDK_ROOT with sky130A, and on PATH: xschem, magic, netgen, ngspice, signoff, python3.
 SHELL := /bin/bash
 .DELETE_ON_ERROR:
@@ -16,7 +18,7 @@ SIZING := designs/scia/sizing.json
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all netlists layouts tools test pytest pytest-installed signoff pending clean
+.PHONY: all netlists layouts tools test pytest pytest-installed signoff pending explore crossings clean
 
 all: netlists layouts
 
@@ -70,6 +72,26 @@ test: all pytest-installed
 	  echo "stage signoff: $$(( ($$(date +%s) - start) / 60 )) min $$(( ($$(date +%s) - start) % 60 )) s"; \
 	  $(MAKE) --no-print-directory pending; \
 	  test $$rc -eq 0 || { echo "make: signoff run failed"; exit 1; }
+
+# Design runs, never part of CI. Each bench's table goes to build/explore/BENCH.md.
+EXPLORE := ota_op ota_xnode ota_gain_sweep ota_ac ota_settle
+SPEC_CORNERS := tt,ss_hot,ff_cold
+
+designs/scia/explore/ota_op.sp: designs/scia/explore/ota_op_deck.py $(SIZING)
+	$(PYTHON) $< > $@
+
+explore: netlists designs/scia/explore/ota_op.sp
+	@mkdir -p build/explore
+	@for b in $(EXPLORE); do \
+	  signoff sim signoff/explore.toml $$b --schematic > build/explore/$$b.out 2>&1 \
+	    || { cat build/explore/$$b.out; echo "make: signoff sim failed on $$b"; exit 1; }; \
+	  $(PYTHON) -m celvo.report runs build/signoff/explore.sim.$$b/spec/$$b $(SPEC_CORNERS) \
+	    > build/explore/$$b.md || exit 1; \
+	  echo "== $$b (schematic)"; cat build/explore/$$b.md; done
+
+crossings: all
+	signoff run signoff/crossings.toml --only spec
+	@$(PYTHON) -m celvo.report values build/signoff/crossings/spec/values.csv | tee build/crossings.md
 
 clean:
 	rm -rf build

@@ -1,0 +1,131 @@
+"""Datasheet tables from ngspice run logs and from the values.csv that `signoff` writes."""
+import csv
+import math
+import re
+import sys
+from pathlib import Path
+
+# A figure line as the benches echo it: "name = value", one space each side.
+FIGURE = re.compile(r"^(\w+) =(?: (.*))?$")
+
+# meas and echo print the same figure with different digits
+SAME_REL = 1e-4
+
+
+class ReportError(ValueError):
+    pass
+
+
+def _number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise ReportError(f"{where}: '{text}' is not a number") from None
+    if not math.isfinite(value):
+        raise ReportError(f"{where}: '{text}' is not a finite number")
+    return value
+
+
+def _same(a, b):
+    return abs(a - b) <= SAME_REL * max(abs(a), abs(b))
+
+
+def _put(table, key, value, where):
+    if key in table and not _same(table[key], value):
+        raise ReportError(f"{where}: {key} printed twice with different values "
+                          f"({table[key]:g} and {value:g})")
+    table.setdefault(key, value)
+
+
+def read_log(text, where="log"):
+    """Figures {name: value} of one run log; a figure line without a number is an error."""
+    figures = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        match = FIGURE.match(line)
+        if match:
+            name, value = match.groups()
+            _put(figures, name, _number((value or "").strip(), f"{where}:{number}"), f"{where}:{number}")
+    if not figures:
+        raise ReportError(f"{where}: no 'name = value' line")
+    return figures
+
+
+def read_runs(folder, corners):
+    """{name: {corner: value}} from FOLDER/CORNER/run.log, one log for each corner."""
+    folder = Path(folder)
+    table = {}
+    for corner in corners:
+        log = folder / corner / "run.log"
+        if not log.is_file():
+            raise ReportError(f"{log}: missing")
+        for name, value in read_log(log.read_text(), str(log)).items():
+            table.setdefault(name, {})[corner] = value
+    return table
+
+
+def read_values(path):
+    """{row: {corner: value}}, units {row: unit}, corners in order, from signoff's values.csv."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"{path}: missing")
+    with path.open(newline="") as f:
+        reader = csv.DictReader(f)
+        need = {"row", "where", "value", "unit", "netlist"}
+        if reader.fieldnames is None or not need <= set(reader.fieldnames):
+            raise ReportError(f"{path}: the header must name {', '.join(sorted(need))}")
+        table, units, corners, netlists = {}, {}, [], set()
+        for number, entry in enumerate(reader, 2):
+            where = f"{path}:{number}"
+            if None in entry.values() or None in entry:
+                raise ReportError(f"{where}: wrong number of fields")
+            row, corner = entry["row"], entry["where"]
+            if not row or not corner:
+                raise ReportError(f"{where}: empty row or corner")
+            if units.setdefault(row, entry["unit"]) != entry["unit"]:
+                raise ReportError(f"{where}: {row} has two units")
+            _put(table.setdefault(row, {}), corner, _number(entry["value"], where), where)
+            netlists.add(entry["netlist"])
+            if corner not in corners:
+                corners.append(corner)
+    if not table:
+        raise ReportError(f"{path}: no values")
+    if len(netlists) != 1:
+        raise ReportError(f"{path}: values from more than one kind of netlist: {sorted(netlists)}")
+    return table, units, corners
+
+
+def markdown(table, corners, units=None, digits=4):
+    """A markdown table, a row for each figure and a column for each corner."""
+    units = units or {}
+    head = ["figure"] + (["unit"] if units else []) + corners
+    lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
+    for name, values in table.items():
+        missing = [c for c in corners if c not in values]
+        if missing:
+            raise ReportError(f"{name}: no value at {', '.join(missing)}")
+        cells = [f"{values[c]:#.{digits}g}" for c in corners]
+        lines.append("| " + " | ".join([name] + ([units.get(name, "")] if units else []) + cells) + " |")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv):
+    usage = ("usage: python3 -m celvo.report values VALUES_CSV\n"
+             "       python3 -m celvo.report runs FOLDER CORNER[,CORNER...]")
+    try:
+        if len(argv) == 2 and argv[0] == "values":
+            table, units, corners = read_values(argv[1])
+            sys.stdout.write(markdown(table, corners, units))
+        elif len(argv) == 3 and argv[0] == "runs":
+            corners = argv[2].split(",")
+            sys.stdout.write(markdown(read_runs(argv[1], corners), corners))
+        else:
+            print(usage, file=sys.stderr)
+            return 2
+    except ReportError as e:
+        print(f"celvo report: {e}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,79 @@
+"""The datasheet tables of celvo.report on committed logs and values files."""
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from celvo.report import ReportError, main, markdown, read_log, read_runs, read_values  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "report"
+
+
+def test_values_table_keeps_the_corner_order():
+    table, units, corners = read_values(CASES / "values_good.csv")
+    assert corners == ["tt", "ss_cold"]
+    assert table["gain_db"] == {"tt": 75.82181, "ss_cold": 75.99702}
+    assert units == {"gain_db": "dB", "pm_deg": "deg"}
+    text = markdown(table, corners, units)
+    assert "| gain_db | dB | 75.82 | 76.00 |" in text
+    assert "| pm_deg | deg | 64.25 | 62.35 |" in text
+
+
+def test_the_same_figure_at_two_print_precisions_is_one_value():
+    table, _, _ = read_values(CASES / "values_within_print.csv")
+    assert table["gain_db"]["tt"] == 100.0
+
+
+@pytest.mark.parametrize("case", ["values_past_print.csv", "values_unequal.csv",
+                                  "values_unequal_reversed.csv"])
+def test_two_different_values_for_one_corner_fail(case):
+    with pytest.raises(ReportError, match="printed twice"):
+        read_values(CASES / case)
+
+
+@pytest.mark.parametrize("case, reason", [
+    ("values_mixed_netlist.csv", "more than one kind of netlist"),
+    ("values_garbled.csv", "not a number"),
+    ("values_no_header.csv", "header"),
+    ("values_short_line.csv", "number of fields"),
+    ("values_absent.csv", "missing"),
+])
+def test_bad_values_files_fail(case, reason):
+    with pytest.raises(ReportError, match=reason):
+        read_values(CASES / case)
+
+
+def test_a_row_missing_at_a_corner_fails():
+    table, units, corners = read_values(CASES / "values_missing_corner.csv")
+    with pytest.raises(ReportError, match="pm_deg: no value at ss_cold"):
+        markdown(table, corners, units)
+
+
+def test_runs_read_only_the_echoed_figures():
+    table = read_runs(CASES / "runs", ["tt", "ss_hot"])
+    assert table == {"gbw_mhz": {"tt": 79.073, "ss_hot": 66.489},
+                     "pm_deg": {"tt": 67.895, "ss_hot": 68.652}}
+
+
+def test_a_failed_measure_fails_the_log():
+    with pytest.raises(ReportError, match="run.log:4: '' is not a number"):
+        read_runs(CASES / "runs_failed", ["tt"])
+
+
+def test_a_missing_corner_log_fails():
+    with pytest.raises(ReportError, match="missing"):
+        read_runs(CASES / "runs", ["tt", "ff_cold"])
+
+
+def test_a_log_without_figures_fails():
+    with pytest.raises(ReportError, match="no 'name = value' line"):
+        read_log("Doing analysis at TEMP = 27\n")
+
+
+def test_command_exit_codes(capsys):
+    assert main(["values", str(CASES / "values_good.csv")]) == 0
+    assert main(["values", str(CASES / "values_garbled.csv")]) == 1
+    assert "not a number" in capsys.readouterr().err
+    assert main(["tables"]) == 2
