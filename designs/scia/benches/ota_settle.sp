@@ -16,10 +16,12 @@ ota_settle: 0.1 % settling of the ota as a unity-gain follower, 0.25 V step per 
 .param t0 = 20n
 .param tr = 0.1n
 .param tstop = 400n
+.param tmax = 0.1n
 * the same values for the control block below
 .csparam vstep = {vstep}
 .csparam t0 = {t0}
 .csparam tstop = {tstop}
+.csparam tmax = {tmax}
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -39,7 +41,7 @@ Ccmi cmi 0 1p
 Bcm vcmfb 0 v = max(0, min({vdd}, v(cmi) + v(cme)))
 
 .control
-tran 0.02n $&tstop 0 0.1n
+tran 0.02n $&tstop 0 $&tmax
 let vod = v(outp) - v(outn)
 let t_end = tstop - 1n
 meas tran vfinal_v find vod at=t_end
