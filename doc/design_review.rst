@@ -1,0 +1,190 @@
+Design review table
+===================
+
+Every finding of the reviews of celvo has a row here. DR1 to DR9 come from the review of the
+plan before the first cell, R2-1 and R2-2 from the second reading of the plan, R3-1 to R3-5 from
+the review of the ``ota`` landing and R4-1 to R4-5 from the reading of the plan as changed after
+it. A finding is *serious* when it would let a binding row fail or pass wrongly, or break the CI
+budget, and *ordinary* otherwise.
+
+The last column names what shows the fix and what it showed. A row whose part is not built yet
+says so and names its entry in ``signoff/pending``. Runs named "crossings" are
+``make crossings`` at commit 4084e84 and the extracted ``ota``; the datasheet ``doc/ota.md``
+holds their whole table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Test or run, and its result
+   * - DR1
+     - On 2 cores CI ran about 65 minutes. 110 corner runs of 60 s, the layout checks, and the
+       offset fault's 40 samples one after another on one core do not fit 60 minutes.
+     - serious
+     - Each stage has a budget in the plan (section 6). A transient corner run may use 20 s of
+       one core and an offset sample 15 s. Every bench sets ``minutes``.
+     - ``.ci/run`` prints each stage's minutes. One extracted ``ota_settle`` run at ``tt`` takes
+       2.9 s of one core (``doc/budget.md``). The scia benches are not built yet, so the whole
+       budget is still open under every ``scia:spec`` row.
+   * - DR2
+     - The SC CMFB starts wherever leakage leaves its control node. A 70 mV output common-mode
+       residue at ``ss_hot`` compresses the top steps and fails the nonlinearity row for no
+       design reason.
+     - serious
+     - Benches start in phase 1 from committed ``.ic`` fixtures on nets labelled in the top cell
+       and print the output common-mode error before they measure.
+     - Project row ``cm_error`` (``gain.cm_error_mv``, ±20 mV) in ``signoff/scia.toml``. Not
+       built yet, pending as ``scia:spec:cm_error``.
+   * - DR3
+     - ``predict_injection`` had nothing to measure on scia. The dummies and S3 cancel the step,
+       and at ``ss_hot`` the overlap feedthrough is four to five times the channel share.
+     - serious
+     - The compiled input switch brings its dummy gate out on CKD. The predict bench holds it
+       off, puts 2 pF on each side and runs at ``reltol=1e-6``. celvo predicts the whole step
+       with VTH and Cov from the tables at the real VSB.
+     - Not built yet, pending as ``scia:spec:predict_injection`` and ``celvo:compiler``.
+   * - DR4
+     - ``dummy_full_width`` may leave the offset row met. The S_fb dummy at 1 µm moves the
+       input offset by about 0.3 mV against ±2 mV.
+     - ordinary
+     - The fault widens S_fb's dummy. celvo computes the shift when it sizes the block. S_fb is
+       not enlarged to catch the fault, and a surviving fault is a listed miss with its
+       arithmetic.
+     - Not built yet, pending as ``celvo:faults``.
+   * - DR5
+     - ``tail_half_width`` may survive. With 30 % gm margin a half tail still settles to
+       0.2–0.45 %, which with 0.3 % static error stays inside ±1 %.
+     - ordinary
+     - celvo computes the catch margin at ``ss_hot`` once the OTA is sized. No margin is
+       trimmed to catch the fault.
+     - Not built yet, pending as ``celvo:faults``.
+   * - DR6
+     - The noise budget left out the OTA's noise sampled in phase 1, about 99 µV at the input at
+       125 °C, which brings the total to 131–147 µV against 150 µV.
+     - serious
+     - The term is in ``noise.py`` and in the budget, and the sizing may raise the phase-1 load.
+     - Not built yet, pending as ``scia:spec:noise`` and ``celvo:equations``.
+   * - DR7
+     - A noise bench with CLK held runs a dead amplifier whose outputs sit at a rail. Adding the
+       1/f power of both phases counts it twice under double correlated sampling.
+     - serious
+     - The ``ota`` brings its CMFB control out on VCMFB so that its benches close the DC loops
+       outside the cell. The noise post script weights the OTA's noise by Appendix A.
+     - Done for the cell. ``ota_ac`` and ``ota_settle`` close both loops in the bench and their
+       rows are met at the three corners (``signoff run signoff/scia.toml``). The post script is
+       not built yet, pending as ``scia:spec:noise`` and ``celvo:dcs``.
+   * - DR8
+     - The settling-report test read ``build/signoff/scia/report.json``, which a fresh clone
+       does not have when pytest runs.
+     - ordinary
+     - The test reads report files committed in ``tests/cases/``, the worst corner first in one
+       and last in the other.
+     - Not built yet, pending as ``celvo:settling-report``.
+   * - DR9
+     - The step that held layout, extraction, corners, mismatch and faults did not fit one
+       session.
+     - ordinary
+     - The work is split into issues: the ``ota`` end to end first, then assembly, extracted
+       benches at ``tt``, corners and mismatch, and faults.
+     - The ``ota`` landed alone (commit 09297d7). The later steps follow the plan's order of
+       work.
+   * - R2-1
+     - No bench powers the block up. A CMFB whose refresh capacitors never meet the sense
+       capacitors passes every ``.ic``-started bench while the silicon's outputs sit at a rail.
+     - serious
+     - Project rows ``startup_cm_error`` (±20 mV) and ``startup_gain_error`` (±1 %) on the
+       extracted scia at each corner, VDD ramped, CMFB control started near each rail, judged
+       after 40 periods (R4-2).
+     - Not built yet, pending as ``scia:spec:startup_cm_error`` and
+       ``scia:spec:startup_gain_error``.
+   * - R2-2
+     - The cmrr bench has no mismatch. With identical halves a common-mode step moves no
+       differential charge, while 0.2 % mismatch of C1p and C1n gives about 54 dB.
+     - serious
+     - Project row ``cmrr_mismatch``, the cmrr bench over 40 fixed-seed mismatch samples with
+       every sample held to 60 dB. The locked ``cmrr`` row is unchanged.
+     - Not built yet, pending as ``scia:spec:cmrr_mismatch``.
+   * - R3-1
+     - The extracted ``ota`` as a follower with 3.5 pF per side reads 111 µV at ``ss_hot``
+       (γ·n_f ≈ 3.9, twice the plan's 2). Referred to the input the block comes to about
+       152–164 µV against 150 µV.
+     - serious
+     - ``celvo budget`` must give the follower figure and the phase-1 load or γ·n_f needed for
+       10 % margin, and ``celvo size`` must act on it.
+     - Not built yet. ``celvo budget`` against ``.noise`` of the follower at three corners within
+       20 % comes with the budget issue, pending as ``celvo:equations`` and
+       ``scia:spec:noise``.
+   * - R3-2
+     - Margins are thin at the crossings. The phase margin reads 62.3° at ss, −40 °C, 1.62 V and
+       the gain 72.5 dB at ff, 125 °C, 1.62 V.
+     - ordinary
+     - ``make crossings`` runs the ``ota`` benches extracted at seven corners, and the datasheet
+       carries the table. ``celvo size`` must keep margin there.
+     - Crossings: every binding own row met at every corner. Least phase margin 62.35° at
+       ``ss_cold``, least gain 72.49 dB at ``ff_hot_low``, least GBW 64.13 MHz at
+       ``ss_hot_passives_low``. The stretch row ``ota_gain_edge_db`` misses at the four hot
+       low-supply corners (69.58–69.88 dB) as it does at ``ss_hot``.
+   * - R3-3
+     - ``settling_5msps``, ``psrr`` and ``area`` have no bench or layout, yet the open list named
+       none of them.
+     - ordinary
+     - ``signoff/pending`` holds ``celvo:stretch:settling_5msps``, ``celvo:stretch:psrr`` and
+       ``celvo:stretch:area``.
+     - ``signoff lock`` passes with them. Closed.
+   * - R3-4
+     - The schematic figures of the ota sizing page came from a runner outside the repository.
+     - ordinary
+     - The exploration decks are committed under ``designs/scia/explore/`` and ``make explore``
+       runs them through ``signoff sim --schematic``. Figures with no committed command were
+       cut from the page.
+     - ``make explore`` at commit 4084e84 gives the same operating point as the old page
+       (gm1 559.07 µS at ``ss_hot``, G_x1 401.7 µS and C_x1 213.1 fF at ``tt``). Closed.
+   * - R3-5
+     - Under ``ngbehavior=hsa`` W = 20 µm in 8 fingers draws 36.2 µA and one 20 µm finger
+       40.2 µA at ``tt``, L = 1 µm, VGS 0.7 V, VDS 0.3 V, so a table swept at one finger width
+       misses gm and current by up to 10 %.
+     - serious
+     - The tables are swept under the kit's init at the finger widths the design draws and are
+       looked up by finger width.
+     - Not built yet. The test that each ``ota`` device's current at its operating point agrees
+       with ``celvo lookup`` within 3 % comes with the tables, pending as ``celvo:tables``.
+   * - R4-1
+     - The corrected noise sum left out the input referral (C1 + Cp)/C1, so it read 138 µV where
+       the block reads about 152–164 µV at ``ss_hot``.
+     - serious
+     - The plan's budget was rewritten and R3-1 corrected. The budget issue asks for the
+       phase-1 load or γ·n_f that gives 10 % margin.
+     - Not built yet, pending as ``celvo:equations`` and ``scia:spec:noise``.
+   * - R4-2
+     - The CI budget left out configured rows. The power-up rows at 100 periods take about
+       11 minutes on 2 cores and bring the total to about 62 minutes.
+     - serious
+     - The power-up rows are judged after 40 periods. The CMFB decays by about 0.8 a period, so
+       31 periods take 0.9 V to 1 mV.
+     - The two rows in ``signoff/scia.toml`` now name 40 periods. Their bench is not built yet,
+       and ``.ci/run`` will show the stage minutes when it is.
+   * - R4-3
+     - A table subset in CI would leave M9 at 2 µm and M5 at 0.6 µm off the grid, so the
+       predictions would refuse or extrapolate.
+     - serious
+     - The whole table build runs in CI, and every device type, length and finger width of
+       ``sizing.json`` is a grid point.
+     - Not built yet, pending as ``celvo:tables``.
+   * - R4-4
+     - The commands could not name a finger count, and MTAIL's current differs by 11 % between
+       8 fingers and one.
+     - serious
+     - ``celvo lookup`` and ``celvo switch`` take ``--nf`` with W the total width.
+     - Not built yet, pending as ``celvo:tables`` and ``celvo:equations``.
+   * - R4-5
+     - Unmet stretch rows on the open list would hold back a release although they gate
+       nothing.
+     - ordinary
+     - A ``celvo:stretch`` row leaves the list once its bench runs and ``signoff`` prints the
+       figure, met or not. The rule heads ``signoff/pending``.
+     - ``ota_gain_edge_db`` is printed as missed (69.77 dB at ``ss_hot``) by
+       ``signoff run signoff/scia.toml`` and is not on the list. Closed.

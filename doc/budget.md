@@ -1,0 +1,37 @@
+# CI time budget
+
+CI must finish within 60 minutes on a 2-core machine. We hold each transient corner run of a
+`scia` bench to 20 s of one core and each offset sample to 15 s, which leaves room for the layout
+checks, the mismatch samples and the faults. This page records what the runs take so far.
+
+## One extracted transient
+
+The first transient on an extracted netlist is `ota_settle`: the `ota` as a unity-gain follower,
+a 0.5 V differential step, 1.2 pF per side and a 400 ns window. Its run folder is made by
+
+    signoff sim signoff/scia.toml ota_settle --corner tt [--at tmax=0.02n]
+
+and the run is then timed alone on one core, three times, in that folder:
+
+    /usr/bin/time -f "%e s" taskset -c 7 ngspice -b run.sp
+
+| maximum step `tmax` | wall time of one run | `settle_ns` |
+|---|---|---|
+| 0.1 ns (the bench's default) | 2.94, 2.91, 2.89 s | 24.377 |
+| 0.02 ns | 10.83, 11.11, 11.10 s | 24.372 |
+
+Run at commit 4084e84 on an 8-core AMD EPYC machine, the other cores idle. The finer step moves
+the settling time by 0.005 ns (0.02 %), so the bench keeps 0.1 ns.
+
+The whole `signoff run signoff/scia.toml` of the `ota` (both DRC decks, LVS, extraction and two
+benches at three corners side by side) took 4.6 s of wall time on the same machine. `.ci/run`
+prints the minutes of each of its stages.
+
+## What this means for the scia benches
+
+The 18-device `ota` costs at most about 0.5 ms of one core per time step (at least 20,000 steps
+in 11 s at 0.02 ns). The `scia` transients run
+several microseconds on a larger netlist, so a forced step of 0.02 ns would alone break the 20 s
+bar. Their benches must let ngspice choose its steps between clock edges and set the largest
+maximum step that keeps their figures within a small part of their limits, shown with two step
+sizes as above. Each `scia` bench is timed the same way when it first runs extracted.
