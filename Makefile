@@ -8,6 +8,8 @@ SHELL := /bin/bash
 .DELETE_ON_ERROR:
 
 PYTHON ?= python3
+# Python packages the project imports, installed by pip where this python lacks them
+PYDEPS := numpy scipy matplotlib pytest
 CELLS := ota
 KIT := $(PDK_ROOT)/sky130A
 MAGICRC := $(KIT)/libs.tech/magic/sky130A.magicrc
@@ -17,11 +19,13 @@ SIZING := designs/scia/sizing.json
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
+TABLES := build/gmid/built
 
-.PHONY: all netlists layouts tools test pytest pytest-installed signoff pending explore crossings clean
+.PHONY: all tables netlists layouts tools test pytest python-deps signoff pending explore crossings clean
 
-all: netlists layouts
+all: tables netlists layouts
 
+tables: tools python-deps $(TABLES)
 netlists: tools $(NETLISTS)
 layouts: tools $(LAYOUTS)
 
@@ -32,6 +36,12 @@ tools:
 	  test -f $$f || { echo "make: kit file missing: $$f"; exit 1; }; done
 	@for t in xschem magic netgen ngspice signoff $(PYTHON); do \
 	  command -v $$t >/dev/null || { echo "make: tool missing: $$t (not on PATH)"; exit 1; }; done
+
+# gm/ID tables of every device type at the three corners (ngspice, one thread a run)
+$(TABLES): celvo/tables.py celvo/spice.py $(SIZING) | tools python-deps
+	@rm -f $@
+	$(PYTHON) -m celvo tables
+	@touch $@
 
 # Schematic netlists (xschem batch, the kit's xschemrc)
 build/xschem/%.spice: designs/scia/xschem/%.sch designs/scia/xschem/%.sym designs/scia/xschem/netlist.sh | tools
@@ -48,7 +58,7 @@ build/gds/%.gds: designs/scia/mag/%.tcl designs/scia/mag/lib/rows.tcl $(SIZING) 
 	@test -s $@ || { echo "make: magic wrote no $@"; exit 1; }
 	@test -s build/lef/$*.lef || { echo "make: magic wrote no build/lef/$*.lef"; exit 1; }
 
-pytest: all pytest-installed
+pytest: all python-deps
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
@@ -58,13 +68,13 @@ pending:
 	@echo "== signoff/pending (open items) =="
 	@cat signoff/pending
 
-# pytest is the one package the tests import; it is installed here if this python lacks it.
-pytest-installed:
-	@$(PYTHON) -m pytest --version >/dev/null 2>&1 \
-	  || $(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir pytest \
-	  || { echo "make: pytest is missing and pip could not install it"; exit 1; }
+# pip's cache is off because HOME may be empty
+python-deps:
+	@$(PYTHON) -c "import numpy, scipy, matplotlib, pytest" 2>/dev/null \
+	  || $(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir $(PYDEPS) \
+	  || { echo "make: pip could not install $(PYDEPS)"; exit 1; }
 
-test: all pytest-installed
+test: all python-deps
 	@start=$$(date +%s); $(PYTHON) -m pytest -q tests; rc=$$?; \
 	  echo "stage pytest: $$(( ($$(date +%s) - start) / 60 )) min $$(( ($$(date +%s) - start) % 60 )) s"; \
 	  test $$rc -eq 0 || { echo "make: pytest failed"; exit 1; }

@@ -1,0 +1,5 @@
+import sys
+
+from celvo.cli import main
+
+sys.exit(main())

@@ -1,0 +1,86 @@
+"""The celvo command."""
+import argparse
+import sys
+
+from celvo import report, spice, tables
+
+
+class _Parser(argparse.ArgumentParser):
+    # a bad command line is a one-line reason and exit 2, as for every other refusal
+    def error(self, message):
+        raise SystemExit(f"celvo: {message}")
+
+
+def _tables(args):
+    corners = [args.corner] if args.corner else None
+    devices = [args.device] if args.device else None
+    for name in corners or []:
+        spice.corner(name)
+    for name in devices or []:
+        if name not in tables.BASE_GRID:
+            raise tables.TableError(f"unknown device '{name}' (known: {', '.join(tables.BASE_GRID)})")
+    for path in tables.build_all(corners, devices, args.workers):
+        print(path)
+
+
+def _lookup(args):
+    figures = tables.lookup(args.device, args.corner, args.l, args.w, args.nf, args.vds, args.vsb,
+                            vgs=args.vgs, gm_id=args.gm_id)
+    for name in ["id_a", "gm_s", "gds_s", "gmbs_s", "vth_v", "vdsat_v", "cgg_f", "cgs_f", "cgd_f",
+                 "cdb_f", "gm_id", "ft_hz", "sid_a2_hz", "sfl_1hz_a2_hz", "vgs_v"]:
+        print(f"{name} = {figures[name]:.6g}")
+
+
+def _excerpt(args):
+    sys.stdout.write(tables.excerpt_text())
+
+
+def _report(args):
+    return report.main(args.words)
+
+
+def main(argv=None):
+    parser = _Parser(prog="celvo")
+    sub = parser.add_subparsers(dest="command", required=True, parser_class=_Parser)
+
+    p = sub.add_parser("tables", help="build the gm/ID tables into build/gmid/")
+    p.add_argument("--corner")
+    p.add_argument("--device")
+    p.add_argument("--workers", type=int, default=None)
+    p.set_defaults(run=_tables)
+
+    p = sub.add_parser("lookup", help="figures of one device at one bias")
+    p.add_argument("device")
+    p.add_argument("corner")
+    p.add_argument("--l", type=float, required=True, metavar="L_UM")
+    p.add_argument("--w", type=float, required=True, metavar="W_UM")
+    p.add_argument("--nf", type=int, default=1)
+    bias = p.add_mutually_exclusive_group(required=True)
+    bias.add_argument("--vgs", type=float)
+    bias.add_argument("--gm-id", type=float, dest="gm_id")
+    p.add_argument("--vds", type=float, required=True)
+    p.add_argument("--vsb", type=float, required=True)
+    p.set_defaults(run=_lookup)
+
+    p = sub.add_parser("excerpt", help="print the fixed excerpt of the built tables")
+    p.set_defaults(run=_excerpt)
+
+    p = sub.add_parser("report", help="datasheet tables (values VALUES_CSV | runs FOLDER CORNERS)")
+    p.add_argument("words", nargs=argparse.REMAINDER)
+    p.set_defaults(run=_report)
+
+    try:
+        args = parser.parse_args(argv)
+        return args.run(args) or 0
+    except (tables.TableError, spice.SpiceError, report.ReportError) as e:
+        print(f"celvo: {e}", file=sys.stderr)
+        return 2
+    except SystemExit as e:
+        if isinstance(e.code, str):
+            print(e.code, file=sys.stderr)
+            return 2
+        raise
+
+
+if __name__ == "__main__":
+    sys.exit(main())

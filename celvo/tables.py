@@ -1,0 +1,482 @@
+"""gm/ID tables: ngspice sweeps of single devices at each corner, and lookups in them.
+
+Each device type has one table a corner, swept at every (L, finger width) of its grid. All grid
+devices of a type sit side by side on the same gate, drain and bulk nodes, so that one DC sweep
+of one deck gives every one of them. A device of nf fingers is nf such fingers, except for its
+drain junction, which counts once for each drain diffusion, (nf + 1)/2 rounded down.
+Noise densities come from .noise runs on a coarser bias grid, stored as ratios to 4kT*gm and to
+gm**2 so that they can be interpolated smoothly and scaled by the fine gm.
+"""
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import RegularGridInterpolator
+from scipy.optimize import brentq
+
+from celvo import spice
+
+ROOT = Path(__file__).resolve().parents[1]
+SIZING = ROOT / "designs" / "scia" / "sizing.json"
+BUILD = ROOT / "build" / "gmid"
+BOLTZMANN = 1.380649e-23
+
+# Lengths and finger widths swept for every device type. The sizing's own ones are added.
+BASE_GRID = {
+    "nfet_01v8": {"l_um": [0.15, 0.25, 0.5, 0.6, 1.0, 2.0, 4.0], "wf_um": [1.0, 2.5, 4.0]},
+    "pfet_01v8": {"l_um": [0.15, 0.25, 0.5, 0.6, 1.0, 2.0, 4.0], "wf_um": [2.5, 6.0, 12.0]},
+    "nfet_01v8_lvt": {"l_um": [0.35, 0.5, 0.6, 1.0, 2.0, 4.0], "wf_um": [5.0]},
+}
+PMOS = {"pfet_01v8"}
+
+# Bias grids in volts, magnitudes (VSG, VSD, VBS for PMOS)
+VGS = np.round(np.arange(100) * 0.02, 6)
+VDS = np.round(np.arange(45) * 0.045, 6)
+VSB = np.array([0.0, 0.3, 0.6, 0.9])
+NOISE_VGS = np.round(np.arange(21) * 0.099, 6)
+NOISE_VDS = np.array([0.0, 0.18, 0.45, 0.9, 1.44, 1.98])
+NOISE_VSB = np.array([0.0, 0.45, 0.9])
+
+PARAMS = ["id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "cdb", "capbd"]
+# Quantities that are magnitudes for PMOS
+MAGNITUDES = {"id", "vth", "vdsat"}
+# Terminal diffusion of one finger, as the kit's xschem symbols write it
+DIFFUSION_UM = 0.29
+
+
+class TableError(ValueError):
+    pass
+
+
+# ---------------------------------------------------------------------------------------------
+# Grid
+
+def grid(sizing_path=SIZING):
+    """{device: {"l_um": [...], "wf_um": [...]}}: the base grid with the sizing's points added."""
+    out = {d: {k: sorted(set(v)) for k, v in g.items()} for d, g in BASE_GRID.items()}
+    if sizing_path and Path(sizing_path).is_file():
+        sizing = json.loads(Path(sizing_path).read_text())
+        for block in sizing.values():
+            if not isinstance(block, dict):
+                continue
+            for dev in block.get("devices", {}).values():
+                entry = out.get(dev["type"])
+                if entry is None:
+                    raise TableError(f"sizing uses {dev['type']}, which has no table")
+                wf = round(dev["w_um"] / dev["nf"], 6)
+                entry["l_um"] = sorted(set(entry["l_um"]) | {float(dev["l_um"])})
+                entry["wf_um"] = sorted(set(entry["wf_um"]) | {wf})
+    return out
+
+
+def _geometry(wf_um, nf):
+    """ad, as, pd, ps of nf fingers of width wf, by the kit symbols' formulas."""
+    w = wf_um * nf
+    drains, sources = (nf + 1) // 2, (nf + 2) // 2
+    return (drains * wf_um * DIFFUSION_UM, sources * wf_um * DIFFUSION_UM,
+            2 * drains * (wf_um + DIFFUSION_UM), 2 * sources * (wf_um + DIFFUSION_UM), w)
+
+
+def _instance(name, nodes, device, l_um, wf_um, nf):
+    ad, as_, pd, ps, w = _geometry(wf_um, nf)
+    return (f"x{name} {nodes} sky130_fd_pr__{device} L={l_um:g} W={w:g} nf={nf} ad={ad:g} "
+            f"as={as_:g} pd={pd:g} ps={ps:g} nrd={DIFFUSION_UM / w:g} nrs={DIFFUSION_UM / w:g} "
+            f"sa=0 sb=0 sd=0 mult=1")
+
+
+def _probe(name, device, param):
+    return f"@m.x{name}.msky130_fd_pr__{device}[{param}]"
+
+
+# ---------------------------------------------------------------------------------------------
+# Decks
+
+def dc_deck(device, points):
+    """Deck of one DC sweep per VSB over VGS (inner) and VDS, every grid point on shared nodes."""
+    sign = -1 if device in PMOS else 1
+    lines = [f"gmid dc sweep of {device}",
+             "Vd d 0 0", "Vg g 0 0", "Vb b 0 0"]
+    probes = []
+    for k, (l_um, wf_um) in enumerate(points):
+        lines.append(_instance(f"a{k}", "d g 0 b", device, l_um, wf_um, 1))
+        probes += [_probe(f"a{k}", device, p) for p in PARAMS]
+    vgs_stop, vds_stop = sign * VGS[-1], sign * VDS[-1]
+    vgs_step, vds_step = sign * (VGS[1] - VGS[0]), sign * (VDS[1] - VDS[0])
+    lines += [".control", "set filetype=binary", "save v(g) v(d) " + " ".join(probes)]
+    for j, vsb in enumerate(VSB):
+        lines += [f"alter vb dc = {-sign * vsb:g}",
+                  f"dc vg 0 {vgs_stop:g} {vgs_step:g} vd 0 {vds_stop:g} {vds_step:g}",
+                  f"write dc{j}.raw v(g) v(d) " + " ".join(probes),
+                  "destroy all"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines), probes
+
+
+def noise_deck(device, points):
+    """Deck of one .noise run for each bias of the coarse grid, every grid point in parallel.
+
+    Every drain sits on an ideal source and every source returns through one, whose current a
+    1-ohm transresistance turns into the output, so each device's own contribution to that
+    output is its drain noise current.
+    """
+    sign = -1 if device in PMOS else 1
+    lines = [f"gmid noise sweep of {device}",
+             "Vd d 0 0", "Vg g 0 dc 0 ac 1", "Vb b 0 0", "Vs s 0 0", "Hout out 0 Vs 1"]
+    vectors = []
+    for k, (l_um, wf_um) in enumerate(points):
+        lines.append(_instance(f"a{k}", "d g s b", device, l_um, wf_um, 1))
+        base = f"onoise.m.xa{k}.msky130_fd_pr__{device}"
+        vectors += [base, base + ".1overf"]
+    lines += [".control", "set appendwrite"]
+    for vsb in NOISE_VSB:
+        for vds in NOISE_VDS:
+            for vgs in NOISE_VGS:
+                lines += [f"alter vb dc = {-sign * vsb:g}", f"alter vd dc = {sign * vds:g}",
+                          f"alter vg dc = {sign * vgs:g}",
+                          "noise v(out) vg lin 1 1 1 1",
+                          "wrdata noise.txt " + " ".join(vectors), "destroy all"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines), vectors
+
+
+# ---------------------------------------------------------------------------------------------
+# Reading ngspice output
+
+def read_raw(path):
+    """{vector: array} of a binary ngspice raw file with real data."""
+    blob = Path(path).read_bytes()
+    mark = blob.find(b"Binary:\n")
+    if mark < 0:
+        raise TableError(f"{path}: no binary section")
+    head = blob[:mark].decode("latin-1").splitlines()
+    fields = {}
+    names = []
+    in_vars = False
+    for line in head:
+        if in_vars:
+            parts = line.split()
+            if len(parts) >= 3:
+                names.append(parts[1])
+            continue
+        key, _, value = line.partition(":")
+        fields[key.strip()] = value.strip()
+        if key.strip() == "Variables":
+            in_vars = True
+    if "complex" in fields.get("Flags", ""):
+        raise TableError(f"{path}: complex data where real was expected")
+    count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    if len(names) != count:
+        raise TableError(f"{path}: {len(names)} variable names for {count} variables")
+    data = np.frombuffer(blob, dtype="<f8", offset=mark + len(b"Binary:\n"))
+    if data.size != count * points:
+        raise TableError(f"{path}: {data.size} values for {count} x {points}")
+    data = data.reshape(points, count)
+    # ngspice wraps device probes in i(...) or v(...) by their unit
+    names = [re.sub(r"^[iv]\((@.*)\)$", r"\1", name.lower()) for name in names]
+    return {name: data[:, i] for i, name in enumerate(names)}
+
+
+def _ngspice_version():
+    out = subprocess.run(["ngspice", "-v"], capture_output=True, text=True).stdout
+    match = re.search(r"ngspice-(\S+)", out)
+    return match.group(1) if match else "unknown"
+
+
+# ---------------------------------------------------------------------------------------------
+# Building
+
+def build(device, corner_name, out_dir=BUILD, work_dir=None, sizing_path=SIZING):
+    """Sweep one device at one corner and write OUT_DIR/CORNER/DEVICE.npz; return its path."""
+    spice.corner(corner_name)
+    g = grid(sizing_path)
+    if device not in g:
+        raise TableError(f"unknown device '{device}' (known: {', '.join(g)})")
+    points = [(l, w) for l in g[device]["l_um"] for w in g[device]["wf_um"]]
+    work = Path(work_dir or Path(out_dir) / "work" / corner_name / device)
+    # wrdata appends, so a run left from before would be read twice
+    shutil.rmtree(work, ignore_errors=True)
+    dc_text, _ = dc_deck(device, points)
+    noise_text, vectors = noise_deck(device, points)
+    spice.run(dc_text, work / "dc", corner_name)
+    spice.run(noise_text, work / "noise", corner_name)
+
+    sign = -1 if device in PMOS else 1
+    nl, nw = len(g[device]["l_um"]), len(g[device]["wf_um"])
+    shape = (nl, nw, len(VSB), len(VDS), len(VGS))
+    tables = {p: np.empty(shape) for p in PARAMS}
+    for j in range(len(VSB)):
+        raw = read_raw(work / "dc" / f"dc{j}.raw")
+        vg, vd = sign * raw["v(g)"], sign * raw["v(d)"]
+        if vg.size != len(VGS) * len(VDS):
+            raise TableError(f"dc{j}.raw: {vg.size} points, expected {len(VGS) * len(VDS)}")
+        if (np.abs(vg.reshape(len(VDS), len(VGS)) - VGS[None, :]).max() > 1e-6
+                or np.abs(vd.reshape(len(VDS), len(VGS)) - VDS[:, None]).max() > 1e-6):
+            raise TableError(f"dc{j}.raw: the sweep does not follow the grid")
+        for k in range(len(points)):
+            il, iw = divmod(k, nw)
+            for p in PARAMS:
+                values = raw[_probe(f"a{k}", device, p).lower()].reshape(len(VDS), len(VGS))
+                tables[p][il, iw, j] = np.abs(values) if (device in PMOS and p in MAGNITUDES) else values
+
+    temp_k = spice.corner(corner_name).temp_c + 273.15
+    rows = np.loadtxt(work / "noise" / "noise.txt", ndmin=2)
+    expect = len(NOISE_VSB) * len(NOISE_VDS) * len(NOISE_VGS)
+    if rows.shape != (expect, 2 * len(vectors)):
+        raise TableError(f"noise.txt: shape {rows.shape}, expected ({expect}, {2 * len(vectors)})")
+    values = rows[:, 1::2]
+    nshape = (len(NOISE_VSB), len(NOISE_VDS), len(NOISE_VGS))
+    sid = np.empty((nl, nw) + nshape)
+    sfl = np.empty((nl, nw) + nshape)
+    for k in range(len(points)):
+        il, iw = divmod(k, nw)
+        total = values[:, 2 * k] ** 2
+        flicker = values[:, 2 * k + 1] ** 2
+        sid[il, iw] = (total - flicker).reshape(nshape)
+        sfl[il, iw] = flicker.reshape(nshape)
+
+    out = Path(out_dir) / corner_name
+    out.mkdir(parents=True, exist_ok=True)
+    path = out / f"{device}.npz"
+    c = spice.corner(corner_name)
+    head = {"kit": spice.KIT, "device": device, "corner": corner_name, "process": c.process,
+            "temp_c": c.temp_c, "ngspice": _ngspice_version(), "init": spice.INIT,
+            "generator": "celvo tables (celvo/tables.py)",
+            "grid": {"l_um": g[device]["l_um"], "wf_um": g[device]["wf_um"], "vsb_v": VSB.tolist(),
+                     "vds_v": VDS.tolist(), "vgs_v": VGS.tolist(),
+                     "noise_vsb_v": NOISE_VSB.tolist(), "noise_vds_v": NOISE_VDS.tolist(),
+                     "noise_vgs_v": NOISE_VGS.tolist()}}
+    tmp = path.with_suffix(".tmp.npz")
+    np.savez_compressed(tmp, header=json.dumps(head), sid=sid, sfl=sfl, temp_k=temp_k, **tables)
+    os.replace(tmp, path)
+    return path
+
+
+def build_all(corners=None, devices=None, workers=None, out_dir=BUILD):
+    corners = corners or list(spice.CORNERS)
+    devices = devices or list(BASE_GRID)
+    jobs = [(d, c) for c in corners for d in devices]
+    workers = workers or os.cpu_count() or 1
+    if workers == 1:
+        return [build(d, c, out_dir) for d, c in jobs]
+    from concurrent.futures import ProcessPoolExecutor
+    # the largest jobs first, so that two workers end together
+    jobs.sort(key=lambda job: -len(BASE_GRID[job[0]]["l_um"]) * len(BASE_GRID[job[0]]["wf_um"]))
+    with ProcessPoolExecutor(max_workers=min(workers, len(jobs))) as pool:
+        return list(pool.map(build, *zip(*jobs), [out_dir] * len(jobs)))
+
+
+# ---------------------------------------------------------------------------------------------
+# Looking up
+
+class Table:
+    def __init__(self, device, corner_name, table_dir=None):
+        table_dir = table_dir or BUILD
+        spice.corner(corner_name)
+        if device not in BASE_GRID:
+            raise TableError(f"unknown device '{device}' (known: {', '.join(BASE_GRID)})")
+        path = Path(table_dir) / corner_name / f"{device}.npz"
+        if not path.is_file():
+            raise TableError(f"no table {path} (make builds it)")
+        try:
+            with np.load(path) as data:
+                self.data = {k: data[k] for k in data.files}
+            self.header = json.loads(str(self.data.pop("header")))
+            g = self.header["grid"]
+            self.l_um, self.wf_um = np.array(g["l_um"]), np.array(g["wf_um"])
+            shape = (len(self.l_um), len(self.wf_um), len(VSB), len(VDS), len(VGS))
+            if self.header["device"] != device or self.header["corner"] != corner_name:
+                raise TableError("header names another device or corner")
+            if (g["vgs_v"] != VGS.tolist() or g["vds_v"] != VDS.tolist()
+                    or g["vsb_v"] != VSB.tolist()):
+                raise TableError("bias grid differs from this celvo's")
+            for p in PARAMS:
+                if self.data[p].shape != shape or not np.all(np.isfinite(self.data[p])):
+                    raise TableError(f"{p} has shape {self.data[p].shape} or a value not finite")
+            self.temp_k = float(self.data["temp_k"])
+        except TableError as e:
+            raise TableError(f"{path}: garbled table: {e}") from None
+        except Exception as e:  # a damaged npz raises many kinds of error
+            raise TableError(f"{path}: garbled table: {type(e).__name__}: {e}") from None
+        self.device, self.corner = device, corner_name
+
+    def _index(self, l_um, wf_um):
+        il = np.flatnonzero(np.isclose(self.l_um, l_um, rtol=0, atol=1e-6))
+        iw = np.flatnonzero(np.isclose(self.wf_um, wf_um, rtol=0, atol=1e-6))
+        if not il.size:
+            raise TableError(f"L {l_um:g} um is not a grid length of {self.device} "
+                             f"({', '.join(f'{x:g}' for x in self.l_um)})")
+        if not iw.size:
+            raise TableError(f"finger width {wf_um:g} um is not a grid width of {self.device} "
+                             f"({', '.join(f'{x:g}' for x in self.wf_um)})")
+        return il[0], iw[0]
+
+    @staticmethod
+    def _check_bias(name, value, axis):
+        if not (axis[0] - 1e-9 <= value <= axis[-1] + 1e-9):
+            raise TableError(f"{name} {value:g} V is outside the grid ({axis[0]:g} to {axis[-1]:g} V)")
+
+    def _interp(self, array, vsb, vds, vgs, axes=(VSB, VDS, VGS), method="cubic"):
+        point = (vsb, vds, vgs)
+        if method == "cubic":
+            # a cubic on the 4 x 4 x 4 neighbours: scipy's cubic over the whole grid solves one
+            # spline for all of it on every call
+            index = []
+            for axis, x in zip(axes, point):
+                start = int(np.clip(np.searchsorted(axis, x) - 2, 0, len(axis) - 4))
+                index.append(slice(start, start + 4))
+            axes = tuple(axis[i] for axis, i in zip(axes, index))
+            array = array[tuple(index)]
+        # scipy's cubic solve returns zero for arrays of femtofarad size, so work on a unit scale
+        scale = float(np.abs(array).max()) or 1.0
+        f = RegularGridInterpolator(axes, array / scale, method=method)
+        return float(f([point])[0]) * scale
+
+    def vgs_for_gm_id(self, l_um, wf_um, gm_id, vds, vsb):
+        """VGS on the strong-inversion side of the gm/ID peak where gm/ID equals GM_ID."""
+        il, iw = self._index(l_um, wf_um)
+        self._check_bias("VDS", vds, VDS)
+        self._check_bias("VSB", vsb, VSB)
+        curve = np.array([self._ratio(il, iw, vsb, vds, v) for v in VGS])
+        peak = int(np.nanargmax(curve))
+        if gm_id > curve[peak]:
+            raise TableError(f"gm/ID {gm_id:g} /V is above the peak {curve[peak]:.4g} /V of "
+                             f"{self.device} at L {l_um:g} um")
+        below = np.flatnonzero(curve[peak:] < gm_id)
+        if not below.size:
+            raise TableError(f"gm/ID {gm_id:g} /V is below the grid's lowest on the "
+                             f"strong-inversion side ({curve[-1]:.4g} /V)")
+        hi = peak + below[0]
+        lo = hi - 1
+        return brentq(lambda v: self._ratio(il, iw, vsb, vds, v) - gm_id, VGS[lo], VGS[hi],
+                      xtol=1e-9)
+
+    def _ratio(self, il, iw, vsb, vds, vgs):
+        gm = self._interp(self.data["gm"][il, iw], vsb, vds, vgs)
+        id_a = self._interp(self.data["id"][il, iw], vsb, vds, vgs)
+        return gm / id_a if id_a > 0 else float("nan")
+
+    def lookup(self, l_um, w_um, nf, vds, vsb, vgs=None, gm_id=None):
+        """Figures of a device of total width W_UM in NF fingers at one bias."""
+        if nf < 1 or int(nf) != nf:
+            raise TableError(f"nf {nf} is not a positive whole number")
+        if (vgs is None) == (gm_id is None):
+            raise TableError("give exactly one of VGS and gm/ID")
+        wf_um = w_um / nf
+        il, iw = self._index(l_um, wf_um)
+        self._check_bias("VDS", vds, VDS)
+        self._check_bias("VSB", vsb, VSB)
+        if gm_id is not None:
+            vgs = self.vgs_for_gm_id(l_um, wf_um, gm_id, vds, vsb)
+        self._check_bias("VGS", vgs, VGS)
+        per = {p: self._interp(self.data[p][il, iw], vsb, vds, vgs) for p in PARAMS}
+        noise_axes = (NOISE_VSB, NOISE_VDS, NOISE_VGS)
+        gm_noise = RegularGridInterpolator((VSB, VDS, VGS), self.data["gm"][il, iw])
+        points = np.array(np.meshgrid(*noise_axes, indexing="ij")).reshape(3, -1).T
+        gm_coarse = gm_noise(points).reshape(len(NOISE_VSB), len(NOISE_VDS), len(NOISE_VGS))
+        with np.errstate(divide="ignore", invalid="ignore"):
+            gamma = np.where(gm_coarse > 0, self.data["sid"][il, iw] / (4 * BOLTZMANN * self.temp_k * gm_coarse), 0)
+            kf = np.where(gm_coarse > 0, self.data["sfl"][il, iw] / gm_coarse ** 2, 0)
+        gamma_here = self._interp(gamma, vsb, vds, vgs, noise_axes, method="linear")
+        kf_here = self._interp(kf, vsb, vds, vgs, noise_axes, method="linear")
+
+        out = {
+            "id_a": nf * per["id"],
+            "gm_s": nf * per["gm"],
+            "gds_s": nf * per["gds"],
+            "gmbs_s": nf * per["gmbs"],
+            "vth_v": per["vth"],
+            "vdsat_v": per["vdsat"],
+            "cgg_f": nf * per["cgg"],
+            "cgs_f": -nf * per["cgs"],
+            "cgd_f": -nf * per["cgd"],
+            "cdb_f": -nf * per["cdb"] + (nf + 1) // 2 * per["capbd"],
+            "vgs_v": vgs,
+        }
+        out["gm_id"] = out["gm_s"] / out["id_a"] if out["id_a"] > 0 else float("nan")
+        out["ft_hz"] = out["gm_s"] / (2 * math.pi * out["cgg_f"])
+        out["sid_a2_hz"] = nf * gamma_here * 4 * BOLTZMANN * self.temp_k * per["gm"]
+        out["sfl_1hz_a2_hz"] = nf * kf_here * per["gm"] ** 2
+        for name, value in out.items():
+            if not math.isfinite(value):
+                raise TableError(f"{name} is not finite at this bias (VGS {vgs:g} V)")
+        return out
+
+
+def lookup(device, corner_name, l_um, w_um, nf=1, vds=None, vsb=0.0, vgs=None, gm_id=None,
+           table_dir=None):
+    return Table(device, corner_name, table_dir).lookup(l_um, w_um, nf, vds, vsb, vgs, gm_id)
+
+
+# ---------------------------------------------------------------------------------------------
+# The fixed excerpt that every build is compared with
+
+EXCERPT_PARAMS = ["id", "gm", "gds", "vth", "cgg", "capbd"]
+EXCERPT_BIAS = [(0, 5, 30), (0, 20, 35), (0, 20, 50), (0, 44, 70), (0, 44, 99),
+                (2, 5, 40), (2, 20, 45), (2, 20, 60), (2, 44, 80), (3, 30, 99)]
+EXCERPT_NOISE = [(0, 2, 8), (0, 4, 12), (2, 3, 15)]
+# a changed model moves these far more; two builds of the same model agree to rounding
+EXCERPT_REL = 1e-4
+
+
+def excerpt_rows(table_dir=None, corners=None, devices=None):
+    """Rows (corner, device, quantity, l_um, wf_um, vsb, vds, vgs, value) at fixed grid points."""
+    rows = []
+    for corner_name in corners or list(spice.CORNERS):
+        for device in devices or list(BASE_GRID):
+            t = Table(device, corner_name, table_dir)
+            lengths = sorted({0, len(t.l_um) // 2, len(t.l_um) - 1})
+            for il in lengths:
+                iw = 0
+                for iv, idd, ig in EXCERPT_BIAS:
+                    for p in EXCERPT_PARAMS:
+                        rows.append((corner_name, device, p, t.l_um[il], t.wf_um[iw], VSB[iv],
+                                     VDS[idd], VGS[ig], float(t.data[p][il, iw, iv, idd, ig])))
+                for iv, idd, ig in EXCERPT_NOISE:
+                    for p in ("sid", "sfl"):
+                        rows.append((corner_name, device, p, t.l_um[il], t.wf_um[iw],
+                                     NOISE_VSB[iv], NOISE_VDS[idd], NOISE_VGS[ig],
+                                     float(t.data[p][il, iw, iv, idd, ig])))
+    return rows
+
+
+def excerpt_text(table_dir=None):
+    lines = ["# Generated by `python3 -m celvo excerpt` from the gm/ID tables in build/gmid; "
+             "tests/test_gmid.py compares every build with it.",
+             "corner,device,quantity,l_um,wf_um,vsb_v,vds_v,vgs_v,value"]
+    for row in excerpt_rows(table_dir):
+        lines.append(",".join(str(x) for x in row[:3]) + ","
+                     + ",".join(f"{x:g}" for x in row[3:8]) + f",{row[8]:.9g}")
+    return "\n".join(lines) + "\n"
+
+
+def compare_excerpt(committed, built, rel=EXCERPT_REL):
+    """Differences between two excerpt texts; [] when every value agrees within REL."""
+    def parse(text, where):
+        out = {}
+        for number, line in enumerate(text.splitlines(), 1):
+            if not line or line.startswith("#") or line.startswith("corner,"):
+                continue
+            fields = line.split(",")
+            if len(fields) != 9:
+                raise TableError(f"{where}:{number}: {len(fields)} fields, expected 9")
+            try:
+                out[tuple(fields[:8])] = float(fields[8])
+            except ValueError:
+                raise TableError(f"{where}:{number}: '{fields[8]}' is not a number") from None
+        if not out:
+            raise TableError(f"{where}: no rows")
+        return out
+
+    old, new = parse(committed, "committed excerpt"), parse(built, "built excerpt")
+    diffs = [f"{','.join(k)}: only in the committed excerpt" for k in old if k not in new]
+    diffs += [f"{','.join(k)}: only in the built tables" for k in new if k not in old]
+    for key in old.keys() & new.keys():
+        a, b = old[key], new[key]
+        if abs(a - b) > rel * max(abs(a), abs(b)):
+            diffs.append(f"{','.join(key)}: committed {a:.9g}, built {b:.9g}")
+    return sorted(diffs)

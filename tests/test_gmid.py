@@ -1,0 +1,235 @@
+"""gm/ID tables: the committed excerpt, the ota's devices against lookups, and every refusal."""
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from celvo import cli, spice, tables  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+EXCERPT = CASES / "gmid_excerpt.csv"
+SIZING = json.loads((ROOT / "designs" / "scia" / "sizing.json").read_text())["ota"]["devices"]
+
+
+def need_tables():
+    missing = [f"{c}/{d}" for c in spice.CORNERS for d in tables.BASE_GRID
+               if not (tables.BUILD / c / f"{d}.npz").is_file()]
+    if missing:
+        pytest.fail(f"gm/ID tables not built ({', '.join(missing)}): run make tables")
+
+
+# ---------------------------------------------------------------------------------------------
+# Excerpt
+
+def test_every_build_matches_the_committed_excerpt():
+    need_tables()
+    diffs = tables.compare_excerpt(EXCERPT.read_text(), tables.excerpt_text())
+    assert diffs == [], "\n".join(diffs[:20])
+
+
+def _one_value_changed(factor):
+    lines = EXCERPT.read_text().splitlines()
+    fields = lines[2].split(",")
+    fields[8] = repr(float(fields[8]) * factor)
+    return "\n".join(lines[:2] + [",".join(fields)] + lines[3:]) + "\n"
+
+
+def test_excerpt_compare_limit_in_both_directions():
+    committed = EXCERPT.read_text()
+    rel = tables.EXCERPT_REL
+    for factor in (1 + 0.9 * rel, 1 - 0.9 * rel):
+        assert tables.compare_excerpt(committed, _one_value_changed(factor)) == []
+        assert tables.compare_excerpt(_one_value_changed(factor), committed) == []
+    for factor in (1 + 1.1 * rel, 1 - 1.1 * rel):
+        assert len(tables.compare_excerpt(committed, _one_value_changed(factor))) == 1
+        assert len(tables.compare_excerpt(_one_value_changed(factor), committed)) == 1
+
+
+def test_excerpt_compare_refuses_missing_and_garbled_rows():
+    committed = EXCERPT.read_text()
+    lines = committed.splitlines()
+    dropped = "\n".join(lines[:2] + lines[3:]) + "\n"
+    assert any("only in the committed" in d for d in tables.compare_excerpt(committed, dropped))
+    assert any("only in the built" in d for d in tables.compare_excerpt(dropped, committed))
+    garbled = committed.replace(lines[2], lines[2].rsplit(",", 1)[0] + ",abc")
+    with pytest.raises(tables.TableError, match="not a number"):
+        tables.compare_excerpt(committed, garbled)
+    with pytest.raises(tables.TableError, match="no rows"):
+        tables.compare_excerpt(committed, "# empty\n")
+
+
+# ---------------------------------------------------------------------------------------------
+# The ota's devices at their operating point
+
+@pytest.fixture(scope="module")
+def ota_netlist(tmp_path_factory):
+    out = tmp_path_factory.mktemp("xschem")
+    r = subprocess.run(["bash", str(ROOT / "designs/scia/xschem/netlist.sh"), "ota", str(out)],
+                       capture_output=True, text=True)
+    assert r.returncode == 0, r.stdout + r.stderr
+    return out / "ota.spice"
+
+
+@pytest.mark.parametrize("corner_name", ["tt", "ss_hot"])
+def test_ota_devices_agree_with_lookup(tmp_path, ota_netlist, corner_name):
+    # operating point of the ota_ac circuit at balance (deck designs/scia/explore/ota_op.sp)
+    need_tables()
+    deck = (ROOT / "designs" / "scia" / "explore" / "ota_op.sp").read_text()
+    op = spice.run(deck, tmp_path, corner_name, includes=[ota_netlist])
+    misses = []
+    for name, dev in SIZING.items():
+        tag = name.lower()
+        figures = tables.lookup(dev["type"], corner_name, dev["l_um"], dev["w_um"], dev["nf"],
+                                vds=op[f"{tag}_vds_v"], vsb=op[f"{tag}_vsb_v"],
+                                vgs=op[f"{tag}_vgs_v"])
+        for quantity, key in (("id_a", "id_ua"), ("gm_s", "gm_us")):
+            simulated = op[f"{tag}_{key}"] * 1e-6
+            error = figures[quantity] / simulated - 1
+            if abs(error) > 0.03:
+                misses.append(f"{name} {quantity}: lookup {figures[quantity]:.4g}, "
+                              f"ngspice {simulated:.4g} ({100 * error:+.2f} %)")
+    assert misses == [], "\n".join(misses)
+
+
+def test_sizing_points_are_grid_points():
+    g = tables.grid()
+    for name, dev in SIZING.items():
+        assert dev["l_um"] in g[dev["type"]]["l_um"], name
+        assert round(dev["w_um"] / dev["nf"], 6) in g[dev["type"]]["wf_um"], name
+
+
+# ---------------------------------------------------------------------------------------------
+# Lookups: the gm/ID root and the refusals
+
+def lookup_cli(capsys, *words):
+    rc = cli.main(["lookup", *words])
+    out, err = capsys.readouterr()
+    return rc, out, err
+
+
+def test_lookup_by_gm_id_finds_the_strong_inversion_root(capsys):
+    need_tables()
+    rc, out, err = lookup_cli(capsys, "nfet_01v8", "tt", "--l", "1", "--w", "4", "--gm-id", "10",
+                              "--vds", "0.9", "--vsb", "0")
+    assert rc == 0, err
+    figures = spice.parse_figures(out)
+    assert figures["gm_id"] == pytest.approx(10, rel=1e-4)
+    # the peak lies below this VGS, so a root on the weak side would have less current
+    table = tables.Table("nfet_01v8", "tt")
+    il, iw = table._index(1, 4)
+    peak_vgs = tables.VGS[np.nanargmax([table._ratio(il, iw, 0, 0.9, v) for v in tables.VGS])]
+    assert figures["vgs_v"] > peak_vgs
+
+
+@pytest.mark.parametrize("words, reason", [
+    (["nfet_01v8", "tt", "--l", "0.7", "--w", "4", "--vgs", "0.8"], "not a grid length"),
+    (["nfet_01v8", "tt", "--l", "1", "--w", "3", "--vgs", "0.8"], "not a grid width"),
+    (["nfet_01v8", "tt", "--l", "1", "--w", "8", "--nf", "3", "--vgs", "0.8"], "not a grid width"),
+    (["nfet_01v8", "tt", "--l", "1", "--w", "4", "--vgs", "1.99"], "VGS 1.99 V is outside"),
+    (["nfet_01v8", "tt", "--l", "1", "--w", "4", "--vgs", "-0.01"], "VGS -0.01 V is outside"),
+    (["nfet_01v8", "tt", "--l", "1", "--w", "4", "--gm-id", "60"], "above the peak"),
+    (["nfet_01v8", "tt", "--l", "1", "--w", "4", "--gm-id", "0.5"], "below the grid's lowest"),
+    (["nokit_fet", "tt", "--l", "1", "--w", "4", "--vgs", "0.8"], "unknown device"),
+    (["nfet_01v8", "ss_cold", "--l", "1", "--w", "4", "--vgs", "0.8"], "unknown corner"),
+    (["nfet_01v8", "tt", "--l", "1", "--w", "4", "--nf", "0", "--vgs", "0.8"], "positive whole"),
+])
+def test_lookup_refusals(capsys, words, reason):
+    need_tables()
+    rc, out, err = lookup_cli(capsys, *words, "--vds", "0.9", "--vsb", "0")
+    assert rc == 2
+    assert out == ""
+    assert reason in err and len(err.strip().splitlines()) == 1, err
+
+
+@pytest.mark.parametrize("bias, reason", [(["--vds", "1.99", "--vsb", "0"], "VDS 1.99 V"),
+                                          (["--vds", "0.9", "--vsb", "0.91"], "VSB 0.91 V")])
+def test_lookup_refuses_bias_past_the_grid(capsys, bias, reason):
+    need_tables()
+    rc, out, err = lookup_cli(capsys, "nfet_01v8", "tt", "--l", "1", "--w", "4", "--vgs", "0.8",
+                              *bias)
+    assert (rc, out) == (2, "") and reason in err
+
+
+def test_lookup_at_the_grid_edges_is_allowed(capsys):
+    need_tables()
+    rc, out, err = lookup_cli(capsys, "nfet_01v8", "tt", "--l", "1", "--w", "4", "--vgs", "1.98",
+                              "--vds", "1.98", "--vsb", "0.9")
+    assert rc == 0, err
+
+
+def test_lookup_refuses_a_missing_or_garbled_table(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(tables, "BUILD", tmp_path)
+    words = ["nfet_01v8", "tt", "--l", "1", "--w", "4", "--vgs", "0.8", "--vds", "0.9",
+             "--vsb", "0"]
+    rc, out, err = lookup_cli(capsys, *words)
+    assert (rc, out) == (2, "") and "no table" in err
+    (tmp_path / "tt").mkdir()
+    (tmp_path / "tt" / "nfet_01v8.npz").write_bytes(b"PK\x03\x04 not a table")
+    rc, out, err = lookup_cli(capsys, *words)
+    assert (rc, out) == (2, "") and "garbled table" in err
+
+
+def test_lookup_refuses_a_table_of_another_grid(tmp_path, monkeypatch, capsys):
+    need_tables()
+    with np.load(tables.BUILD / "tt" / "nfet_01v8.npz") as data:
+        content = {k: data[k] for k in data.files}
+    content["gm"] = content["gm"][:, :, :, :, :50]
+    (tmp_path / "tt").mkdir()
+    np.savez(tmp_path / "tt" / "nfet_01v8.npz", **content)
+    monkeypatch.setattr(tables, "BUILD", tmp_path)
+    rc, out, err = lookup_cli(capsys, "nfet_01v8", "tt", "--l", "1", "--w", "4", "--vgs", "0.8",
+                              "--vds", "0.9", "--vsb", "0")
+    assert (rc, out) == (2, "") and "gm has shape" in err
+
+
+# ---------------------------------------------------------------------------------------------
+# The runner
+
+def test_runner_reads_figures_and_refuses_failed_measures(tmp_path):
+    deck = "runner case\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nlet i_ma = -i(v1)*1e3\n" \
+           "echo i_ma = $&i_ma\n.endc\n.end\n"
+    assert spice.run(deck, tmp_path / "good", "tt", expect=["i_ma"]) == {"i_ma": 1.0}
+    with pytest.raises(spice.SpiceError, match="no value for j_ma"):
+        spice.run(deck, tmp_path / "expect", "tt", expect=["j_ma"])
+    broken = deck.replace("echo i_ma = $&i_ma", "meas op nothing find v(b) at=1\necho i_ma = $&nothing")
+    with pytest.raises(spice.SpiceError):
+        spice.run(broken, tmp_path / "broken", "tt")
+
+
+def test_runner_refuses_an_unknown_corner_and_a_missing_kit(tmp_path, monkeypatch):
+    with pytest.raises(spice.SpiceError, match="unknown corner 'nokit_corner'"):
+        spice.run("x\n.end\n", tmp_path, "nokit_corner")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(spice.SpiceError, match="kit library not found"):
+        spice.run("x\n.end\n", tmp_path, "tt")
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(spice.SpiceError, match="PDK_ROOT is not set"):
+        spice.run("x\n.end\n", tmp_path, "tt")
+
+
+def test_figure_lines_without_a_number_fail():
+    assert spice.parse_figures("a_v = 1.5\nnoise       =  2\n") == {"a_v": 1.5}
+    with pytest.raises(spice.SpiceError, match="gbw_mhz has no number"):
+        spice.parse_figures("gbw_mhz =\n")
+    with pytest.raises(spice.SpiceError, match="not finite"):
+        spice.parse_figures("gbw_mhz = nan\n")
+
+
+def test_tables_refuse_a_sizing_device_without_a_table(tmp_path):
+    sizing = {"ota": {"devices": {"M1": {"type": "nfet_g5v0d10v5", "w_um": 4, "l_um": 1, "nf": 1}}}}
+    (tmp_path / "sizing.json").write_text(json.dumps(sizing))
+    with pytest.raises(tables.TableError, match="has no table"):
+        tables.grid(tmp_path / "sizing.json")
+
+
+def test_tables_command_refuses_unknown_names(capsys):
+    assert cli.main(["tables", "--device", "nokit_fet"]) == 2
+    assert "unknown device" in capsys.readouterr().err
+    assert cli.main(["tables", "--corner", "nokit"]) == 2
+    assert "unknown corner" in capsys.readouterr().err
