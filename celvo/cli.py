@@ -27,7 +27,7 @@ def _lookup(args):
     figures = tables.lookup(args.device, args.corner, args.l, args.w, args.nf, args.vds, args.vsb,
                             vgs=args.vgs, gm_id=args.gm_id)
     for name in ["id_a", "gm_s", "gds_s", "gmbs_s", "vth_v", "vdsat_v", "cgg_f", "cgs_f", "cgd_f",
-                 "cdb_f", "gm_id", "ft_hz", "sid_a2_hz", "sfl_1hz_a2_hz", "vgs_v"]:
+                 "cdb_f", "gm_id", "ft_hz", "sid_a2_hz", "sfl_1hz_a2_hz", "sfl_ef", "vgs_v"]:
         print(f"{name} = {figures[name]:.6g}")
 
 

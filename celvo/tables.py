@@ -5,7 +5,9 @@ devices of a type sit side by side on the same gate, drain and bulk nodes, so th
 of one deck gives every one of them. A device of nf fingers is nf such fingers, except for its
 drain junction, which counts once for each drain diffusion, (nf + 1)/2 rounded down.
 Noise densities come from .noise runs on a coarser bias grid, stored as ratios to 4kT*gm and to
-gm**2 so that they can be interpolated smoothly and scaled by the fine gm.
+gm**2 so that they can be interpolated smoothly and scaled by the fine gm. The flicker density
+falls as 1/f**ef with ef below 1 in this kit, so its slope is stored too, from 1 Hz and 1 kHz.
+BSIM4's cgg, cgs and cgd leave the overlap capacitances out; the lookup adds them.
 """
 import json
 import math
@@ -37,12 +39,13 @@ PMOS = {"pfet_01v8"}
 # Bias grids in volts, magnitudes (VSG, VSD, VBS for PMOS)
 VGS = np.round(np.arange(100) * 0.02, 6)
 VDS = np.round(np.arange(45) * 0.045, 6)
-VSB = np.array([0.0, 0.3, 0.6, 0.9])
+VSB = np.round(np.arange(7) * 0.15, 6)
 NOISE_VGS = np.round(np.arange(21) * 0.099, 6)
 NOISE_VDS = np.array([0.0, 0.18, 0.45, 0.9, 1.44, 1.98])
 NOISE_VSB = np.array([0.0, 0.45, 0.9])
 
-PARAMS = ["id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "cdb", "capbd"]
+PARAMS = ["id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "cdb", "capbd",
+          "cgso", "cgdo", "cgbo"]
 # Quantities that are magnitudes for PMOS
 MAGNITUDES = {"id", "vth", "vdsat"}
 # Terminal diffusion of one finger, as the kit's xschem symbols write it
@@ -138,7 +141,7 @@ def noise_deck(device, points):
             for vgs in NOISE_VGS:
                 lines += [f"alter vb dc = {-sign * vsb:g}", f"alter vd dc = {sign * vds:g}",
                           f"alter vg dc = {sign * vgs:g}",
-                          "noise v(out) vg lin 1 1 1 1",
+                          "noise v(out) vg lin 2 1 1k 1", "setplot previous",
                           "wrdata noise.txt " + " ".join(vectors), "destroy all"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines), vectors
@@ -226,18 +229,28 @@ def build(device, corner_name, out_dir=BUILD, work_dir=None, sizing_path=SIZING)
     temp_k = spice.corner(corner_name).temp_c + 273.15
     rows = np.loadtxt(work / "noise" / "noise.txt", ndmin=2)
     expect = len(NOISE_VSB) * len(NOISE_VDS) * len(NOISE_VGS)
+    # wrdata gives one line a frequency, 1 Hz and 1 kHz, for each bias
+    frequencies = 2
+    expect *= frequencies
     if rows.shape != (expect, 2 * len(vectors)):
         raise TableError(f"noise.txt: shape {rows.shape}, expected ({expect}, {2 * len(vectors)})")
-    values = rows[:, 1::2]
+    if not np.allclose(rows[:frequencies, 0], [1, 1000], rtol=1e-6):
+        raise TableError(f"noise.txt: frequencies {rows[:frequencies, 0]}, expected 1 Hz to 1 kHz")
+    values = rows[:, 1::2].reshape(-1, frequencies, len(vectors))
     nshape = (len(NOISE_VSB), len(NOISE_VDS), len(NOISE_VGS))
     sid = np.empty((nl, nw) + nshape)
     sfl = np.empty((nl, nw) + nshape)
+    ef = np.empty((nl, nw) + nshape)
     for k in range(len(points)):
         il, iw = divmod(k, nw)
-        total = values[:, 2 * k] ** 2
-        flicker = values[:, 2 * k + 1] ** 2
+        total = values[:, 0, 2 * k] ** 2
+        flicker = values[:, 0, 2 * k + 1] ** 2
+        flicker_1k = values[:, 1, 2 * k + 1] ** 2
         sid[il, iw] = (total - flicker).reshape(nshape)
         sfl[il, iw] = flicker.reshape(nshape)
+        with np.errstate(divide="ignore", invalid="ignore"):
+            slope = np.where(flicker_1k > 0, np.log10(flicker / flicker_1k) / 3, 1.0)
+        ef[il, iw] = slope.reshape(nshape)
 
     out = Path(out_dir) / corner_name
     out.mkdir(parents=True, exist_ok=True)
@@ -251,7 +264,8 @@ def build(device, corner_name, out_dir=BUILD, work_dir=None, sizing_path=SIZING)
                      "noise_vsb_v": NOISE_VSB.tolist(), "noise_vds_v": NOISE_VDS.tolist(),
                      "noise_vgs_v": NOISE_VGS.tolist()}}
     tmp = path.with_suffix(".tmp.npz")
-    np.savez_compressed(tmp, header=json.dumps(head), sid=sid, sfl=sfl, temp_k=temp_k, **tables)
+    np.savez_compressed(tmp, header=json.dumps(head), sid=sid, sfl=sfl, ef=ef, temp_k=temp_k,
+                        **tables)
     os.replace(tmp, path)
     return path
 
@@ -383,6 +397,7 @@ class Table:
             kf = np.where(gm_coarse > 0, self.data["sfl"][il, iw] / gm_coarse ** 2, 0)
         gamma_here = self._interp(gamma, vsb, vds, vgs, noise_axes, method="linear")
         kf_here = self._interp(kf, vsb, vds, vgs, noise_axes, method="linear")
+        ef_here = self._interp(self.data["ef"][il, iw], vsb, vds, vgs, noise_axes, method="linear")
 
         out = {
             "id_a": nf * per["id"],
@@ -391,9 +406,9 @@ class Table:
             "gmbs_s": nf * per["gmbs"],
             "vth_v": per["vth"],
             "vdsat_v": per["vdsat"],
-            "cgg_f": nf * per["cgg"],
-            "cgs_f": -nf * per["cgs"],
-            "cgd_f": -nf * per["cgd"],
+            "cgg_f": nf * (per["cgg"] + per["cgso"] + per["cgdo"] + per["cgbo"]),
+            "cgs_f": nf * (per["cgso"] - per["cgs"]),
+            "cgd_f": nf * (per["cgdo"] - per["cgd"]),
             "cdb_f": -nf * per["cdb"] + (nf + 1) // 2 * per["capbd"],
             "vgs_v": vgs,
         }
@@ -401,6 +416,7 @@ class Table:
         out["ft_hz"] = out["gm_s"] / (2 * math.pi * out["cgg_f"])
         out["sid_a2_hz"] = nf * gamma_here * 4 * BOLTZMANN * self.temp_k * per["gm"]
         out["sfl_1hz_a2_hz"] = nf * kf_here * per["gm"] ** 2
+        out["sfl_ef"] = ef_here
         for name, value in out.items():
             if not math.isfinite(value):
                 raise TableError(f"{name} is not finite at this bias (VGS {vgs:g} V)")

@@ -11,6 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from celvo import cli, spice, tables  # noqa: E402
+from celvo.schematic import read_subckt  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 EXCERPT = CASES / "gmid_excerpt.csv"
@@ -76,18 +77,35 @@ def ota_netlist(tmp_path_factory):
     return out / "ota.spice"
 
 
+OTA_PINS = "vdd vss ibias inp inn outp outn vcmfb".split()
+
+
+def terminal_deck(netlist):
+    """ota_op.sp with the voltage of every ota net echoed after its first op."""
+    ports, devices = read_subckt(netlist.read_text(), "ota")
+    nets = {n for dev in devices.values() for n in dev.nodes}
+    outside = dict(zip([p.lower() for p in ports], OTA_PINS))
+    probes = {n: outside.get(n.lower(), f"xdut.{n.lower()}") for n in nets}
+    echo = "".join(f"let v_{n.lower()} = v({probe})\necho v_{n.lower()} = $&v_{n.lower()}\n"
+                   for n, probe in sorted(probes.items()))
+    deck = (ROOT / "designs" / "scia" / "explore" / "ota_op.sp").read_text()
+    return deck.replace("\nop\n", "\nop\n" + echo, 1), devices
+
+
 @pytest.mark.parametrize("corner_name", ["tt", "ss_hot"])
 def test_ota_devices_agree_with_lookup(tmp_path, ota_netlist, corner_name):
-    # operating point of the ota_ac circuit at balance (deck designs/scia/explore/ota_op.sp)
+    # Terminal voltages of each device in the ota_ac circuit at balance. The model's own vgs and
+    # vds are taken inside the series resistances and read a few mV short.
     need_tables()
-    deck = (ROOT / "designs" / "scia" / "explore" / "ota_op.sp").read_text()
+    deck, devices = terminal_deck(ota_netlist)
     op = spice.run(deck, tmp_path, corner_name, includes=[ota_netlist])
     misses = []
     for name, dev in SIZING.items():
         tag = name.lower()
+        d, g, s, b = (op[f"v_{n.lower()}"] for n in devices[name].nodes)
+        sign = -1 if dev["type"] in tables.PMOS else 1
         figures = tables.lookup(dev["type"], corner_name, dev["l_um"], dev["w_um"], dev["nf"],
-                                vds=op[f"{tag}_vds_v"], vsb=op[f"{tag}_vsb_v"],
-                                vgs=op[f"{tag}_vgs_v"])
+                                vds=sign * (d - s), vsb=sign * (s - b), vgs=sign * (g - s))
         for quantity, key in (("id_a", "id_ua"), ("gm_s", "gm_us")):
             simulated = op[f"{tag}_{key}"] * 1e-6
             error = figures[quantity] / simulated - 1

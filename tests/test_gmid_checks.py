@@ -1,0 +1,216 @@
+"""gm/ID table figures against separate ngspice runs of the same device at biases off the grid."""
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from celvo import spice, tables  # noqa: E402
+
+NFET = ("nfet_01v8", 1.0, 4.0, 1)
+NFET_FINGERS = ("nfet_01v8", 2.0, 32.0, 8)
+PFET = ("pfet_01v8", 1.0, 12.0, 1)
+
+# VGS, VDS, VSB magnitudes in strong inversion, off the 20 mV VGS and 45 mV VDS grid points
+BIAS = {"nfet_01v8": (0.71, 0.6, 0.0), "pfet_01v8": (1.21, 0.6, 0.2)}
+DELTA_V = 0.005
+FREQUENCY_HZ = 1e6
+PMOS_SOURCE_V = 1.8
+# Threshold criterion of the constant-current run, per square
+I0_A = 100e-9
+VTH_VDS_V = 0.1
+
+
+def device_line(device, l_um, w_um, nf):
+    """Instance on d g s b with the diffusion the kit's xschem symbols give nf fingers."""
+    finger_um = w_um / nf
+    drains, sources = (nf + 1) // 2, (nf + 2) // 2
+    return (f"xm d g s b sky130_fd_pr__{device} L={l_um:g} W={w_um:g} nf={nf} "
+            f"ad={drains * finger_um * 0.29:g} as={sources * finger_um * 0.29:g} "
+            f"pd={2 * drains * (finger_um + 0.29):g} ps={2 * sources * (finger_um + 0.29):g} "
+            f"nrd={0.29 / w_um:g} nrs={0.29 / w_um:g} sa=0 sb=0 sd=0 mult=1")
+
+
+def sign(device):
+    return -1 if device in tables.PMOS else 1
+
+
+def node_voltages(device, vgs_v, vds_v, vsb_v):
+    """Gate, drain and bulk voltages; a PMOS has its source at 1.8 V."""
+    source_v = PMOS_SOURCE_V if device in tables.PMOS else 0.0
+    s = sign(device)
+    return source_v, source_v + s * vgs_v, source_v + s * vds_v, source_v - s * vsb_v
+
+
+def simulate(folder, size, bias, control, expect, extra=()):
+    device = size[0]
+    source_v, gate_v, drain_v, bulk_v = node_voltages(device, *bias)
+    lines = [f"gmid check of {device}",
+             f"Vs s 0 {source_v:g}", f"Vg g 0 dc {gate_v:g} ac 1", f"Vd d 0 {drain_v:g}",
+             f"Vb b 0 {bulk_v:g}", *extra, device_line(*size),
+             ".control", *control, ".endc", ".end"]
+    return spice.run("\n".join(lines), folder, "tt", expect=expect)
+
+
+def drain_current(device):
+    # i(Vd) is -id for an NMOS and +|id| for a PMOS
+    return f"let id_a = {-sign(device)}*i(vd)"
+
+
+def lookup(size, bias):
+    device, l_um, w_um, nf = size
+    vgs_v, vds_v, vsb_v = bias
+    return tables.lookup(device, "tt", l_um, w_um, nf, vds=vds_v, vsb=vsb_v, vgs=vgs_v)
+
+
+def probe(device, name):
+    return f"@m.xm.msky130_fd_pr__{device}[{name}]"
+
+
+# ---------------------------------------------------------------------------------------------
+# Small-signal figures
+
+@pytest.mark.parametrize("size", [NFET, PFET], ids=["nfet", "pfet"])
+def test_gm_gds_against_central_differences(tmp_path, size):
+    # gm = (id(VGS + 5 mV) - id(VGS - 5 mV)) / 10 mV, gds likewise on VDS
+    device = size[0]
+    _, gate_v, drain_v, _ = node_voltages(device, *BIAS[device])
+    step_v = sign(device) * 2 * DELTA_V
+    control = []
+    for name, source, node_v in (("gm_fd", "vg", gate_v), ("gds_fd", "vd", drain_v)):
+        start_v = node_v - step_v / 2
+        control += [f"dc {source} {start_v:g} {start_v + step_v:g} {step_v:g}",
+                    drain_current(device),
+                    f"let {name} = (id_a[1] - id_a[0]) / {2 * DELTA_V:g}",
+                    f"echo {name} = $&{name}"]
+    figures = simulate(tmp_path, size, BIAS[device], control, ["gm_fd", "gds_fd"])
+    table = lookup(size, BIAS[device])
+
+    # The model's own derivatives sit about 0.5 % from the numeric ones, so 2 %
+    assert table["gm_s"] == pytest.approx(figures["gm_fd"], rel=0.02, abs=0)
+    assert table["gds_s"] == pytest.approx(figures["gds_fd"], rel=0.02, abs=0)
+
+
+@pytest.mark.parametrize("size", [NFET, PFET], ids=["nfet", "pfet"])
+def test_cgg_against_ac_gate_current(tmp_path, size):
+    # cgg = |Im i(Vg)| / (2 pi f), gate driven with ac 1, every other node on a DC source
+    device = size[0]
+    control = [f"ac lin 1 {FREQUENCY_HZ:g} {FREQUENCY_HZ:g}",
+               f"let cgg_ac = abs(imag(i(vg))) / (2 * pi * {FREQUENCY_HZ:g})",
+               "echo cgg_ac = $&cgg_ac"]
+    figures = simulate(tmp_path, size, BIAS[device], control, ["cgg_ac"])
+    table = lookup(size, BIAS[device])
+
+    # Interpolation alone is good to 0.1 %, so 2 %. The abs=0 of every approx here is needed
+    # because its default absolute slack of 1e-12 would pass any femtofarad figure.
+    assert table["cgg_f"] == pytest.approx(figures["cgg_ac"], rel=0.02, abs=0)
+
+
+# ---------------------------------------------------------------------------------------------
+# Noise of the one device, its source current through a 1-ohm transresistance
+
+@pytest.fixture(scope="module")
+def noise_figures(tmp_path_factory):
+    device = NFET[0]
+    contribution = f"onoise.m.xm.msky130_fd_pr__{device}.1overf"
+    control = []
+    # The trailing 1 asks for the summary, which holds the device's own 1/f share
+    for tag, frequency_hz in (("low", 1.0), ("high", FREQUENCY_HZ)):
+        control += [f"noise v(out) vg lin 1 {frequency_hz:g} {frequency_hz:g} 1",
+                    f"let total_{tag} = onoise_spectrum^2",
+                    f"echo total_{tag} = $&total_{tag}"]
+    control += [f"let flicker_high = {contribution}^2", "echo flicker_high = $&flicker_high"]
+    names = ["total_low", "total_high", "flicker_high"]
+    folder = tmp_path_factory.mktemp("noise")
+    figures = simulate(folder, NFET, BIAS[device], control, names,
+                       extra=["Hout out 0 Vs 1"])
+    return figures, lookup(NFET, BIAS[device])
+
+
+def test_thermal_noise_against_noise_run(noise_figures):
+    # sid = onoise^2 - (the device's 1/f share)^2 at 1 MHz, onoise in V/sqrt(Hz) over 1 ohm
+    figures, table = noise_figures
+    thermal = figures["total_high"] - figures["flicker_high"]
+
+    # The table scales gamma, interpolated linearly on its coarse noise grid, so 10 %
+    assert table["sid_a2_hz"] == pytest.approx(thermal, rel=0.10, abs=0)
+
+
+def test_flicker_noise_at_1hz_against_noise_run(noise_figures):
+    # sfl at 1 Hz = onoise^2 - sid, the thermal part being 1e-5 of it
+    figures, table = noise_figures
+    flicker = figures["total_low"] - table["sid_a2_hz"]
+
+    # kf = sfl/gm^2 is interpolated linearly on the coarse noise grid, so 10 %
+    assert table["sfl_1hz_a2_hz"] == pytest.approx(flicker, rel=0.10, abs=0)
+
+
+def test_flicker_noise_slope(noise_figures):
+    # onoise^2 at 1 MHz = sid + sfl_1hz / f^ef, the kit's flicker slope ef being under 1
+    figures, table = noise_figures
+    assert 0.5 < table["sfl_ef"] < 1.2
+    expected = table["sid_a2_hz"] + table["sfl_1hz_a2_hz"] / FREQUENCY_HZ ** table["sfl_ef"]
+
+    assert expected == pytest.approx(figures["total_high"], rel=0.10, abs=0)
+
+
+# ---------------------------------------------------------------------------------------------
+# Threshold
+
+def test_vth_against_constant_current_threshold(tmp_path):
+    # VGS at id = I0 W/L from a 1 mV DC sweep at VDS 0.1 V, at VSB 0 and 0.6 V
+    device, l_um, w_um, _ = NFET
+    current_a = I0_A * w_um / l_um
+    lower_vsb_v, upper_vsb_v = 0.0, 0.6
+    control = []
+    for tag, vsb_v in (("lower", lower_vsb_v), ("upper", upper_vsb_v)):
+        control += [f"alter vb dc = {-vsb_v:g}",
+                    "dc vg 0 1.2 0.001",
+                    drain_current(device),
+                    f"meas dc vgs_{tag} when id_a={current_a:g}",
+                    f"echo vgs_{tag} = $&vgs_{tag}"]
+    figures = simulate(tmp_path, NFET, (0.0, VTH_VDS_V, 0.0), control,
+                       ["vgs_lower", "vgs_upper"])
+    lower = lookup(NFET, (figures["vgs_lower"], VTH_VDS_V, lower_vsb_v))["vth_v"]
+    upper = lookup(NFET, (figures["vgs_upper"], VTH_VDS_V, upper_vsb_v))["vth_v"]
+
+    # The constant-current point sits some 50 mV under BSIM4's vth, so 80 mV
+    assert lower == pytest.approx(figures["vgs_lower"], abs=0.08)
+    assert upper == pytest.approx(figures["vgs_upper"], abs=0.08)
+
+    # body effect
+    simulated_rise_v = figures["vgs_upper"] - figures["vgs_lower"]
+    assert simulated_rise_v > 0.05
+    assert upper - lower == pytest.approx(simulated_rise_v, abs=0.025)
+
+
+# ---------------------------------------------------------------------------------------------
+# Drain current
+
+def test_id_of_eight_fingers_against_op(tmp_path):
+    # id of the W = 32 um, nf = 8 device in one op
+    device = NFET_FINGERS[0]
+    bias = BIAS[device]
+    figures = simulate(tmp_path, NFET_FINGERS, bias,
+                       ["op", drain_current(device), "echo id_a = $&id_a"], ["id_a"])
+
+    assert lookup(NFET_FINGERS, bias)["id_a"] == pytest.approx(figures["id_a"], rel=0.01, abs=0)
+
+
+@pytest.mark.parametrize("bias", [
+    # weak inversion, where id grows exponentially with VBS between the 0.15 V steps
+    pytest.param((0.9, 0.6, 0.2), id="weak"),
+    pytest.param(BIAS["pfet_01v8"], id="strong"),
+])
+def test_pfet_id_gm_against_op(tmp_path, bias):
+    # |id| = i(Vd) and gm in one op, source at 1.8 V and the other nodes below it, bulk above
+    device = PFET[0]
+    control = ["op", drain_current(device), f"let gm_s = {probe(device, 'gm')}",
+               "echo id_a = $&id_a", "echo gm_s = $&gm_s"]
+    figures = simulate(tmp_path, PFET, bias, control, ["id_a", "gm_s"])
+    table = lookup(PFET, bias)
+
+    assert figures["id_a"] > 0
+    assert table["id_a"] == pytest.approx(figures["id_a"], rel=0.01, abs=0)
+    assert table["gm_s"] == pytest.approx(figures["gm_s"], rel=0.01, abs=0)
