@@ -4,8 +4,8 @@ Each device type has one table a corner, swept at every (L, finger width) of its
 devices of a type sit side by side on the same gate, drain and bulk nodes, so that one DC sweep
 of one deck gives every one of them. A device of nf fingers is nf such fingers, except for its
 drain junction, which counts once for each drain diffusion, (nf + 1)/2 rounded down.
-Noise densities come from .noise runs on a coarser bias grid, stored as ratios to 4kT*gm and to
-gm**2 so that they can be interpolated smoothly and scaled by the fine gm. The flicker density
+Noise densities come from .noise runs on a coarser bias grid. A lookup interpolates them as
+ratios to 4kT*gm and to gm**2, which vary smoothly, and scales those by the fine gm. The flicker density
 falls as 1/f**ef with ef below 1 in this kit, so its slope is stored too, from 1 Hz and 1 kHz.
 BSIM4's cgg, cgs and cgd leave the overlap capacitances out; the lookup adds them.
 """
@@ -356,16 +356,18 @@ class Table:
         self._check_bias("VDS", vds, VDS)
         self._check_bias("VSB", vsb, VSB)
         curve = np.array([self._ratio(il, iw, vsb, vds, v) for v in VGS])
-        peak = int(np.nanargmax(curve))
-        if gm_id > curve[peak]:
-            raise TableError(f"gm/ID {gm_id:g} /V is above the peak {curve[peak]:.4g} /V of "
+        peak = float(np.nanmax(curve))
+        if gm_id > peak:
+            raise TableError(f"gm/ID {gm_id:g} /V is above the peak {peak:.4g} /V of "
                              f"{self.device} at L {l_um:g} um")
-        below = np.flatnonzero(curve[peak:] < gm_id)
-        if not below.size:
+        # gm/ID of short PMOS is not monotonic in weak inversion, so the root is the crossing
+        # of highest VGS, never the first one after the peak
+        falls = np.flatnonzero((curve[:-1] >= gm_id) & (curve[1:] < gm_id))
+        if not falls.size:
             raise TableError(f"gm/ID {gm_id:g} /V is below the grid's lowest on the "
-                             f"strong-inversion side ({curve[-1]:.4g} /V)")
-        hi = peak + below[0]
-        lo = hi - 1
+                             f"strong-inversion side ({np.nanmin(curve):.4g} /V)")
+        lo = falls[-1]
+        hi = lo + 1
         return brentq(lambda v: self._ratio(il, iw, vsb, vds, v) - gm_id, VGS[lo], VGS[hi],
                       xtol=1e-9)
 
@@ -431,7 +433,7 @@ def lookup(device, corner_name, l_um, w_um, nf=1, vds=None, vsb=0.0, vgs=None, g
 # ---------------------------------------------------------------------------------------------
 # The fixed excerpt that every build is compared with
 
-EXCERPT_PARAMS = ["id", "gm", "gds", "vth", "cgg", "capbd"]
+EXCERPT_PARAMS = ["id", "gm", "gds", "vth", "cgg", "capbd", "cgso", "cgdo"]
 EXCERPT_BIAS = [(0, 5, 30), (0, 20, 35), (0, 20, 50), (0, 44, 70), (0, 44, 99),
                 (2, 5, 40), (2, 20, 45), (2, 20, 60), (2, 44, 80), (3, 30, 99)]
 EXCERPT_NOISE = [(0, 2, 8), (0, 4, 12), (2, 3, 15)]
@@ -453,7 +455,7 @@ def excerpt_rows(table_dir=None, corners=None, devices=None):
                         rows.append((corner_name, device, p, t.l_um[il], t.wf_um[iw], VSB[iv],
                                      VDS[idd], VGS[ig], float(t.data[p][il, iw, iv, idd, ig])))
                 for iv, idd, ig in EXCERPT_NOISE:
-                    for p in ("sid", "sfl"):
+                    for p in ("sid", "sfl", "ef"):
                         rows.append((corner_name, device, p, t.l_um[il], t.wf_um[iw],
                                      NOISE_VSB[iv], NOISE_VDS[idd], NOISE_VGS[ig],
                                      float(t.data[p][il, iw, iv, idd, ig])))

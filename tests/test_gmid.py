@@ -145,6 +145,19 @@ def test_lookup_by_gm_id_finds_the_strong_inversion_root(capsys):
     assert figures["vgs_v"] > peak_vgs
 
 
+def test_gm_id_root_of_a_curve_with_three_crossings():
+    # pfet_01v8 at L 0.15 um falls, rises and falls again in weak inversion at tt
+    need_tables()
+    table = tables.Table("pfet_01v8", "tt")
+    il, iw = table._index(0.15, 2.5)
+    curve = np.array([table._ratio(il, iw, 0, 0.9, v) for v in tables.VGS])
+    falls = np.flatnonzero((curve[:-1] >= 14.5) & (curve[1:] < 14.5))
+    assert len(falls) >= 2, "the case no longer has several crossings"
+    vgs = table.vgs_for_gm_id(0.15, 2.5, 14.5, 0.9, 0)
+    assert vgs > tables.VGS[falls[-1]] and vgs > tables.VGS[falls[0] + 1]
+    assert table._ratio(il, iw, 0, 0.9, vgs) == pytest.approx(14.5, rel=1e-6)
+
+
 @pytest.mark.parametrize("words, reason", [
     (["nfet_01v8", "tt", "--l", "0.7", "--w", "4", "--vgs", "0.8"], "not a grid length"),
     (["nfet_01v8", "tt", "--l", "1", "--w", "3", "--vgs", "0.8"], "not a grid width"),
