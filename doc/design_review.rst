@@ -148,10 +148,12 @@ holds their whole table.
        40.2 µA at ``tt``, L = 1 µm, VGS 0.7 V, VDS 0.3 V, so a table swept at one finger width
        misses gm and current by up to 10 %.
      - serious
-     - The tables are swept under the kit's init at the finger widths the design draws and are
-       looked up by finger width.
-     - Not built yet. The test that each ``ota`` device's current at its operating point agrees
-       with ``celvo lookup`` within 3 % comes with the tables, pending as ``celvo:tables``.
+     - The tables are swept under the kit's init at every finger width the design draws, and
+       ``celvo lookup`` takes the total width and the finger count.
+     - ``tests/test_gmid.py``, each ``ota`` device at the terminal voltages of the ``ota_ac``
+       circuit against ``celvo lookup``, within 3 %. Worst at ``tt`` id −0.09 % (M5), gm
+       +0.09 % (M6). Worst at ``ss_hot`` id −1.67 % (M7), gm −1.33 % (M8). Tables of commit
+       97ef16e. Closed.
    * - R4-1
      - The corrected noise sum left out the input referral (C1 + Cp)/C1, so it read 138 µV where
        the block reads about 152–164 µV at ``ss_hot``.
@@ -172,14 +174,18 @@ holds their whole table.
        predictions would refuse or extrapolate.
      - serious
      - The whole table build runs in CI, and every device type, length and finger width of
-       ``sizing.json`` is a grid point.
-     - Not built yet, pending as ``celvo:tables``.
+       ``sizing.json`` is added to the grid.
+     - ``make`` builds all nine tables, 95.6 s on 2 cores (``doc/budget.md``).
+       ``tests/test_gmid.py`` checks that every point of ``sizing.json`` is a grid point.
+       Closed.
    * - R4-4
      - The commands could not name a finger count, and MTAIL's current differs by 11 % between
        8 fingers and one.
      - serious
      - ``celvo lookup`` and ``celvo switch`` take ``--nf`` with W the total width.
-     - Not built yet, pending as ``celvo:tables`` and ``celvo:equations``.
+     - ``celvo lookup`` takes ``--nf``. ``tests/test_gmid_checks.py`` compares W = 32 µm in 8
+       fingers with an ``op`` of the same device (within 1 %, agreement 0.00 %).
+       ``celvo switch`` is not built yet, pending as ``celvo:equations``.
    * - R4-5
      - Unmet stretch rows on the open list would hold back a release although they gate
        nothing.

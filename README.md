@@ -8,19 +8,20 @@ after the reference design of *High Precision Analog Circuits Using MOS VLSI Tec
 
 So far the cell `ota` stands: a fully differential folded cascode with its CMFB control on a pin,
 drawn as an xschem schematic and a Magic layout built from `designs/scia/sizing.json`, and signed
-off after extraction at the specification's three corners. Its datasheet is `doc/ota.md`. Every
-part still missing is a row of `signoff/pending`.
+off after extraction at the specification's three corners. Its datasheet is `doc/ota.md`. The
+gm/ID tables that celvo sizes from are built by `make` and read by `python3 -m celvo lookup`
+(`doc/gmid.md`). Every part still missing is a row of `signoff/pending`.
 
 ## Set up and run
 
 The machine needs sky130A under `$PDK_ROOT` and xschem, Magic, Netgen, ngspice 45 and `signoff`
 on PATH.
 
-    make          # every netlist (xschem) and layout (Magic) from source, into build/
+    make          # gm/ID tables (ngspice), netlists (xschem) and layouts (Magic), into build/
     make test     # make, pytest, `signoff run signoff/scia.toml` whole, then signoff/pending
 
-`make test` installs pytest with pip when this python3 lacks it, and `.ci/run` calls it after
-the same install. A missing tool or kit file stops `make` with a message that names it.
+`make` installs numpy, scipy, matplotlib and pytest with pip when this python3 lacks them, and
+`.ci/run` calls `make test` after the same install. A missing tool or kit file stops `make` with a message that names it.
 
 Two more targets are for design work and never run in CI. `make explore` runs the ota's
 schematic-level decks at the three corners and writes their tables to `build/explore/`.

@@ -27,6 +27,21 @@ The whole `signoff run signoff/scia.toml` of the `ota` (both DRC decks, LVS, ext
 benches at three corners side by side) took 4.6 s of wall time on the same machine. `.ci/run`
 prints the minutes of each of its stages.
 
+## The gm/ID tables
+
+`make` builds the nine tables (three device types at three corners) on every landing, so the
+build must fit 3 minutes on 2 cores. Each table is one ngspice deck of DC sweeps and one of
+`.noise` runs, and the decks run side by side in a pool of workers.
+
+| command | cores | wall time |
+|---|---|---|
+| `python3 -m celvo tables` (8 workers) | 8 | 28–32 s |
+| `build_all(workers=2)` under `taskset -c 6,7` | 2 | 95.6 s |
+| `build_all(workers=1)` under `taskset -c 7` | 1 | 165.6 s |
+
+Runs at commit 97ef16e on the same machine, with other work on the remaining cores. The
+2-core build leaves about 85 s of the 3 minutes.
+
 ## What this means for the scia benches
 
 The 18-device `ota` costs at most about 0.5 ms of one core per time step (at least 20,000 steps
