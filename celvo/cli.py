@@ -3,6 +3,7 @@ import argparse
 import sys
 
 from celvo import report, spice, tables
+from celvo.equations import switch as switch_equations
 
 
 class _Parser(argparse.ArgumentParser):
@@ -28,6 +29,14 @@ def _lookup(args):
                             vgs=args.vgs, gm_id=args.gm_id)
     for name in ["id_a", "gm_s", "gds_s", "gmbs_s", "vth_v", "vdsat_v", "cgg_f", "cgs_f", "cgd_f",
                  "cdb_f", "gm_id", "ft_hz", "sid_a2_hz", "sfl_1hz_a2_hz", "sfl_ef", "vgs_v"]:
+        print(f"{name} = {figures[name]:.6g}")
+
+
+def _switch(args):
+    figures = switch_equations.switch(args.device, args.corner, args.w, args.l, args.vin, args.ch,
+                                      nf=args.nf, vck_v=args.vck)
+    for name in ["ron_ohm", "ktc_uv", "q_channel_c", "dv_injection_v", "dv_feedthrough_v",
+                 "dv_step_v", "w_dummy_um", "l_dummy_um", "overdrive_v"]:
         print(f"{name} = {figures[name]:.6g}")
 
 
@@ -62,6 +71,17 @@ def main(argv=None):
     p.add_argument("--vsb", type=float, required=True)
     p.set_defaults(run=_lookup)
 
+    p = sub.add_parser("switch", help="on-resistance, kT/C and the turn-off step of a switch")
+    p.add_argument("--device", required=True, choices=sorted(switch_equations.HALVES))
+    p.add_argument("--corner", required=True)
+    p.add_argument("--w", type=float, required=True, metavar="W_UM")
+    p.add_argument("--l", type=float, required=True, metavar="L_UM")
+    p.add_argument("--nf", type=int, default=1)
+    p.add_argument("--vin", type=float, required=True, metavar="V")
+    p.add_argument("--ch", type=float, required=True, metavar="C_F")
+    p.add_argument("--vck", type=float, default=None, metavar="V")
+    p.set_defaults(run=_switch)
+
     p = sub.add_parser("excerpt", help="print the fixed excerpt of the built tables")
     p.set_defaults(run=_excerpt)
 
@@ -72,7 +92,8 @@ def main(argv=None):
     try:
         args = parser.parse_args(argv)
         return args.run(args) or 0
-    except (tables.TableError, spice.SpiceError, report.ReportError) as e:
+    except (tables.TableError, spice.SpiceError, report.ReportError,
+            switch_equations.SwitchError) as e:
         print(f"celvo: {e}", file=sys.stderr)
         return 2
     except SystemExit as e:

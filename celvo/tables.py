@@ -36,13 +36,14 @@ BASE_GRID = {
 }
 PMOS = {"pfet_01v8"}
 
-# Bias grids in volts, magnitudes (VSG, VSD, VBS for PMOS)
+# Bias grids in volts, magnitudes (VSG, VSD, VBS for PMOS). VSB reaches 1.35 V for switches
+# near mid-rail and the bulk of a PMOS switch at VDD.
 VGS = np.round(np.arange(100) * 0.02, 6)
 VDS = np.round(np.arange(45) * 0.045, 6)
-VSB = np.round(np.arange(7) * 0.15, 6)
+VSB = np.round(np.arange(10) * 0.15, 6)
 NOISE_VGS = np.round(np.arange(21) * 0.099, 6)
 NOISE_VDS = np.array([0.0, 0.18, 0.45, 0.9, 1.44, 1.98])
-NOISE_VSB = np.array([0.0, 0.45, 0.9])
+NOISE_VSB = np.array([0.0, 0.45, 0.9, 1.35])
 
 PARAMS = ["id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "cdb", "capbd",
           "cgso", "cgdo", "cgbo"]
@@ -376,31 +377,15 @@ class Table:
         id_a = self._interp(self.data["id"][il, iw], vsb, vds, vgs)
         return gm / id_a if id_a > 0 else float("nan")
 
-    def lookup(self, l_um, w_um, nf, vds, vsb, vgs=None, gm_id=None):
-        """Figures of a device of total width W_UM in NF fingers at one bias."""
+    def small_signal(self, l_um, w_um, nf, vds, vsb, vgs):
+        """Currents, conductances and capacitances of W_UM in NF fingers at one bias."""
         if nf < 1 or int(nf) != nf:
             raise TableError(f"nf {nf} is not a positive whole number")
-        if (vgs is None) == (gm_id is None):
-            raise TableError("give exactly one of VGS and gm/ID")
-        wf_um = w_um / nf
-        il, iw = self._index(l_um, wf_um)
+        il, iw = self._index(l_um, w_um / nf)
         self._check_bias("VDS", vds, VDS)
         self._check_bias("VSB", vsb, VSB)
-        if gm_id is not None:
-            vgs = self.vgs_for_gm_id(l_um, wf_um, gm_id, vds, vsb)
         self._check_bias("VGS", vgs, VGS)
         per = {p: self._interp(self.data[p][il, iw], vsb, vds, vgs) for p in PARAMS}
-        noise_axes = (NOISE_VSB, NOISE_VDS, NOISE_VGS)
-        gm_noise = RegularGridInterpolator((VSB, VDS, VGS), self.data["gm"][il, iw])
-        points = np.array(np.meshgrid(*noise_axes, indexing="ij")).reshape(3, -1).T
-        gm_coarse = gm_noise(points).reshape(len(NOISE_VSB), len(NOISE_VDS), len(NOISE_VGS))
-        with np.errstate(divide="ignore", invalid="ignore"):
-            gamma = np.where(gm_coarse > 0, self.data["sid"][il, iw] / (4 * BOLTZMANN * self.temp_k * gm_coarse), 0)
-            kf = np.where(gm_coarse > 0, self.data["sfl"][il, iw] / gm_coarse ** 2, 0)
-        gamma_here = self._interp(gamma, vsb, vds, vgs, noise_axes, method="linear")
-        kf_here = self._interp(kf, vsb, vds, vgs, noise_axes, method="linear")
-        ef_here = self._interp(self.data["ef"][il, iw], vsb, vds, vgs, noise_axes, method="linear")
-
         out = {
             "id_a": nf * per["id"],
             "gm_s": nf * per["gm"],
@@ -409,21 +394,51 @@ class Table:
             "vth_v": per["vth"],
             "vdsat_v": per["vdsat"],
             "cgg_f": nf * (per["cgg"] + per["cgso"] + per["cgdo"] + per["cgbo"]),
+            "cgg_intrinsic_f": nf * per["cgg"],
             "cgs_f": nf * (per["cgso"] - per["cgs"]),
             "cgd_f": nf * (per["cgdo"] - per["cgd"]),
             "cdb_f": -nf * per["cdb"] + (nf + 1) // 2 * per["capbd"],
             "vgs_v": vgs,
         }
-        out["gm_id"] = out["gm_s"] / out["id_a"] if out["id_a"] > 0 else float("nan")
-        out["ft_hz"] = out["gm_s"] / (2 * math.pi * out["cgg_f"])
-        out["sid_a2_hz"] = nf * gamma_here * 4 * BOLTZMANN * self.temp_k * per["gm"]
-        out["sfl_1hz_a2_hz"] = nf * kf_here * per["gm"] ** 2
-        out["sfl_ef"] = ef_here
         for name, value in out.items():
             if not math.isfinite(value):
                 raise TableError(f"{name} is not finite at this bias (VGS {vgs:g} V)")
         return out
 
+    def lookup(self, l_um, w_um, nf, vds, vsb, vgs=None, gm_id=None):
+        """Figures of a device of total width W_UM in NF fingers at one bias, noise included."""
+        if nf < 1 or int(nf) != nf:
+            raise TableError(f"nf {nf} is not a positive whole number")
+        if (vgs is None) == (gm_id is None):
+            raise TableError("give exactly one of VGS and gm/ID")
+        wf_um = w_um / nf
+        il, iw = self._index(l_um, wf_um)
+        if gm_id is not None:
+            vgs = self.vgs_for_gm_id(l_um, wf_um, gm_id, vds, vsb)
+        out = self.small_signal(l_um, w_um, nf, vds, vsb, vgs)
+        gm_finger = out["gm_s"] / nf
+
+        noise_axes = (NOISE_VSB, NOISE_VDS, NOISE_VGS)
+        gm_noise = RegularGridInterpolator((VSB, VDS, VGS), self.data["gm"][il, iw])
+        points = np.array(np.meshgrid(*noise_axes, indexing="ij")).reshape(3, -1).T
+        gm_coarse = gm_noise(points).reshape(len(NOISE_VSB), len(NOISE_VDS), len(NOISE_VGS))
+        thermal = 4 * BOLTZMANN * self.temp_k
+        with np.errstate(divide="ignore", invalid="ignore"):
+            gamma = np.where(gm_coarse > 0, self.data["sid"][il, iw] / (thermal * gm_coarse), 0)
+            kf = np.where(gm_coarse > 0, self.data["sfl"][il, iw] / gm_coarse ** 2, 0)
+        gamma_here = self._interp(gamma, vsb, vds, vgs, noise_axes, method="linear")
+        kf_here = self._interp(kf, vsb, vds, vgs, noise_axes, method="linear")
+        ef_here = self._interp(self.data["ef"][il, iw], vsb, vds, vgs, noise_axes, method="linear")
+
+        out["gm_id"] = out["gm_s"] / out["id_a"] if out["id_a"] > 0 else float("nan")
+        out["ft_hz"] = out["gm_s"] / (2 * math.pi * out["cgg_f"])
+        out["sid_a2_hz"] = nf * gamma_here * thermal * gm_finger
+        out["sfl_1hz_a2_hz"] = nf * kf_here * gm_finger ** 2
+        out["sfl_ef"] = ef_here
+        for name, value in out.items():
+            if not math.isfinite(value):
+                raise TableError(f"{name} is not finite at this bias (VGS {vgs:g} V)")
+        return out
 
 def lookup(device, corner_name, l_um, w_um, nf=1, vds=None, vsb=0.0, vgs=None, gm_id=None,
            table_dir=None):

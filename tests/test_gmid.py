@@ -179,7 +179,7 @@ def test_lookup_refusals(capsys, words, reason):
 
 
 @pytest.mark.parametrize("bias, reason", [(["--vds", "1.99", "--vsb", "0"], "VDS 1.99 V"),
-                                          (["--vds", "0.9", "--vsb", "0.91"], "VSB 0.91 V")])
+                                          (["--vds", "0.9", "--vsb", "1.36"], "VSB 1.36 V")])
 def test_lookup_refuses_bias_past_the_grid(capsys, bias, reason):
     need_tables()
     rc, out, err = lookup_cli(capsys, "nfet_01v8", "tt", "--l", "1", "--w", "4", "--vgs", "0.8",
@@ -190,7 +190,7 @@ def test_lookup_refuses_bias_past_the_grid(capsys, bias, reason):
 def test_lookup_at_the_grid_edges_is_allowed(capsys):
     need_tables()
     rc, out, err = lookup_cli(capsys, "nfet_01v8", "tt", "--l", "1", "--w", "4", "--vgs", "1.98",
-                              "--vds", "1.98", "--vsb", "0.9")
+                              "--vds", "1.98", "--vsb", "1.35")
     assert rc == 0, err
 
 
