@@ -36,7 +36,7 @@ def _switch(args):
     figures = switch_equations.switch(args.device, args.corner, args.w, args.l, args.vin, args.ch,
                                       nf=args.nf, vck_v=args.vck)
     for name in ["ron_ohm", "ktc_uv", "q_channel_c", "dv_injection_v", "dv_feedthrough_v",
-                 "dv_step_v", "w_dummy_um", "l_dummy_um", "overdrive_v"]:
+                 "dv_step_v", "w_dummy_um", "l_dummy_um", "overdrive_v", "q_square_law_c"]:
         print(f"{name} = {figures[name]:.6g}")
 
 
@@ -48,7 +48,24 @@ def _report(args):
     return report.main(args.words)
 
 
+def _join_negative_values(argv):
+    """'--ch -1e-12' as '--ch=-1e-12': argparse takes an exponent form for an option name."""
+    out = []
+    for word in argv:
+        if out and out[-1].startswith("--") and "=" not in out[-1] and word.startswith("-"):
+            try:
+                float(word)
+            except ValueError:
+                pass
+            else:
+                out[-1] = f"{out[-1]}={word}"
+                continue
+        out.append(word)
+    return out
+
+
 def main(argv=None):
+    argv = _join_negative_values(sys.argv[1:] if argv is None else list(argv))
     parser = _Parser(prog="celvo")
     sub = parser.add_subparsers(dest="command", required=True, parser_class=_Parser)
 

@@ -46,7 +46,7 @@ NOISE_VDS = np.array([0.0, 0.18, 0.45, 0.9, 1.44, 1.98])
 NOISE_VSB = np.array([0.0, 0.45, 0.9, 1.35])
 
 PARAMS = ["id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "cdb", "capbd",
-          "cgso", "cgdo", "cgbo"]
+          "cgso", "cgdo", "cgbo", "qd", "qs"]
 # Quantities that are magnitudes for PMOS
 MAGNITUDES = {"id", "vth", "vdsat"}
 # Terminal diffusion of one finger, as the kit's xschem symbols write it
@@ -212,7 +212,7 @@ def build(device, corner_name, out_dir=BUILD, work_dir=None, sizing_path=SIZING)
     sign = -1 if device in PMOS else 1
     nl, nw = len(g[device]["l_um"]), len(g[device]["wf_um"])
     shape = (nl, nw, len(VSB), len(VDS), len(VGS))
-    tables = {p: np.empty(shape) for p in PARAMS}
+    tables = {p: np.empty(shape) for p in PARAMS + ["qch"]}
     for j in range(len(VSB)):
         raw = read_raw(work / "dc" / f"dc{j}.raw")
         vg, vd = sign * raw["v(g)"], sign * raw["v(d)"]
@@ -226,6 +226,8 @@ def build(device, corner_name, out_dir=BUILD, work_dir=None, sizing_path=SIZING)
             for p in PARAMS:
                 values = raw[_probe(f"a{k}", device, p).lower()].reshape(len(VDS), len(VGS))
                 tables[p][il, iw, j] = np.abs(values) if (device in PMOS and p in MAGNITUDES) else values
+            # mobile charge of the channel, shared between drain and source
+            tables["qch"][il, iw, j] = np.abs(tables["qd"][il, iw, j] + tables["qs"][il, iw, j])
 
     temp_k = spice.corner(corner_name).temp_c + 273.15
     rows = np.loadtxt(work / "noise" / "noise.txt", ndmin=2)
@@ -309,7 +311,7 @@ class Table:
             if (g["vgs_v"] != VGS.tolist() or g["vds_v"] != VDS.tolist()
                     or g["vsb_v"] != VSB.tolist()):
                 raise TableError("bias grid differs from this celvo's")
-            for p in PARAMS:
+            for p in PARAMS + ["qch"]:
                 if self.data[p].shape != shape or not np.all(np.isfinite(self.data[p])):
                     raise TableError(f"{p} has shape {self.data[p].shape} or a value not finite")
             self.temp_k = float(self.data["temp_k"])
@@ -385,7 +387,7 @@ class Table:
         self._check_bias("VDS", vds, VDS)
         self._check_bias("VSB", vsb, VSB)
         self._check_bias("VGS", vgs, VGS)
-        per = {p: self._interp(self.data[p][il, iw], vsb, vds, vgs) for p in PARAMS}
+        per = {p: self._interp(self.data[p][il, iw], vsb, vds, vgs) for p in PARAMS + ["qch"]}
         out = {
             "id_a": nf * per["id"],
             "gm_s": nf * per["gm"],
@@ -398,12 +400,22 @@ class Table:
             "cgs_f": nf * (per["cgso"] - per["cgs"]),
             "cgd_f": nf * (per["cgdo"] - per["cgd"]),
             "cdb_f": -nf * per["cdb"] + (nf + 1) // 2 * per["capbd"],
+            "qch_c": nf * per["qch"],
             "vgs_v": vgs,
         }
         for name, value in out.items():
             if not math.isfinite(value):
                 raise TableError(f"{name} is not finite at this bias (VGS {vgs:g} V)")
         return out
+
+    def channel_conductance(self, l_um, w_um, nf, vsb, vgs, dv=0.005):
+        """Slope of the terminal current at VDS = 0, drain and source resistances included."""
+        il, iw = self._index(l_um, w_um / nf)
+        self._check_bias("VSB", vsb, VSB)
+        self._check_bias("VGS", vgs, VGS)
+        current = self.data["id"][il, iw]
+        rise = self._interp(current, vsb, dv, vgs) - self._interp(current, vsb, 0.0, vgs)
+        return nf * rise / dv
 
     def lookup(self, l_um, w_um, nf, vds, vsb, vgs=None, gm_id=None):
         """Figures of a device of total width W_UM in NF fingers at one bias, noise included."""
@@ -448,7 +460,7 @@ def lookup(device, corner_name, l_um, w_um, nf=1, vds=None, vsb=0.0, vgs=None, g
 # ---------------------------------------------------------------------------------------------
 # The fixed excerpt that every build is compared with
 
-EXCERPT_PARAMS = ["id", "gm", "gds", "vth", "cgg", "capbd", "cgso", "cgdo"]
+EXCERPT_PARAMS = ["id", "gm", "gds", "vth", "cgg", "capbd", "cgso", "cgdo", "qch"]
 EXCERPT_BIAS = [(0, 5, 30), (0, 20, 35), (0, 20, 50), (0, 44, 70), (0, 44, 99),
                 (2, 5, 40), (2, 20, 45), (2, 20, 60), (2, 44, 80), (3, 30, 99)]
 EXCERPT_NOISE = [(0, 2, 8), (0, 4, 12), (2, 3, 15)]

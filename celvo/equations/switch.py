@@ -7,6 +7,12 @@ Technology*, sections 3.2 (turn-off of a switch) and 3.5 (kT/C noise).
 
 Signs follow the hold node. An NMOS releases electrons and its gate falls, so both its steps are
 negative; a PMOS gives the mirror image.
+
+The lecture's channel charge W*L*Cox*(VDD - Vin - VTH) counts no charge at or below VTH, while a
+switch near mid-rail works close to it. We therefore take the channel charge from the model's own
+drain and source charges at the switch's bias, and keep the square law beside it for the study.
+The on-resistance is the slope of the terminal current at VDS = 0, which holds the drain and
+source resistances that the model's gds leaves out.
 """
 import math
 from dataclasses import dataclass
@@ -29,8 +35,9 @@ class Half:
     vsb_v: float
     vth_v: float
     overdrive_v: float
-    gds_s: float
+    conductance_s: float
     q_channel_c: float
+    q_square_law_c: float
     cov_f: float
 
 
@@ -43,15 +50,17 @@ def _half(device, corner_name, w_um, l_um, nf, vin_v, vck_v, table_dir=None):
         vgs_v, vsb_v = vin_v - (vdd_v - vck_v), vdd_v - vin_v
     else:
         vgs_v, vsb_v = vck_v - vin_v, vin_v
-    on = table.small_signal(l_um, w_um, nf, 0.0, vsb_v, max(vgs_v, 0.0))
+    vgs_v = max(vgs_v, 0.0)
+    on = table.small_signal(l_um, w_um, nf, 0.0, vsb_v, vgs_v)
     overdrive_v = vgs_v - on["vth_v"]
-    # Q_ch = W L Cox (VGS - VTH), with W L Cox the intrinsic gate capacitance when on, which
-    # carries the effective length and width
-    q_channel_c = on["cgg_intrinsic_f"] * overdrive_v if overdrive_v > 0 else 0.0
+    is_on = overdrive_v > 0
+    # square law, W L Cox read as the intrinsic gate capacitance when on
+    q_square_law_c = on["cgg_intrinsic_f"] * overdrive_v if is_on else 0.0
+    conductance_s = table.channel_conductance(l_um, w_um, nf, vsb_v, vgs_v) if is_on else 0.0
     # Cov: gate-drain capacitance of the off device, taken at VGS = 0, the edge of the grid
     off = table.small_signal(l_um, w_um, nf, 0.0, vsb_v, 0.0)
-    return Half(device, vgs_v, vsb_v, on["vth_v"], overdrive_v,
-                on["gds_s"] if overdrive_v > 0 else 0.0, q_channel_c, off["cgd_f"])
+    return Half(device, vgs_v, vsb_v, on["vth_v"], overdrive_v, conductance_s,
+                on["qch_c"] if is_on else 0.0, q_square_law_c, off["cgd_f"])
 
 
 def switch(device, corner_name, w_um, l_um, vin_v, ch_f, nf=1, vck_v=None, table_dir=None):
@@ -77,7 +86,7 @@ def switch(device, corner_name, w_um, l_um, vin_v, ch_f, nf=1, vck_v=None, table
                           f"at VSB {worst.vsb_v:g} V)")
 
     sign = {h.device: (1 if h.device in tables.PMOS else -1) for h in halves}
-    gds_s = sum(h.gds_s for h in halves)
+    conductance_s = sum(h.conductance_s for h in halves)
     cov_f = sum(h.cov_f for h in halves)
     # half the channel charge of each half lands on C_H
     dv_injection_v = sum(sign[h.device] * h.q_channel_c for h in halves) / (2 * ch_f)
@@ -85,9 +94,10 @@ def switch(device, corner_name, w_um, l_um, vin_v, ch_f, nf=1, vck_v=None, table
     dv_feedthrough_v = sum(sign[h.device] * vck_v * h.cov_f for h in halves) / (cov_f + ch_f)
     temp_k = corner.temp_c + 273.15
     return {
-        "ron_ohm": 1 / gds_s,
+        "ron_ohm": 1 / conductance_s,
         "ktc_uv": math.sqrt(BOLTZMANN * temp_k / ch_f) * 1e6,
         "q_channel_c": sum(h.q_channel_c for h in halves),
+        "q_square_law_c": sum(h.q_square_law_c for h in halves),
         "dv_injection_v": dv_injection_v,
         "dv_feedthrough_v": dv_feedthrough_v,
         "dv_step_v": dv_injection_v + dv_feedthrough_v,
