@@ -9,6 +9,7 @@ ratios to 4kT*gm and to gm**2, which vary smoothly, and scales those by the fine
 falls as 1/f**ef with ef below 1 in this kit, so its slope is stored too, from 1 Hz and 1 kHz.
 BSIM4's cgg, cgs and cgd leave the overlap capacitances out; the lookup adds them.
 """
+import functools
 import json
 import math
 import os
@@ -451,6 +452,16 @@ class Table:
             if not math.isfinite(value):
                 raise TableError(f"{name} is not finite at this bias (VGS {vgs:g} V)")
         return out
+
+def cached_table(device, corner_name, table_dir=None):
+    """One Table a device, corner and folder for the life of the process."""
+    return _cached_table(device, corner_name, str(table_dir or BUILD))
+
+
+@functools.lru_cache(maxsize=16)
+def _cached_table(device, corner_name, table_dir):
+    return Table(device, corner_name, table_dir)
+
 
 def lookup(device, corner_name, l_um, w_um, nf=1, vds=None, vsb=0.0, vgs=None, gm_id=None,
            table_dir=None):

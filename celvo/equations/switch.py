@@ -44,7 +44,7 @@ class Half:
 def _half(device, corner_name, w_um, l_um, nf, vin_v, vck_v, table_dir=None):
     """One transistor of the switch: on at the gate swing VCK, off at the other rail."""
     vdd_v = spice.corner(corner_name).vdd_v
-    table = tables.Table(device, corner_name, table_dir)
+    table = tables.cached_table(device, corner_name, table_dir)
     if device in tables.PMOS:
         # gate at VDD - VCK when on, bulk at VDD
         vgs_v, vsb_v = vin_v - (vdd_v - vck_v), vdd_v - vin_v
@@ -56,11 +56,12 @@ def _half(device, corner_name, w_um, l_um, nf, vin_v, vck_v, table_dir=None):
     is_on = overdrive_v > 0
     # square law, W L Cox read as the intrinsic gate capacitance when on
     q_square_law_c = on["cgg_intrinsic_f"] * overdrive_v if is_on else 0.0
-    conductance_s = table.channel_conductance(l_um, w_um, nf, vsb_v, vgs_v) if is_on else 0.0
+    # conduction and charge go on below VTH, so a half near its threshold keeps both
+    conductance_s = table.channel_conductance(l_um, w_um, nf, vsb_v, vgs_v)
     # Cov: gate-drain capacitance of the off device, taken at VGS = 0, the edge of the grid
     off = table.small_signal(l_um, w_um, nf, 0.0, vsb_v, 0.0)
     return Half(device, vgs_v, vsb_v, on["vth_v"], overdrive_v, conductance_s,
-                on["qch_c"] if is_on else 0.0, q_square_law_c, off["cgd_f"])
+                on["qch_c"], q_square_law_c, off["cgd_f"])
 
 
 def switch(device, corner_name, w_um, l_um, vin_v, ch_f, nf=1, vck_v=None, table_dir=None):
