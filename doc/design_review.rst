@@ -175,7 +175,7 @@ holds their whole table.
      - serious
      - The whole table build runs in CI, and every device type, length and finger width of
        ``sizing.json`` is added to the grid.
-     - ``make`` builds all nine tables, 95.6 s on 2 cores (``doc/budget.md``).
+     - ``make`` builds all nine tables, 133.0 s on 2 cores (``doc/budget.md``).
        ``tests/test_gmid.py`` checks that every point of ``sizing.json`` is a grid point.
        Closed.
    * - R4-4

@@ -35,12 +35,15 @@ build must fit 3 minutes on 2 cores. Each table is one ngspice deck of DC sweeps
 
 | command | cores | wall time |
 |---|---|---|
-| `python3 -m celvo tables` (8 workers) | 8 | 28–32 s |
-| `build_all(workers=2)` under `taskset -c 6,7` | 2 | 95.6 s |
-| `build_all(workers=1)` under `taskset -c 7` | 1 | 165.6 s |
+| `python3 -m celvo tables` (8 workers) | 8 | 43 s |
+| `build_all(workers=2)` under `taskset -c 6,7` | 2 | 133.0 s |
+| `build_all(workers=1)` under `taskset -c 7` | 1 | 235.9 s |
 
-Runs at commit 97ef16e on the same machine, with other work on the remaining cores. The
-2-core build leaves about 85 s of the 3 minutes.
+The 2-core run is at commit 14b93e5 and the 1-core run at d0ff292 (the same grid, without the
+drain and source charges), both on the same machine with other work on the remaining cores. The
+2-core build leaves about 45 s of the 3 minutes. The VSB grid reaches 1.35 V for the switches,
+which took the 2-core build from 95.6 s to about 135 s. A coarser VDS grid between the design's
+own points is the next saving if the budget tightens.
 
 ## What this means for the scia benches
 

@@ -4,7 +4,7 @@ celvo sizes every transistor from tables of single sky130 devices simulated in n
 table for each device type and corner. A table holds the small-signal figures of one finger at
 every grid length and finger width over a dense bias grid, and a lookup scales them to the
 device's total width and number of fingers. `make tables` (or `python3 -m celvo tables`) builds
-them into `build/gmid/CORNER/DEVICE.npz` in about 30 s on 8 cores. Like everything under
+them into `build/gmid/CORNER/DEVICE.npz` in about 43 s on 8 cores and 133 s on 2. Like everything under
 `build/`, they are never committed.
 
 ## Devices and grid
@@ -18,7 +18,8 @@ them into `build/gmid/CORNER/DEVICE.npz` in about 30 s on 8 cores. Like everythi
 Every length and finger width used in `designs/scia/sizing.json` is added to this grid. The
 corners are `tt` (27 °C), `ss_hot` (ss models, 125 °C) and `ff_cold` (ff models, −40 °C). Each
 table is swept over VGS from 0 to 1.98 V in steps of 0.02 V, VDS from 0 to 1.98 V in steps of
-0.045 V, and VSB from 0 to 0.9 V in steps of 0.15 V. For the PMOS these are VSG, VSD and VBS,
+0.045 V, and VSB from 0 to 1.35 V in steps of 0.15 V, so that switches near mid-rail and PMOS bulks at
+VDD stay on the grid. For the PMOS these are VSG, VSD and VBS,
 all positive.
 
 The grid is in finger widths because the kit's ngspice init sets `ngbehavior=hsa`, under which a
@@ -49,8 +50,12 @@ therefore also hold the overlap capacitances cgso, cgdo and cgbo, and the lookup
 saturation the intrinsic part of cgd is almost nothing, so `cgd_f` is nearly the overlap alone
 (0.248 fF in the example below, of which 0.246 fF is overlap).
 
+The tables also hold the model's drain and source charges. Their sum is the mobile charge of the
+channel, which a switch releases when it opens, and `celvo switch` reads it from there
+(`doc/switches.md`).
+
 The noise comes from `.noise` runs at 1 Hz and 1 kHz on a coarser grid (VGS in steps of
-0.099 V, VDS at 0, 0.18, 0.45, 0.9, 1.44 and 1.98 V, VSB at 0, 0.45 and 0.9 V). The thermal part
+0.099 V, VDS at 0, 0.18, 0.45, 0.9, 1.44 and 1.98 V, VSB at 0, 0.45, 0.9 and 1.35 V). The thermal part
 is the total at 1 Hz less the device's flicker share, and ef comes from the flicker share at the
 two frequencies. A lookup divides the two densities by 4kT·gm and by gm² on that grid,
 interpolates these smooth ratios linearly, and multiplies them by the gm at the bias asked for.
