@@ -10,7 +10,9 @@ So far the cell `ota` stands: a fully differential folded cascode with its CMFB 
 drawn as an xschem schematic and a Magic layout built from `designs/scia/sizing.json`, and signed
 off after extraction at the specification's three corners. Its datasheet is `doc/ota.md`. The
 gm/ID tables that celvo sizes from are built by `make` and read by `python3 -m celvo lookup`
-(`doc/gmid.md`). Every part still missing is a row of `signoff/pending`.
+(`doc/gmid.md`), and `python3 -m celvo switch` gives a switch's on-resistance, kT/C and
+turn-off step from them (`doc/switches.md`). Every part still missing is a row of
+`signoff/pending`.
 
 ## Set up and run
 
