@@ -47,7 +47,7 @@ NOISE_VDS = np.array([0.0, 0.18, 0.45, 0.9, 1.44, 1.98])
 NOISE_VSB = np.array([0.0, 0.45, 0.9, 1.35])
 
 PARAMS = ["id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "cdb", "capbd",
-          "cgso", "cgdo", "cgbo", "qd", "qs"]
+          "cgso", "cgdo", "cgbo", "qd", "qs", "cdg", "cds", "cdd", "css"]
 # Quantities that are magnitudes for PMOS
 MAGNITUDES = {"id", "vth", "vdsat"}
 # Terminal diffusion of one finger, as the kit's xschem symbols write it
@@ -402,8 +402,19 @@ class Table:
             "cgd_f": nf * (per["cgdo"] - per["cgd"]),
             "cdb_f": -nf * per["cdb"] + (nf + 1) // 2 * per["capbd"],
             "qch_c": nf * per["qch"],
+            # magnitudes of the transcapacitances dQd/dVg and dQd/dVs, which make the drain
+            # current lag the gate and the source
+            "cdg_f": nf * abs(per["cdg"]),
+            "cds_f": nf * abs(per["cds"]),
             "vgs_v": vgs,
         }
+        # source junction, the drain junction's capacitance at VDS = 0 for each source diffusion
+        capbs = self._interp(self.data["capbd"][il, iw], vsb, 0.0, vgs)
+        out["csb_f"] = (nf + 2) // 2 * capbs
+        # what a drain or a source node sees with the other terminals held: intrinsic, overlap
+        # and junction
+        out["c_drain_f"] = nf * (per["cdd"] + per["cgdo"]) + (nf + 1) // 2 * per["capbd"]
+        out["c_source_f"] = nf * (per["css"] + per["cgso"]) + out["csb_f"]
         for name, value in out.items():
             if not math.isfinite(value):
                 raise TableError(f"{name} is not finite at this bias (VGS {vgs:g} V)")
