@@ -2,6 +2,7 @@
 import argparse
 import sys
 
+from celvo import budget as block_budget
 from celvo import report, spice, tables
 from celvo.equations import switch as switch_equations
 
@@ -38,6 +39,25 @@ def _switch(args):
     for name in ["ron_ohm", "ktc_uv", "q_channel_c", "dv_injection_v", "dv_feedthrough_v",
                  "dv_step_v", "w_dummy_um", "l_dummy_um", "overdrive_v", "q_square_law_c"]:
         print(f"{name} = {figures[name]:.6g}")
+
+
+BUDGET_FIGURES = ["gm1_s", "gain_db", "gain_edge_db", "gbw_hz", "p2_hz", "pm_deg", "pm_margin_deg", "slew_v_us",
+                  "headroom_v", "beta", "cp_f", "phase2_load_f", "gain_error_static_pct",
+                  "gain_error_pct", "settle_ns", "slewing_ns", "tau_ns", "noise_uv",
+                  "noise_ktc_c1_uv", "noise_phase1_uv", "noise_phase2_uv", "gamma_nf", "n_f",
+                  "phase1_load_f", "phase1_load_for_margin_f", "gamma_nf_for_margin",
+                  "phase1_share_uv", "idd_a", "noise_margin_pct", "gain_error_margin_pct",
+                  "cmfb_decay", "cmfb_periods_to_1mv", "gain_error_tail_half_pct"]
+
+
+def _budget(args):
+    corners = [args.corner] if args.corner else None
+    results = block_budget.budget(args.design, args.sizing, corners)
+    for corner_name, figures in results.items():
+        print(f"corner = {corner_name}")
+        for name in BUDGET_FIGURES:
+            if name in figures:
+                print(f"{name} = {figures[name]:.6g}")
 
 
 def _excerpt(args):
@@ -99,6 +119,12 @@ def main(argv=None):
     p.add_argument("--vck", type=float, default=None, metavar="V")
     p.set_defaults(run=_switch)
 
+    p = sub.add_parser("budget", help="the block's predicted figures at each corner")
+    p.add_argument("design")
+    p.add_argument("--sizing", default=str(block_budget.ROOT / "designs" / "scia" / "sizing.json"))
+    p.add_argument("--corner")
+    p.set_defaults(run=_budget)
+
     p = sub.add_parser("excerpt", help="print the fixed excerpt of the built tables")
     p.set_defaults(run=_excerpt)
 
@@ -110,7 +136,7 @@ def main(argv=None):
         args = parser.parse_args(argv)
         return args.run(args) or 0
     except (tables.TableError, spice.SpiceError, report.ReportError,
-            switch_equations.SwitchError) as e:
+            switch_equations.SwitchError, block_budget.BudgetError) as e:
         print(f"celvo: {e}", file=sys.stderr)
         return 2
     except SystemExit as e:

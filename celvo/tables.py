@@ -341,18 +341,22 @@ class Table:
     def _interp(self, array, vsb, vds, vgs, axes=(VSB, VDS, VGS), method="cubic"):
         point = (vsb, vds, vgs)
         if method == "cubic":
-            # a cubic on the 4 x 4 x 4 neighbours: scipy's cubic over the whole grid solves one
-            # spline for all of it on every call
-            index = []
+            # the cubic through the 4 x 4 x 4 neighbours, in Lagrange form
+            index, weights = [], []
             for axis, x in zip(axes, point):
                 start = int(np.clip(np.searchsorted(axis, x) - 2, 0, len(axis) - 4))
+                nodes = axis[start:start + 4]
+                w = np.ones(4)
+                for i in range(4):
+                    for j in range(4):
+                        if i != j:
+                            w[i] *= (x - nodes[j]) / (nodes[i] - nodes[j])
                 index.append(slice(start, start + 4))
-            axes = tuple(axis[i] for axis, i in zip(axes, index))
-            array = array[tuple(index)]
-        # scipy's cubic solve returns zero for arrays of femtofarad size, so work on a unit scale
-        scale = float(np.abs(array).max()) or 1.0
-        f = RegularGridInterpolator(axes, array / scale, method=method)
-        return float(f([point])[0]) * scale
+                weights.append(w)
+            block = array[tuple(index)]
+            return float(np.einsum("ijk,i,j,k->", block, *weights))
+        f = RegularGridInterpolator(axes, array, method=method)
+        return float(f([point])[0])
 
     def vgs_for_gm_id(self, l_um, wf_um, gm_id, vds, vsb):
         """VGS on the strong-inversion side of the gm/ID peak where gm/ID equals GM_ID."""

@@ -19,6 +19,7 @@ BOLTZMANN = 1.380649e-23
 DEVICES = ["M1", "M2", "MTAIL", "M3", "M4", "M5", "M6", "M7", "M8", "M9", "M10",
            "MB1", "MB2", "MB3", "MB4", "MB5", "MB6", "MB7"]
 ITERATIONS = 60
+PM_MIN_DEG = 60.0
 
 
 class OtaError(ValueError):
@@ -189,7 +190,7 @@ class Ota:
         gain_edge = gm1 * 2 * r_high * r_low / (r_high + r_low)
         n = side.nodes
         margins = {k: v["margin_v"] for s in (side, high, low) for k, v in s.devices.items()}
-        worst = min(margins, key=margins.get)
+        worst = check_headroom(margins, self.corner.name)
         # the pair steers the smaller of the tail and the source current into the load
         slew_v_s = min(n["i_tail_a"], n["i_m3_a"]) / c_out_f
         return {
@@ -204,6 +205,7 @@ class Ota:
             "gbw_hz": gbw_hz,
             "p2_hz": p2_hz,
             "pm_deg": pm_deg,
+            "pm_margin_deg": pm_margin(pm_deg),
             "slew_v_s": slew_v_s,
             "headroom_v": margins[worst],
             "headroom_device": worst,
@@ -230,6 +232,20 @@ class Ota:
         figures = self._table(name).lookup(l_um, w_um, nf, dev["vds_v"], dev["vsb_v"],
                                            vgs=dev["vgs_v"])
         return figures["sid_a2_hz"]
+
+
+def check_headroom(margins, corner_name):
+    """Name of the device nearest the edge of saturation; an error when one is past it."""
+    worst = min(margins, key=margins.get)
+    if margins[worst] < 0:
+        raise OtaError(f"{worst} is out of saturation at {corner_name}: VDS is "
+                       f"{-margins[worst] * 1e3:.1f} mV under its saturation voltage")
+    return worst
+
+
+def pm_margin(pm_deg):
+    """Phase margin over the ota's own bar of 60 degrees; negative when it misses."""
+    return pm_deg - PM_MIN_DEG
 
 
 def _clip(value, axis):
