@@ -35,9 +35,11 @@ def read_design(path):
     missing += [f"cmfb.{k}" for k in ("cs_f", "cr_f") if k not in design.get("cmfb", {})]
     if missing:
         raise BudgetError(f"{path}: no {', '.join(missing)}")
-    for key in BLOCK_KEYS:
-        if not isinstance(block[key], (int, float)) or not math.isfinite(block[key]) or block[key] <= 0:
-            raise BudgetError(f"{path}: block.{key} = {block[key]!r} is not a positive number")
+    values = [(f"block.{k}", block[k]) for k in BLOCK_KEYS]
+    values += [(f"cmfb.{k}", design["cmfb"][k]) for k in ("cs_f", "cr_f")]
+    for key, value in values:
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise BudgetError(f"{path}: {key} = {value!r} is not a positive number")
     return design
 
 

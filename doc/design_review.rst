@@ -61,13 +61,18 @@ holds their whole table.
      - ordinary
      - celvo computes the catch margin at ``ss_hot`` once the OTA is sized. No margin is
        trimmed to catch the fault.
-     - Not built yet, pending as ``celvo:faults``.
+     - ``python3 -m celvo budget designs/scia/design.toml`` at commit 3d7648f predicts a gain
+       error of −2.21 % at ``ss_hot`` with the tail at half width, against −0.35 % with the full
+       tail, so the fault should be caught with room. The simulated figure comes with the fault,
+       pending as ``celvo:faults``.
    * - DR6
      - The noise budget left out the OTA's noise sampled in phase 1, about 99 µV at the input at
        125 °C, which brings the total to 131–147 µV against 150 µV.
      - serious
      - The term is in ``noise.py`` and in the budget, and the sizing may raise the phase-1 load.
-     - Not built yet, pending as ``scia:spec:noise`` and ``celvo:equations``.
+     - ``celvo/equations/noise.py`` has the phase-1 term and ``celvo budget`` prints it:
+       122.7 µV of 155.2 µV at ``ss_hot`` (``doc/scia-budget.md``). The ``noise`` row is not
+       built yet, pending as ``scia:spec:noise``.
    * - DR7
      - A noise bench with CLK held runs a dead amplifier whose outputs sit at a rail. Adding the
        1/f power of both phases counts it twice under double correlated sampling.
@@ -115,9 +120,12 @@ holds their whole table.
      - serious
      - ``celvo budget`` must give the follower figure and the phase-1 load or γ·n_f needed for
        10 % margin, and ``celvo size`` must act on it.
-     - Not built yet. ``celvo budget`` against ``.noise`` of the follower at three corners within
-       20 % comes with the budget issue, pending as ``celvo:equations`` and
-       ``scia:spec:noise``.
+     - ``tests/test_ota_noise.py``, the equations' follower noise against the new ``ota_noise``
+       bench on the schematic: −5.4 / −4.4 / −6.0 % at 3.5 pF and −7.6 / −6.4 / −8.1 % at
+       1.2 pF (tt / ss_hot / ff_cold), inside 20 %. The extracted bench reads 93.8 / 111.0 /
+       80.6 µV at 3.5 pF. ``celvo budget`` gives 155.2 µV at ``ss_hot`` (−3.5 % margin) and
+       asks for C_L1 = 5.82 pF a side or γ·n_f = 2.59 for 10 % margin. Open until the sizing
+       acts on it, pending as ``scia:spec:noise`` and ``celvo:size``.
    * - R3-2
      - Margins are thin at the crossings. The phase margin reads 62.3° at ss, −40 °C, 1.62 V and
        the gain 72.5 dB at ff, 125 °C, 1.62 V.
@@ -160,7 +168,8 @@ holds their whole table.
      - serious
      - The plan's budget was rewritten and R3-1 corrected. The budget issue asks for the
        phase-1 load or γ·n_f that gives 10 % margin.
-     - Not built yet, pending as ``celvo:equations`` and ``scia:spec:noise``.
+     - ``celvo budget`` refers the phase-1 term by (C1 + Cp)/C1 = 1.16 at ``ss_hot`` and reads
+       155.2 µV there (commit 3d7648f). The ``noise`` row is pending as ``scia:spec:noise``.
    * - R4-2
      - The CI budget left out configured rows. The power-up rows at 100 periods take about
        11 minutes on 2 cores and bring the total to about 62 minutes.

@@ -34,8 +34,11 @@ Every bench closes the DC and common-mode loops outside the cell and loads each 
 | phase margin | `ota_pm_deg` | ≥ 60° | 64.25 | 65.13 | 64.15 |
 | DC gain at vod = 0.5 V | `ota_gain_edge_db` (stretch) | ≥ 72 dB | 75.13 | **69.77** | 75.48 |
 | 0.1 % settling as a follower, 0.5 V step | `ota_settle_ns` (stretch) | ≤ 240 ns | 24.38 | 22.74 | 22.99 |
+| follower noise, 3.5 pF a side, 1 kHz to 20 GHz | `ota_noise_uv` (stretch) | ≤ 100 µV | 93.82 | **110.95** | 80.64 |
 
-Run: `signoff run signoff/scia.toml` at commit 4084e84. The corners are the specification's:
+Run: `signoff run signoff/scia.toml` at commit 4084e84, and for the noise row at the commit that
+added its bench (`designs/scia/benches/ota_noise.sp`). With 1.2 pF a side the same bench reads
+161.6, 190.5 and 138.9 µV. The corners are the specification's:
 `tt` (1.80 V, 27 °C), `ss_hot` (1.62 V, 125 °C, res and cap high) and `ff_cold` (1.98 V, −40 °C,
 res and cap low).
 
@@ -98,8 +101,12 @@ The cell draws 193.1 µA from VDD at `tt`, 193.2 µA at `ss_hot` and 193.4 µA a
 19.4 µA. These are schematic operating points (`make explore`, table `ota_op`, commit 4084e84),
 not extracted runs.
 
+The noise row's bar is the share of the block's 150 µV that the budget leaves the phase-1
+term at `ss_hot` (`doc/scia-budget.md`). The cell misses it by 11 %, so the block's noise row
+is predicted to miss too until the ota is sized again.
+
 ## Not characterised yet
 
-Noise, offset over mismatch, CMRR and PSRR of the cell alone, slew rate inside `scia` and the
+Offset over mismatch, CMRR and PSRR of the cell alone, slew rate inside `scia` and the
 swing beyond ±0.25 V per side have not been simulated. The single tall column (aspect about 7:1)
 puts long trunks on the folding nodes, where the phase margin is lost first.
