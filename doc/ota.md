@@ -36,8 +36,8 @@ Every bench closes the DC and common-mode loops outside the cell and loads each 
 | 0.1 % settling as a follower, 0.5 V step | `ota_settle_ns` (stretch) | ≤ 240 ns | 24.38 | 22.74 | 22.99 |
 | follower noise, 3.5 pF a side, 1 kHz to 20 GHz | `ota_noise_uv` (stretch) | ≤ 100 µV | 93.82 | **110.95** | 80.64 |
 
-Run: `signoff run signoff/scia.toml` at commit 4084e84, and for the noise row at the commit that
-added its bench (`designs/scia/benches/ota_noise.sp`). With 1.2 pF a side the same bench reads
+Run: `signoff run signoff/scia.toml` at commit 4084e84, and for the noise row at commit 1f115da,
+which added its bench (`designs/scia/benches/ota_noise.sp`). With 1.2 pF a side the same bench reads
 161.6, 190.5 and 138.9 µV. The corners are the specification's:
 `tt` (1.80 V, 27 °C), `ss_hot` (1.62 V, 125 °C, res and cap high) and `ff_cold` (1.98 V, −40 °C,
 res and cap low).
