@@ -60,6 +60,7 @@ process, temperature, supply and passives each sit where they hurt together.
 | `ota_pm_deg` (°) | ≥ 60 | 64.25 | **62.35** | 65.17 | 65.13 | 64.15 | 64.38 | 65.90 |
 | `ota_gain_edge_db` (dB, stretch) | ≥ 72 | 75.13 | 74.81 | 69.66 | 69.77 | 75.48 | 69.88 | **69.58** |
 | `ota_settle_ns` (ns, stretch) | ≤ 240 | 24.38 | 25.68 | 22.46 | 22.74 | 22.99 | **26.29** | 22.57 |
+| `ota_noise_uv` (µV, stretch) | ≤ 100 | 93.82 | 79.88 | 110.1 | 111.0 | 80.64 | 110.1 | **111.0** |
 
 | corner | process | temperature | VDD | res/cap |
 |---|---|---|---|---|
@@ -70,12 +71,13 @@ process, temperature, supply and passives each sit where they hurt together.
 | sf_hot_low, fs_hot_low | sf, fs | 125 °C | 1.62 V | high |
 
 Run: `make crossings` at commit 4084e84 (`signoff run signoff/crossings.toml --only spec`, table
-by `python3 -m celvo.report values`). The worst value of each row is in bold.
+by `python3 -m celvo.report values`), and for the noise row at commit 1f115da. The worst value of each row is in bold.
 
 Every binding row of the cell holds at every crossing. The margins are thin in two places. The
 phase margin is 2.35° over its bar at `ss_cold` and the gain 0.49 dB over its bar at
 `ff_hot_low`, where the hot, low supply squeezes the cascodes. The stretch row at the swing edge
-misses at every hot low-supply corner, as it does at `ss_hot`. The cell has no resistor or
+misses at every hot low-supply corner, as it does at `ss_hot`, and so does the noise row, which
+follows the temperature. The cell has no resistor or
 capacitor of its own, so the passives corners move nothing.
 
 ## Layout
