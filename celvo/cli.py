@@ -5,6 +5,7 @@ import sys
 from celvo import budget as block_budget
 from celvo import report, spice, tables
 from celvo.equations import switch as switch_equations
+from celvo.reference import nonlinearity
 
 
 class _Parser(argparse.ArgumentParser):
@@ -58,6 +59,26 @@ def _budget(args):
         for name in BUDGET_FIGURES:
             if name in figures:
                 print(f"{name} = {figures[name]:.6g}")
+
+
+NONLINEARITY_PARAMS = {"c1": "c1", "c3": "c3", "e1": "e1_pct", "e2": "e2_pct", "e3": "e3_pct",
+                       "e4": "e4_pct", "cp1v0": "cp1v0", "cp3v0": "cp3v0", "cp10": "cp10",
+                       "cp30": "cp30", "cps": "cps", "vbb": "vbb_v", "vphi": "vphi_v",
+                       "gamma": "gamma", "vk": "vk_v"}
+
+
+def _nonlinearity(args):
+    given = {field: getattr(args, option) for option, field in NONLINEARITY_PARAMS.items()
+             if getattr(args, option) is not None}
+    params = nonlinearity.Params(**given)
+    # figures first, so a refusal leaves stdout empty
+    rows = nonlinearity.listing_table(params)
+    point = nonlinearity.listing_point(params, args.av0, args.vot)
+    print(f"{'Av0':>9} {'Vot_V':>7} {'nonlinearity_pct':>17}")
+    for av0, vot_v, nonlinearity_pct in rows:
+        print(f"{av0:9.0f} {vot_v:7.2f} {nonlinearity_pct:17.6f}")
+    print(f"gain_error_pct = {point.gain_error_pct:.6g}")
+    print(f"nonlinearity_pct_fs = {point.nonlinearity_pct_fs:.6g}")
 
 
 def _excerpt(args):
@@ -125,6 +146,15 @@ def main(argv=None):
     p.add_argument("--corner")
     p.set_defaults(run=_budget)
 
+    p = sub.add_parser("analyse", help="reference analyses of the block")
+    analyses = p.add_subparsers(dest="analysis", required=True, parser_class=_Parser)
+    p = analyses.add_parser("nonlinearity", help="gain nonlinearity, the dissertation's program")
+    for option in NONLINEARITY_PARAMS:
+        p.add_argument(f"--{option}", default=None)
+    p.add_argument("--av0", default=nonlinearity.AV0_START)
+    p.add_argument("--vot", default=nonlinearity.VOT_START_V, metavar="V")
+    p.set_defaults(run=_nonlinearity)
+
     p = sub.add_parser("excerpt", help="print the fixed excerpt of the built tables")
     p.set_defaults(run=_excerpt)
 
@@ -136,7 +166,8 @@ def main(argv=None):
         args = parser.parse_args(argv)
         return args.run(args) or 0
     except (tables.TableError, spice.SpiceError, report.ReportError,
-            switch_equations.SwitchError, block_budget.BudgetError) as e:
+            switch_equations.SwitchError, block_budget.BudgetError,
+            nonlinearity.NonlinearityError) as e:
         print(f"celvo: {e}", file=sys.stderr)
         return 2
     except SystemExit as e:
