@@ -1,0 +1,172 @@
+# Gain nonlinearity
+
+The switched-capacitor instrumentation amplifier of *High Precision Analog Circuits Using MOS
+VLSI Technology* samples Vcm + Vdm on C1 and Vcm on C2. In the hold mode that charge is shared
+among C1 to C4, the parasitics of nodes 1 to 3 and the channel of S3, while the op-amp drives Vo
+from the difference of nodes 3 and 2. Section 4.3 writes the hold mode as three charge equations
+in V1, V2 and Vo. They are nonlinear for two reasons. The junctions and the body effect of the
+input switches hold a charge CPv0 (sqrt(Vk + V) - sqrt(Vk)) with Vk = Vbb + Vphi, and the op-amp
+compresses as Vo = Vt tanh(Vi Av0/Vt) (section 4.3.2). Appendix B of the same work lists the
+Fortran program that solves them, and `celvo/reference/nonlinearity.py` ports it.
+
+The program takes Vcm = 0 and solves the hold mode at Vdm = 0.01 V and at 0.3 V, which with
+C1/C3 = 10 is an output of 0.1 V and 3 V. The op-amp enters as its chord gain Av = Vo/Vi at the
+output found so far. The three equations are then solved as a linear system by elimination, with
+the square-root charges taken at the node voltages of the pass before. We report two figures.
+
+| name | definition |
+|---|---|
+| `gain_error_pct` | 100 (Vo/Vdm - C1/C3)/(C1/C3) at Vdm = 0.01 V |
+| `nonlinearity_pct_fs` | the same gain error at 0.3 V less that at 0.01 V |
+
+The second is the listing's printed GE, which the dissertation calls the gain nonlinearity. It
+equals the distance of the 3 V output from the line through the small-signal gain, in percent
+of the ideal 3 V, hence the `_fs`.
+
+## Running it
+
+    python3 -m celvo analyse nonlinearity --av0 200 --vot 3.5
+
+The command prints a header and one row of Av0, Vot and the nonlinearity in % for every point of
+the listing's loops, which double Av0 from 200 to 12800 and step Vot from 3.5 V to 23 V by 0.5 V.
+Two lines `gain_error_pct = ...` and `nonlinearity_pct_fs = ...` follow for the point of `--av0`
+and `--vot` (200 and 3.5 V when not given). `--vot inf` makes the op-amp linear. A refusal is
+one line on stderr with exit 2 and nothing on stdout.
+
+| option | listing | default | meaning |
+|---|---|---|---|
+| `--c1`, `--c3` | C1, C3 | 10, 1 | sampling and feedback capacitors, in any one unit |
+| `--e1` | E1 | 0.047 | C2 against C1, in % |
+| `--e2` | E2 | -0.15 | C4 against C3, in % |
+| `--e3` | E3 | E1 | CP20 and CP2v0 against CP10 and CP1v0, in % |
+| `--e4` | E4 | 0.24 | CP40 and CP4v0 against CP30 and CP3v0, in % |
+| `--cp1v0` | CP1v0 | 4.0 | square-root charge of node 1 per volt^1/2 |
+| `--cp3v0` | CP3v0 | 0 | square-root charge of node 2 per volt^1/2 |
+| `--cp10`, `--cp30` | CP10, CP30 | 0.1, 0.67 | fixed parasitics of nodes 1 and 2 |
+| `--cps` | CPS | 0.03 | channel capacitance of S3 |
+| `--gamma` | GAMMA | 0.373 | body-effect share of the S3 channel |
+| `--vbb`, `--vphi` | Vbb, Vphi | 7.5 V, 0.55 V | substrate bias and built-in potential |
+| `--vk` | Vk | Vbb + Vphi | junction potential with the node at 0 V |
+| `--av0`, `--vot` | Av0, Vot | 200, 3.5 V | the point of the two named figures |
+
+C1 and C3 must be positive and the parasitics at least zero. A mismatch below -100 % would make
+its partner negative and is refused. E1 = -100 % leaves C2 = 0, which the listing's elimination
+divides by, so it is refused as a zero pivot, while the converged solve below handles it.
+Vot must lie above every output the program meets, which is 3 V for the default gain.
+
+## What the port keeps
+
+The port repeats the listing's steps, including a few that a reader would not expect.
+
+| listing | port |
+|---|---|
+| Av is the chord gain at the previous pass's output, and loop 555 stops after two passes | kept |
+| loop 500 runs exactly five passes | kept |
+| V33 is set once before loop 500 and never updated, so the CP4v0 charge stays at the first guess of V3 | kept, and the listing's CP3v0 = 0 hides it |
+| square-root charges count from their value at 0 V | kept, as section 4.3's sample mode leaves Qcp3v = 0 at 0 V |
+| `WRITE(2,900) Vol,GE` reads as Vo1 under the l-for-1 rule | rows carry Vot, which the header `FORMAT 11` names |
+| REAL arithmetic | double precision |
+
+The transcription reads O for Q, l for 1 and a period for the comma of each DO statement, and
+the port reads them back. Section 4.3 itself prints the sample-mode Qc2 as (Vcm + Vdm) C2 and
+Qcp20 as Vcm C2. We take Vcm C2 and Vcm CP20 as section 4.2 and the listing do.
+
+## Results with the listing's parameters
+
+`python3 -m celvo analyse nonlinearity` gives the table below (a part of its 280 rows). The
+gain error is that of `--vot 23`. It moves by less than 0.002 % over the Vot range.
+
+| Av0 | gain error (%) | Vot 3.5 V | 4 V | 5 V | 7 V | 10 V | 15 V | 23 V |
+|---|---|---|---|---|---|---|---|---|
+| 200 | -5.5006 | -1.806191 | -1.214168 | -0.678777 | -0.312629 | -0.145780 | -0.063158 | -0.026539 |
+| 400 | -2.8214 | -1.125500 | -0.720693 | -0.390642 | -0.176930 | -0.081940 | -0.035378 | -0.014833 |
+| 800 | -1.4240 | -0.635243 | -0.394530 | -0.210067 | -0.094259 | -0.043484 | -0.018730 | -0.007835 |
+| 1600 | -0.7102 | -0.338623 | -0.206679 | -0.108984 | -0.048653 | -0.022390 | -0.009623 | -0.004011 |
+| 3200 | -0.3493 | -0.174976 | -0.105799 | -0.055500 | -0.024703 | -0.011345 | -0.004861 | -0.002013 |
+| 6400 | -0.1679 | -0.088946 | -0.053514 | -0.027990 | -0.012430 | -0.005693 | -0.002426 | -0.000991 |
+| 12800 | -0.0770 | -0.044828 | -0.026895 | -0.014038 | -0.006217 | -0.002835 | -0.001195 | -0.000474 |
+
+The nonlinearity is negative everywhere, because the op-amp gives less gain at 3 V than at
+0.1 V, and it falls with every doubling of Av0. The dissertation's plots of these runs (Fig. 4.9
+to 4.15) are missing from our copy, so no figure of the dissertation was compared.
+
+## Against a converged solve
+
+`solve_converged(params, vdm_v, av0, vt_v, vcm_v)` solves the three equations of section 4.3
+with the full tanh and the square-root charges at the solution's own node voltages. It uses
+scipy's hybrid root finder from the linear circuit's solution and refuses a result whose
+residual charge exceeds 1e-13 of C1 times 1 V. It returns V1, V2 and Vo, and
+`converged_errors` gives the two figures the same way the port does. For sky130 a caller passes
+`Params(c1=2, c3=0.2, ...)` in pF, each CPv0 as 2 Cj0 sqrt(phi), `vk_v=phi` in place of
+Vbb + Vphi, and Av0, Vt, Vcm and the input pair of its own.
+
+We count the port as converged where its nonlinearity lies within 1e-5 % of the converged one.
+That is about the last place of GE in the listing's single precision.
+
+| case | points | apart by more than 1e-5 % | cause | largest difference (%) |
+|---|---|---|---|---|
+| no parasitics, linear gain | 7 Av0, 2 mismatch sets | none, and both match the closed form within 1e-10 % | | |
+| tanh only | 280 of the table | 45, up to Vot 14.5, 9, 6, 4.5 and 3.5 V for Av0 200 to 3200 | two passes of loop 555 | 0.042 (-1.7515 against -1.7933) |
+| square-root charges only, CP3v0 = 0 | CP1v0 0.25 to 4, Av0 200 and 12800 | CP1v0 2 and 4 | five passes of loop 500 | 0.0032 (-0.0024 against 0.0007) |
+| square-root charges only, CP3v0 = 0.25 | the same | all 10 | V33 held | 0.16 (0.1561 against 0.0008) |
+| listing's parameters | 280 of the table | 271 | both | 0.047 at Av0 200 and Vot 3.5 V |
+
+With the listing's parameters the five passes leave the gain error 0.0002 % high at every
+point and the nonlinearity about 4e-5 % low where Av0 is large. At Av0 = 12800 and Vot = 23 V
+that is 8 % of the printed -0.000474 %. The nine points that agree are where the two residues
+happen to cancel. The tests in `tests/test_nonlinearity.py` name each point that is apart.
+
+## Estimate for scia
+
+At `ss_hot` the model puts the nonlinearity of `scia` at 0.037 % of full scale, three quarters of
+the specification's 0.05 %. At `tt` and `ff_cold` it is 0.005 and 0.007 %. Nearly all of it is
+the ota's gain falling toward the edge of the swing. With a linear ota the same junctions give
+under 1e-5 %.
+
+We map `scia` onto the circuit of section 4.3 with C1 = 2 pF and C3 = 0.2 pF, a full-scale
+differential output of 0.5 V (Vdm = 0.05 V against 0.001 V for the small signal) and Vcm = 0
+with every node voltage counted from its quiescent 0.9 V. The switches are those of
+`doc/switches.md`, TGs of 2.5 µm fingers at L = 0.15 µm. Node 1, the shorted bottom plates,
+carries one NMOS drain diffusion of the input switch and one of S3 on each side, and the summing
+node one of S_fb. Their square-root charge comes from the tables' drain junction at 0.9 V, with
+a built-in potential fitted between 0.6 and 1.2 V because the kit's junctions are not graded as
+a square root. It takes the place of Vbb + Vphi, with Vk = phi + 0.9 V. The PMOS diffusions, whose
+n-well sits at VDD, the ota's input capacitance, 0.05 pF of C1's bottom plate and wiring at
+node 1 and 0.05 pF of wiring at the summing node enter as fixed parasitics. CPS is S3's NMOS
+channel with its body factor from the tables. The capacitors match to 0.1 % (E1 = E2) and the
+junctions exactly (E3 = E4 = 0). The ota's Av0 and Vt come from the `ota_ac` bench on the
+schematic at its two converging set points, the gain at balance and at a differential output
+of 0.5 V, fitted to the tanh model, whose incremental gain is Av0 (1 − (Vo/Vt)²).
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| gain_db | 75.90 | 73.36 | 76.36 |
+| gain_edge_db | 75.20 | 69.78 | 75.45 |
+| vt_v | 1.803 | 0.860 | 1.585 |
+| phi_v | 0.809 | 0.738 | 0.852 |
+| cpv0_pf | 0.00301 | 0.00344 | 0.00250 |
+| pfet_pf | 0.00102 | 0.00117 | 0.00089 |
+| cin_pf | 0.2048 | 0.1987 | 0.2120 |
+| cps_pf | 0.00211 | 0.00159 | 0.00244 |
+| gamma | 0.257 | 0.310 | 0.204 |
+| gain_error_pct | -0.1716 | -0.2377 | -0.1615 |
+| nonlinearity_pct_fs | -0.00525 | -0.03715 | -0.00656 |
+| linear_nonlinearity_pct_fs | 0.000004 | 0.000006 | 0.000003 |
+
+Vt is a differential voltage. At `ss_hot` it falls to 0.86 V, because the cascode M6 of the
+high output nears the edge of saturation (`designs/scia/ota-sizing.md`).
+
+The model's second op-amp input, node 3, returns C2 and C4 to ground, so a mismatch of the
+junctions there turns into gain error rather than nonlinearity. The nonlinearity hardly moves
+with it:
+
+| junction mismatch E3 = E4 (%) | gain_error_pct | nonlinearity_pct_fs |
+|---|---|---|
+| 0 | -0.2377 | -0.03715 |
+| 1 | -0.4834 | -0.03677 |
+| 5 | -1.4392 | -0.03533 |
+
+Run: `python3 doc/nonlinearity/scia_estimate.py` at commit 9ead260, with the tables built by
+`make tables` on that tree. The estimate leaves out incomplete settling, the 1/f and thermal
+noise, the layout's extracted parasitics and the fully differential output of `scia`, whose
+two halves compress alike. The gain bench on the extracted block will decide the row.
