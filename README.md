@@ -12,7 +12,9 @@ off after extraction at the specification's three corners. Its datasheet is `doc
 gm/ID tables that celvo sizes from are built by `make` and read by `python3 -m celvo lookup`
 (`doc/gmid.md`), and `python3 -m celvo switch` gives a switch's on-resistance, kT/C and
 turn-off step from them (`doc/switches.md`). `python3 -m celvo budget designs/scia/design.toml`
-predicts the block's figures at each corner (`doc/scia-budget.md`). Every part still missing is a row of
+predicts the block's figures at each corner (`doc/scia-budget.md`), and
+`python3 -m celvo analyse nonlinearity` runs the gain-nonlinearity program of the reference
+design (`doc/nonlinearity.md`). Every part still missing is a row of
 `signoff/pending`.
 
 ## Set up and run
