@@ -226,12 +226,24 @@ class Ota:
         gamma_nf = density_v2_hz * gm1 / (2 * 4 * BOLTZMANN * (self.corner.temp_c + 273.15))
         return density_v2_hz, n_f, gamma_nf
 
-    def _noise(self, name, side):
+    def flicker_terms(self, side=None):
+        """Input-referred 1/f density as [(S at 1 Hz in V^2/Hz, ef)], one term a device."""
+        side = side or self.solve()
+        gm1 = side.devices["M1"]["gm_s"]
+        terms = []
+        for name in ("M1", "M3", "M9"):
+            figures = self._lookup(name, side)
+            terms.append((2 * figures["sfl_1hz_a2_hz"] / gm1 ** 2, figures["sfl_ef"]))
+        return terms
+
+    def _lookup(self, name, side):
         dev = side.devices[name]
         l_um, w_um, nf = self._geometry(name)
-        figures = self._table(name).lookup(l_um, w_um, nf, dev["vds_v"], dev["vsb_v"],
-                                           vgs=dev["vgs_v"])
-        return figures["sid_a2_hz"]
+        return self._table(name).lookup(l_um, w_um, nf, dev["vds_v"], dev["vsb_v"],
+                                        vgs=dev["vgs_v"])
+
+    def _noise(self, name, side):
+        return self._lookup(name, side)["sid_a2_hz"]
 
 
 def check_headroom(margins, corner_name):
