@@ -9,10 +9,14 @@ from celvo import spice
 from celvo.equations import noise, settling
 from celvo.equations.cmfb import Cmfb
 from celvo.equations.ota import Ota, OtaError
+from celvo.reference import dcs
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "scia.limits.toml"
 SETTLE_TOLERANCE = 1e-3
+# band of the 1/f integral: H goes as (w Ts)^2 below fs, so the low end hardly matters, and the
+# appendix takes the source band-limited to the sampling frequency
+FLICKER_LOW_HZ = 0.01
 NOISE_MARGIN = 0.10
 BLOCK_KEYS = ["gain", "c1_f", "rate_hz", "phase2_s", "output_swing_v", "load_f", "vcm_v",
               "cp_extra_f"]
@@ -90,6 +94,13 @@ def corner_budget(design, sizing, corner_name, table_dir=None, ota_sizing=None):
     load1_f = c1_f + cp_f + cmfb.output_load_f() + block["load_f"] + own_f
     terms = noise.per_sample(temp_k, c1_f, cp_f, c3_f, density_v2_hz, amplify["gm_eff_s"],
                              load1_f, load2_f + own_f, beta)
+    # 1/f of the ota, stored in phase 1 and subtracted in phase 2, weighted by Appendix A's H
+    flicker = ota.flicker_terms(balance["side"])
+    ts_s = 1 / block["rate_hz"]
+    residual_v2 = dcs.residual_power(lambda f: sum(s / f ** ef for s, ef in flicker), ts_s,
+                                     FLICKER_LOW_HZ, block["rate_hz"])
+    terms["noise_flicker_v2"] = residual_v2 * ((c1_f + cp_f) / c1_f) ** 2
+    terms["noise_v2"] += terms["noise_flicker_v2"]
     noise_uv = math.sqrt(terms["noise_v2"]) * 1e6
     remedy = noise.for_margin(terms, limits["noise_uv"], NOISE_MARGIN, load1_f, gamma_nf)
 
@@ -115,6 +126,7 @@ def corner_budget(design, sizing, corner_name, table_dir=None, ota_sizing=None):
         "noise_ktc_c1_uv": math.sqrt(terms["noise_ktc_c1_v2"]) * 1e6,
         "noise_phase1_uv": math.sqrt(terms["noise_phase1_v2"]) * 1e6,
         "noise_phase2_uv": math.sqrt(terms["noise_phase2_v2"]) * 1e6,
+        "noise_flicker_uv": math.sqrt(terms["noise_flicker_v2"]) * 1e6,
         "gamma_nf": gamma_nf,
         "n_f": n_f,
         "phase1_load_f": load1_f,

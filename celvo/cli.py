@@ -5,7 +5,7 @@ import sys
 from celvo import budget as block_budget
 from celvo import report, spice, tables
 from celvo.equations import switch as switch_equations
-from celvo.reference import nonlinearity
+from celvo.reference import dcs, nonlinearity
 
 
 class _Parser(argparse.ArgumentParser):
@@ -42,13 +42,14 @@ def _switch(args):
         print(f"{name} = {figures[name]:.6g}")
 
 
-BUDGET_FIGURES = ["gm1_s", "gain_db", "gain_edge_db", "gbw_hz", "p2_hz", "pm_deg", "pm_margin_deg", "slew_v_us",
-                  "headroom_v", "beta", "cp_f", "phase2_load_f", "gain_error_static_pct",
-                  "gain_error_pct", "settle_ns", "slewing_ns", "tau_ns", "noise_uv",
-                  "noise_ktc_c1_uv", "noise_phase1_uv", "noise_phase2_uv", "gamma_nf", "n_f",
-                  "phase1_load_f", "phase1_load_for_margin_f", "gamma_nf_for_margin",
-                  "phase1_share_uv", "idd_a", "noise_margin_pct", "gain_error_margin_pct",
-                  "cmfb_decay", "cmfb_periods_to_1mv", "gain_error_tail_half_pct"]
+BUDGET_FIGURES = [
+    "gm1_s", "gain_db", "gain_edge_db", "gbw_hz", "p2_hz", "pm_deg", "pm_margin_deg", "slew_v_us",
+    "headroom_v", "beta", "cp_f", "phase2_load_f", "gain_error_static_pct", "gain_error_pct",
+    "settle_ns", "slewing_ns", "tau_ns", "noise_uv", "noise_ktc_c1_uv", "noise_phase1_uv",
+    "noise_phase2_uv", "noise_flicker_uv", "gamma_nf", "n_f", "phase1_load_f",
+    "phase1_load_for_margin_f", "gamma_nf_for_margin", "phase1_share_uv", "idd_a",
+    "noise_margin_pct", "gain_error_margin_pct", "cmfb_decay", "cmfb_periods_to_1mv",
+    "gain_error_tail_half_pct"]
 
 
 def _budget(args):
@@ -79,6 +80,10 @@ def _nonlinearity(args):
         print(f"{av0:9.0f} {vot_v:7.2f} {nonlinearity_pct:17.6f}")
     print(f"gain_error_pct = {point.gain_error_pct:.6g}")
     print(f"nonlinearity_pct_fs = {point.nonlinearity_pct_fs:.6g}")
+
+
+def _dcs(args):
+    print(f"h = {dcs.power_transfer(dcs.wts_argument(args.wts)):.6g}")
 
 
 def _excerpt(args):
@@ -154,6 +159,9 @@ def main(argv=None):
     p.add_argument("--av0", default=nonlinearity.AV0_START)
     p.add_argument("--vot", default=nonlinearity.VOT_START_V, metavar="V")
     p.set_defaults(run=_nonlinearity)
+    p = analyses.add_parser("dcs", help="power transfer H of double correlated sampling")
+    p.add_argument("--wts", required=True, metavar="WTS")
+    p.set_defaults(run=_dcs)
 
     p = sub.add_parser("excerpt", help="print the fixed excerpt of the built tables")
     p.set_defaults(run=_excerpt)
@@ -167,7 +175,7 @@ def main(argv=None):
         return args.run(args) or 0
     except (tables.TableError, spice.SpiceError, report.ReportError,
             switch_equations.SwitchError, block_budget.BudgetError,
-            nonlinearity.NonlinearityError) as e:
+            nonlinearity.NonlinearityError, dcs.DcsError) as e:
         print(f"celvo: {e}", file=sys.stderr)
         return 2
     except SystemExit as e:

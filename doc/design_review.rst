@@ -71,7 +71,7 @@ holds their whole table.
      - serious
      - The term is in ``noise.py`` and in the budget, and the sizing may raise the phase-1 load.
      - ``celvo/equations/noise.py`` has the phase-1 term and ``celvo budget`` prints it:
-       122.7 µV of 155.2 µV at ``ss_hot`` (``doc/scia-budget.md``). The ``noise`` row is not
+       122.7 µV of 155.6 µV at ``ss_hot`` (``doc/scia-budget.md``). The ``noise`` row is not
        built yet, pending as ``scia:spec:noise``.
    * - DR7
      - A noise bench with CLK held runs a dead amplifier whose outputs sit at a rail. Adding the
@@ -80,8 +80,11 @@ holds their whole table.
      - The ``ota`` brings its CMFB control out on VCMFB so that its benches close the DC loops
        outside the cell. The noise post script weights the OTA's noise by Appendix A.
      - Done for the cell. ``ota_ac`` and ``ota_settle`` close both loops in the bench and their
-       rows are met at the three corners (``signoff run signoff/scia.toml``). The post script is
-       not built yet, pending as ``scia:spec:noise`` and ``celvo:dcs``.
+       rows are met at the three corners (``signoff run signoff/scia.toml``). Appendix A's H is
+       in ``celvo/reference/dcs.py``, checked by a seeded discrete-time run (in-band power
+       −0.26 % against a 4 σ tolerance of 2.7 %) and by a ``trrandom`` ngspice bench (−0.64 σ).
+       ``celvo budget`` counts the ota's 1/f once, weighted by H: 10.6 µV at ``ss_hot``. The
+       block's noise bench is not built yet, pending as ``scia:spec:noise``.
    * - DR8
      - The settling-report test read ``build/signoff/scia/report.json``, which a fresh clone
        does not have when pytest runs.
@@ -123,8 +126,8 @@ holds their whole table.
      - ``tests/test_ota_noise.py``, the equations' follower noise against the new ``ota_noise``
        bench on the schematic: −5.4 / −4.4 / −6.0 % at 3.5 pF and −7.6 / −6.4 / −8.1 % at
        1.2 pF (tt / ss_hot / ff_cold), inside 20 %. The extracted bench reads 93.8 / 111.0 /
-       80.6 µV at 3.5 pF. ``celvo budget`` gives 155.2 µV at ``ss_hot`` (−3.5 % margin) and
-       asks for C_L1 = 5.82 pF a side or γ·n_f = 2.59 for 10 % margin. Open until the sizing
+       80.6 µV at 3.5 pF. ``celvo budget`` gives 155.6 µV at ``ss_hot`` (−3.7 % margin, the 1/f
+       term included) and asks for C_L1 = 5.89 pF a side or γ·n_f = 2.57 for 10 % margin. Open until the sizing
        acts on it, pending as ``scia:spec:noise`` and ``celvo:size``.
    * - R3-2
      - Margins are thin at the crossings. The phase margin reads 62.3° at ss, −40 °C, 1.62 V and
@@ -169,7 +172,8 @@ holds their whole table.
      - The plan's budget was rewritten and R3-1 corrected. The budget issue asks for the
        phase-1 load or γ·n_f that gives 10 % margin.
      - ``celvo budget`` refers the phase-1 term by (C1 + Cp)/C1 = 1.16 at ``ss_hot`` and reads
-       155.2 µV there (commit 3d7648f). The ``noise`` row is pending as ``scia:spec:noise``.
+       155.2 µV there at commit 3d7648f, 155.6 µV with the 1/f term. The ``noise``
+       row is pending as ``scia:spec:noise``.
    * - R4-2
      - The CI budget left out configured rows. The power-up rows at 100 periods take about
        11 minutes on 2 cores and bring the total to about 62 minutes.

@@ -247,11 +247,12 @@ def ss_hot_budget():
 
 
 def test_ss_hot_budget_noise_adds_in_quadrature(ss_hot_budget):
-    # sqrt(kT/C of C1 + phase 1 + phase 2), each term in uV rms
+    # sqrt(kT/C of C1 + phase 1 + phase 2 + the 1/f residue), each term in uV rms
     figures = ss_hot_budget
     for name, value in figures.items():
         print(f"ss_hot {name} = {value:.6g}")
-    terms_uv = [figures[k] for k in ("noise_ktc_c1_uv", "noise_phase1_uv", "noise_phase2_uv")]
+    terms_uv = [figures[k] for k in ("noise_ktc_c1_uv", "noise_phase1_uv", "noise_phase2_uv",
+                                     "noise_flicker_uv")]
 
     assert figures["noise_uv"] == pytest.approx(math.sqrt(sum(t ** 2 for t in terms_uv)),
                                                 rel=1e-9, abs=0)

@@ -5,7 +5,7 @@ Technology*, section 3.5), the ota's noise as a unity-gain follower, sampled ont
 nodes at the end of phase 1, and the ota's noise through the closed loop of phase 2. The ota's
 input density comes from the tables' drain noise of M1, M3 and M9 (section 2.1 of the same
 document). A single-pole loop of unity-gain frequency Gm/(2*pi*C) has a noise bandwidth of
-Gm/(4*C). The 1/f part and the weighting of double correlated sampling are left out here.
+Gm/(4*C). The 1/f part, weighted by double correlated sampling, is added by celvo.budget.
 """
 import math
 
@@ -44,7 +44,8 @@ def per_sample(temp_k, c1_f, cp_f, c3_f, density_v2_hz, gm_s, phase1_load_f, pha
 def for_margin(terms, limit_uv, margin, phase1_load_f, gamma_nf):
     """Phase-1 load, or noise factor, that alone brings the total to (1 - MARGIN) * LIMIT."""
     target_v2 = ((1 - margin) * limit_uv * 1e-6) ** 2
-    room_v2 = target_v2 - terms["noise_ktc_c1_v2"] - terms["noise_phase2_v2"]
+    room_v2 = (target_v2 - terms["noise_ktc_c1_v2"] - terms["noise_phase2_v2"]
+               - terms.get("noise_flicker_v2", 0.0))
     if room_v2 <= 0:
         return {"phase1_load_for_margin_f": math.inf, "gamma_nf_for_margin": 0.0,
                 "phase1_share_uv": 0.0}
@@ -52,7 +53,8 @@ def for_margin(terms, limit_uv, margin, phase1_load_f, gamma_nf):
     # which the second figure takes into account
     scale = room_v2 / terms["noise_phase1_v2"]
     phase2_share = terms["noise_phase2_v2"]
-    gamma_room = (target_v2 - terms["noise_ktc_c1_v2"]) / (terms["noise_phase1_v2"] + phase2_share)
+    gamma_room = ((target_v2 - terms["noise_ktc_c1_v2"] - terms.get("noise_flicker_v2", 0.0))
+                  / (terms["noise_phase1_v2"] + phase2_share))
     return {"phase1_load_for_margin_f": phase1_load_f / scale,
             "gamma_nf_for_margin": gamma_nf * gamma_room,
             "phase1_share_uv": math.sqrt(room_v2) * 1e6}

@@ -14,7 +14,8 @@ gm/ID tables that celvo sizes from are built by `make` and read by `python3 -m c
 turn-off step from them (`doc/switches.md`). `python3 -m celvo budget designs/scia/design.toml`
 predicts the block's figures at each corner (`doc/scia-budget.md`), and
 `python3 -m celvo analyse nonlinearity` runs the gain-nonlinearity program of the reference
-design (`doc/nonlinearity.md`). Every part still missing is a row of
+design (`doc/nonlinearity.md`), and `python3 -m celvo analyse dcs` the power transfer of double
+correlated sampling (`doc/dcs.md`). Every part still missing is a row of
 `signoff/pending`.
 
 ## Set up and run

@@ -10,20 +10,22 @@ Every figure below is from
 
     python3 -m celvo budget designs/scia/design.toml
 
-at commit 3d7648f, with the tables built by `make tables` on that tree.
+at commit 3d7648f, with the tables built by `make tables` on that tree. The noise figures are
+from the commit that added the 1/f term, which changes nothing else.
 
 ## Noise
 
-The noise row is the one at risk. At `ss_hot` the block reads 155 µV against the
-specification's 150 µV, a miss of 3.5 %.
+The noise row is the one at risk. At `ss_hot` the block reads 155.6 µV against the
+specification's 150 µV, a miss of 3.7 %.
 
 | term, referred to the input (µV rms) | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | kT/C of the two C1 in phase 1 | 64.4 | 74.1 | 56.7 |
 | ota follower noise sampled in phase 1 | 103.1 | 122.7 | 88.5 |
 | ota noise in phase 2 | 49.9 | 59.4 | 42.9 |
-| total | 131.4 | **155.2** | 113.5 |
-| margin to 150 µV | 12.4 % | **−3.5 %** | 24.3 % |
+| ota 1/f after double correlated sampling | 9.9 | 10.6 | 9.5 |
+| total | 131.8 | **155.6** | 113.9 |
+| margin to 150 µV | 12.1 % | **−3.7 %** | 24.1 % |
 
 The phase-1 term dominates. The ota's input noise is that of the pair times n_f = 1 +
 (gm3 + gm9)/gm1 = 2.63 at `ss_hot`, and the tables' thermal densities put the product γ·n_f
@@ -37,14 +39,14 @@ To reach 10 % margin at `ss_hot` either change alone is enough:
 
 | change | today | needed for 10 % margin |
 |---|---|---|
-| phase-1 load C_L1 per side | 3.55 pF | 5.82 pF |
-| noise factor γ·n_f | 3.79 | 2.59 |
+| phase-1 load C_L1 per side | 3.55 pF | 5.89 pF |
+| noise factor γ·n_f | 3.79 | 2.57 |
 
 The sizing can lower n_f through the gm of M3/M4 and M9/M10 per gm1, which the headroom at
 `ss_hot` allows for the sinks more than for the sources, or raise the phase-1 load, which costs
 settling in phase 1. The `noise` row stays on the open list with the predicted 155 µV until the
-block is sized again and its noise bench runs. The 1/f noise and the weighting of double
-correlated sampling are not in these figures yet.
+block is sized again and its noise bench runs. The 1/f term is the ota's 1/f density weighted
+by the power transfer of double correlated sampling (`doc/dcs.md`).
 
 ## Amplifier and settling
 
