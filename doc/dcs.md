@@ -184,5 +184,5 @@ to fs, where H, which goes as (ωTs)², makes the low end irrelevant.
 Without the weighting the same density from 0.01 Hz to fs gives 23.3 µV at `ss_hot`, so
 double correlated sampling takes away a little over half of it. The rest lies near fs/2, where
 H rises above 1. Added in quadrature to the white terms, it raises the total at `ss_hot` by only
-0.4 µV. Run: `python3 -m celvo budget designs/scia/design.toml` at the
-commit that added this section.
+0.4 µV. Run: `python3 -m celvo budget designs/scia/design.toml` at commit
+fc68ae7.

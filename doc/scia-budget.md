@@ -11,7 +11,7 @@ Every figure below is from
     python3 -m celvo budget designs/scia/design.toml
 
 at commit 3d7648f, with the tables built by `make tables` on that tree. The noise figures are
-from the commit that added the 1/f term, which changes nothing else.
+from commit fc68ae7, which added the 1/f term and changes nothing else.
 
 ## Noise
 
