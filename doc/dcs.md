@@ -20,7 +20,7 @@ longer follows the source. H first reaches 1 at ωTs = 1.07 and has its largest 
 ![H over ωTs](dcs/h.png)
 
 *H from ωTs = 0.01 to 20, with its leading term (ωTs)². Drawn by `python3 doc/dcs/plots.py` at
-commit 2e3fcbe.*
+commit fc68ae7.*
 
 | ωTs | 0.01 | 0.1 | 1 | π | 10 | 20 |
 |---|---|---|---|---|---|---|
@@ -97,7 +97,7 @@ power correlation of 4/9 between next neighbours and 1/36 between bins two apart
 ![Density of the discrete-time runs](dcs/density.png)
 
 *Welch estimates (dots) of the source and of y with the band limit, and of y without it, against
-S, S H and S H plus the aliased terms. Drawn by `python3 doc/dcs/plots.py` at commit 2e3fcbe.*
+S, S H and S H plus the aliased terms. Drawn by `python3 doc/dcs/plots.py` at commit fc68ae7.*
 
 ### Without the band limit
 
@@ -155,7 +155,7 @@ without any statistics. Its variance must equal |F|⁴ H/2.
 |---|---|---|---|---|
 | y_var_v2 against \|F\|⁴ H/2 | −0.14 % | −0.10 % | −0.06 % | −0.11 % |
 
-Both tables come from `python3 doc/dcs/plots.py` at commit 2e3fcbe.
+Both tables come from `python3 doc/dcs/plots.py` at commit fc68ae7.
 
 Note that `trnoise` in ngspice 45 does not follow `rndseed`. Two runs with the same seed,
 whether it is set in `.spiceinit`, in the `.control` block, by `setseed` or by `.options
