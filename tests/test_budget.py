@@ -3,7 +3,6 @@ import json
 import math
 import os
 import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -56,15 +55,11 @@ def startup_deck(cs_f, cr_f):
 
 
 @pytest.fixture(scope="module")
-def runs(tmp_path_factory):
+def runs(tmp_path_factory, ota_netlist):
     """Every ngspice run started at once, one folder and one process each."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice not found on PATH")
-    out = tmp_path_factory.mktemp("xschem")
-    r = subprocess.run(["bash", str(ROOT / "designs/scia/xschem/netlist.sh"), "ota", str(out)],
-                       capture_output=True, text=True)
-    assert r.returncode == 0, r.stdout + r.stderr
-    netlist = out / "ota.spice"
+    netlist = ota_netlist
 
     jobs = {}
     for bench, deck in DECKS.items():

@@ -1,6 +1,5 @@
 """The ota's input-referred 1/f density from the tables against a .noise run of the ota."""
 import json
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,15 +11,6 @@ from celvo import spice  # noqa: E402
 from celvo.equations.ota import Ota  # noqa: E402
 
 SIZING = json.loads((ROOT / "designs" / "scia" / "sizing.json").read_text())["ota"]
-
-
-@pytest.fixture(scope="module")
-def ota_netlist(tmp_path_factory):
-    out = tmp_path_factory.mktemp("xschem")
-    r = subprocess.run(["bash", str(ROOT / "designs/scia/xschem/netlist.sh"), "ota", str(out)],
-                       capture_output=True, text=True)
-    assert r.returncode == 0, r.stdout + r.stderr
-    return out / "ota.spice"
 
 
 @pytest.mark.parametrize("corner_name", ["tt", "ss_hot"])

@@ -1,7 +1,6 @@
 """gm/ID tables: the committed excerpt, the ota's devices against lookups, and every refusal."""
 import json
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -67,15 +66,6 @@ def test_excerpt_compare_refuses_missing_and_garbled_rows():
 
 # ---------------------------------------------------------------------------------------------
 # The ota's devices at their operating point
-
-@pytest.fixture(scope="module")
-def ota_netlist(tmp_path_factory):
-    out = tmp_path_factory.mktemp("xschem")
-    r = subprocess.run(["bash", str(ROOT / "designs/scia/xschem/netlist.sh"), "ota", str(out)],
-                       capture_output=True, text=True)
-    assert r.returncode == 0, r.stdout + r.stderr
-    return out / "ota.spice"
-
 
 OTA_PINS = "vdd vss ibias inp inn outp outn vcmfb".split()
 

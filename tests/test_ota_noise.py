@@ -2,7 +2,6 @@
 import json
 import math
 import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -27,15 +26,6 @@ def need_tables():
                if not (tables.BUILD / c / f"{d}.npz").is_file()]
     if missing:
         pytest.fail(f"gm/ID tables not built ({', '.join(missing)}): run make tables")
-
-
-@pytest.fixture(scope="module")
-def ota_netlist(tmp_path_factory):
-    out = tmp_path_factory.mktemp("xschem")
-    r = subprocess.run(["bash", str(ROOT / "designs/scia/xschem/netlist.sh"), "ota", str(out)],
-                       capture_output=True, text=True)
-    assert r.returncode == 0, r.stdout + r.stderr
-    return out / "ota.spice"
 
 
 @pytest.fixture(scope="module")
