@@ -45,6 +45,18 @@ drain and source charges), both on the same machine with other work on the remai
 which took the 2-core build from 95.6 s to about 135 s. A coarser VDS grid between the design's
 own points is the next saving if the budget tightens.
 
+## The whole CI run on 2 cores
+
+`.ci/run` on a clean clone of commit 1e0e002, pinned to two cores with `taskset -c 0,1`, an
+empty HOME and `CI=true`, took 7 minutes and passed.
+
+| stage | time |
+|---|---|
+| install | 0 s |
+| make (tables, netlist, layout) | 2 min 28 s |
+| pytest, 461 passed and 61 expected failures | 4 min 20 s |
+| `signoff run signoff/scia.toml` | 13 s |
+
 ## What this means for the scia benches
 
 The 18-device `ota` costs at most about 0.5 ms of one core per time step (at least 20,000 steps
