@@ -26,14 +26,18 @@ class BudgetError(ValueError):
     pass
 
 
-def read_design(path):
+def _load(path, parse, error):
     path = Path(path)
     if not path.is_file():
         raise BudgetError(f"{path}: missing")
     try:
-        design = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as e:
+        return path, parse(path.read_text())
+    except error as e:
         raise BudgetError(f"{path}: {e}") from None
+
+
+def read_design(path):
+    path, design = _load(path, tomllib.loads, tomllib.TOMLDecodeError)
     block = design.get("block", {})
     missing = [k for k in BLOCK_KEYS if k not in block]
     missing += [f"cmfb.{k}" for k in ("cs_f", "cr_f") if k not in design.get("cmfb", {})]
@@ -48,13 +52,7 @@ def read_design(path):
 
 
 def read_sizing(path):
-    path = Path(path)
-    if not path.is_file():
-        raise BudgetError(f"{path}: missing")
-    try:
-        sizing = json.loads(path.read_text())
-    except json.JSONDecodeError as e:
-        raise BudgetError(f"{path}: {e}") from None
+    path, sizing = _load(path, json.loads, json.JSONDecodeError)
     if not isinstance(sizing.get("ota"), dict):
         raise BudgetError(f"{path}: no ota")
     return sizing
