@@ -16,7 +16,8 @@ INIT = ["set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck"]
 FIGURE = re.compile(r"^(\w+) =(?: (.*))?$")
 # ngspice goes on after many errors and still exits 0, so its log is read for them.
 ERROR = re.compile(r"^\s*(error|fatal)\b|\berror:|failed!|no such (variable|vector)|"
-                   r"is not available|could not find a valid modelname|doAnalyses: ", re.I)
+                   r"is not available|could not find a valid modelname|doAnalyses: |"
+                   r"too many args", re.I)
 
 
 class SpiceError(RuntimeError):

@@ -4,6 +4,12 @@ Each device type has one table a corner, swept at every (L, finger width) of its
 devices of a type sit side by side on the same gate, drain and bulk nodes, so that one DC sweep
 of one deck gives every one of them. A device of nf fingers is nf such fingers, except for its
 drain junction, which counts once for each drain diffusion, (nf + 1)/2 rounded down.
+Each device is instantiated as Magic's extraction writes it, with the diffusion areas and perimeters
+of its fingers and no nrd or nrs, because sign-off and every prediction are judged on the extracted
+netlist.
+Between grid lengths and finger widths a lookup blends the grid devices around the point, linear
+in 1/L and in 1/W of the finger, on per-micron figures; the current and gm are blended in
+logarithm, since near threshold they change exponentially with the length.
 Noise densities come from .noise runs on a coarser bias grid. A lookup interpolates them as
 ratios to 4kT*gm and to gm**2, which vary smoothly, and scales those by the fine gm. The flicker density
 falls as 1/f**ef with ef below 1 in this kit, so its slope is stored too, from 1 Hz and 1 kHz.
@@ -29,20 +35,34 @@ SIZING = ROOT / "designs" / "scia" / "sizing.json"
 BUILD = ROOT / "build" / "gmid"
 BOLTZMANN = 1.380649e-23
 
-# Lengths and finger widths swept for every device type. The sizing's own ones are added.
+# Lengths and finger widths swept for every device type: every length with every width, and
+# the extra (L, W) pairs, which serve lookups at exactly their size. The lengths hold the
+# model's bin edges (0.15, 0.18, 0.25, 0.5, 1, 2 and 4 um) and the widths its edges at 1, 3, 5
+# and 7 um, because the figures bend at every edge. The points between come from the study in
+# doc/gmid.md. The sizing's own devices are added as extra pairs.
 BASE_GRID = {
-    "nfet_01v8": {"l_um": [0.15, 0.25, 0.5, 0.6, 1.0, 2.0, 4.0], "wf_um": [1.0, 2.5, 4.0]},
-    "pfet_01v8": {"l_um": [0.15, 0.25, 0.5, 0.6, 1.0, 2.0, 4.0], "wf_um": [2.5, 6.0, 12.0]},
-    "nfet_01v8_lvt": {"l_um": [0.35, 0.5, 0.6, 1.0, 2.0, 4.0], "wf_um": [5.0]},
+    "nfet_01v8": {"l_um": [0.15, 0.18, 0.25, 0.3, 0.4, 0.5, 1.0, 2.0, 4.0],
+                  "wf_um": [1.0, 3.0, 4.0], "extra": [(0.15, 2.5)]},
+    "pfet_01v8": {"l_um": [0.15, 0.165, 0.18, 0.19, 0.2, 0.22, 0.25, 0.3, 0.4, 0.5, 0.55, 0.6,
+                           1.0, 2.0, 4.0],
+                  "wf_um": [3.0, 4.0, 5.0, 7.0, 12.0], "extra": [(0.15, 2.5)]},
+    "nfet_01v8_lvt": {"l_um": [0.35, 0.5, 0.6, 1.0, 2.0], "wf_um": [3.0, 5.0, 7.0],
+                      "extra": []},
 }
 PMOS = {"pfet_01v8"}
 
 # Bias grids in volts, magnitudes (VSG, VSD, VBS for PMOS). VSB reaches 1.35 V for switches
 # near mid-rail and the bulk of a PMOS switch at VDD.
 VGS = np.round(np.arange(100) * 0.02, 6)
-VDS = np.round(np.arange(45) * 0.045, 6)
+# VDS in 45 mV steps to 0.45 V, where the switches and the triode region lie, and in 90 mV
+# steps above
+VDS_KNEE = 11
+VDS = np.round(np.concatenate([np.arange(VDS_KNEE) * 0.045, 0.54 + np.arange(17) * 0.09]), 6)
 VSB = np.round(np.arange(10) * 0.15, 6)
-NOISE_VGS = np.round(np.arange(21) * 0.099, 6)
+# the noise ratios change little in weak and in strong inversion, so the noise grid is dense
+# only around the thresholds
+NOISE_VGS = np.array([0.0, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.4, 1.6,
+                      1.8, 1.98])
 NOISE_VDS = np.array([0.0, 0.18, 0.45, 0.9, 1.44, 1.98])
 NOISE_VSB = np.array([0.0, 0.45, 0.9, 1.35])
 
@@ -50,6 +70,13 @@ PARAMS = ["id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "cdb",
           "cgso", "cgdo", "cgbo", "qd", "qs", "cdg", "cds", "cdd", "css"]
 # Quantities that are magnitudes for PMOS
 MAGNITUDES = {"id", "vth", "vdsat"}
+# Quantities of one finger that do not scale with its width
+INTENSIVE = {"vth", "vdsat"}
+# Blended between grid devices in logarithm
+LOG_BLEND = {"id", "gm"}
+SAVE_CHUNK = 200
+# The highest supply of the corners
+RAIL_V = max(c.vdd_v for c in spice.CORNERS.values())
 # Terminal diffusion of one finger, as the kit's xschem symbols write it
 DIFFUSION_UM = 0.29
 
@@ -62,21 +89,35 @@ class TableError(ValueError):
 # Grid
 
 def grid(sizing_path=SIZING):
-    """{device: {"l_um": [...], "wf_um": [...]}}: the base grid with the sizing's points added."""
-    out = {d: {k: sorted(set(v)) for k, v in g.items()} for d, g in BASE_GRID.items()}
+    """{device: {"l_um", "wf_um", "points"}}: the base lengths and widths, and every (L, W) pair
+    swept, the extra ones and the sizing's own devices included, sorted."""
+    out = {d: {"l_um": sorted(g["l_um"]), "wf_um": sorted(g["wf_um"]), "points": _points(g)}
+           for d, g in BASE_GRID.items()}
     if sizing_path and Path(sizing_path).is_file():
         sizing = json.loads(Path(sizing_path).read_text())
         for block in sizing.values():
             if not isinstance(block, dict):
                 continue
             for dev in block.get("devices", {}).values():
-                entry = out.get(dev["type"])
-                if entry is None:
+                if dev["type"] not in out:
                     raise TableError(f"sizing uses {dev['type']}, which has no table")
-                wf = round(dev["w_um"] / dev["nf"], 6)
-                entry["l_um"] = sorted(set(entry["l_um"]) | {float(dev["l_um"])})
-                entry["wf_um"] = sorted(set(entry["wf_um"]) | {wf})
+                point = (float(dev["l_um"]), round(dev["w_um"] / dev["nf"], 6))
+                entry = out[dev["type"]]
+                entry["points"] = sorted(set(entry["points"]) | {point})
     return out
+
+
+def _points(spec):
+    """The (L, W) pairs of a grid given as lengths, widths and extra pairs."""
+    pairs = {(float(l), float(w)) for l in spec["l_um"] for w in spec["wf_um"]}
+    pairs |= {(float(l), float(w)) for l, w in spec.get("extra", [])}
+    return sorted(pairs)
+
+
+def on_grid(points, l_um, wf_um):
+    """Whether (L_UM, WF_UM) is one of the grid's pairs."""
+    return any(math.isclose(l, l_um, abs_tol=1e-6) and math.isclose(w, wf_um, abs_tol=1e-6)
+               for l, w in points)
 
 
 def _geometry(wf_um, nf):
@@ -88,10 +129,23 @@ def _geometry(wf_um, nf):
 
 
 def _instance(name, nodes, device, l_um, wf_um, nf):
+    """The device as Magic's extraction writes it: diffusion areas and perimeters, no nrd or nrs."""
     ad, as_, pd, ps, w = _geometry(wf_um, nf)
+    return (f"x{name} {nodes} sky130_fd_pr__{device} L={l_um:g} W={w:g} nf={nf} ad={ad:g} "
+            f"as={as_:g} pd={pd:g} ps={ps:g} sa=0 sb=0 sd=0 mult=1")
+
+
+def schematic_instance(name, nodes, device, l_um, w_um, nf):
+    """The device as the kit's xschem symbols write it, with nrd = nrs = 0.29/W."""
+    ad, as_, pd, ps, w = _geometry(w_um / nf, nf)
     return (f"x{name} {nodes} sky130_fd_pr__{device} L={l_um:g} W={w:g} nf={nf} ad={ad:g} "
             f"as={as_:g} pd={pd:g} ps={ps:g} nrd={DIFFUSION_UM / w:g} nrs={DIFFUSION_UM / w:g} "
             f"sa=0 sb=0 sd=0 mult=1")
+
+
+def extracted_instance(name, nodes, device, l_um, w_um, nf):
+    """A device of total width W_UM in NF fingers as the tables sweep each finger."""
+    return _instance(name, nodes, device, l_um, w_um / nf, nf)
 
 
 def _probe(name, device, param):
@@ -110,14 +164,21 @@ def dc_deck(device, points):
     for k, (l_um, wf_um) in enumerate(points):
         lines.append(_instance(f"a{k}", "d g 0 b", device, l_um, wf_um, 1))
         probes += [_probe(f"a{k}", device, p) for p in PARAMS]
-    vgs_stop, vds_stop = sign * VGS[-1], sign * VDS[-1]
-    vgs_step, vds_step = sign * (VGS[1] - VGS[0]), sign * (VDS[1] - VDS[0])
-    lines += [".control", "set filetype=binary", "save v(g) v(d) " + " ".join(probes)]
+    vgs_stop, vgs_step = sign * VGS[-1], sign * (VGS[1] - VGS[0])
+    # the two VDS ranges, each of even steps
+    ranges = [(VDS[0], VDS[VDS_KNEE - 1], VDS[1] - VDS[0]),
+              (VDS[VDS_KNEE], VDS[-1], VDS[VDS_KNEE + 1] - VDS[VDS_KNEE])]
+    # a control line takes a limited number of words, so the saves go in chunks and write
+    # takes every saved vector
+    lines += [".control", "set filetype=binary", "save v(g) v(d)"]
+    lines += ["save " + " ".join(probes[i:i + SAVE_CHUNK]) for i in range(0, len(probes), SAVE_CHUNK)]
     for j, vsb in enumerate(VSB):
-        lines += [f"alter vb dc = {-sign * vsb:g}",
-                  f"dc vg 0 {vgs_stop:g} {vgs_step:g} vd 0 {vds_stop:g} {vds_step:g}",
-                  f"write dc{j}.raw v(g) v(d) " + " ".join(probes),
-                  "destroy all"]
+        lines.append(f"alter vb dc = {-sign * vsb:g}")
+        for part, (start, stop, step) in enumerate(ranges):
+            lines += [f"dc vg 0 {vgs_stop:g} {vgs_step:g} vd {sign * start:g} {sign * stop:g} "
+                      f"{sign * step:g}",
+                      f"write dc{j}_{part}.raw",
+                      "destroy all"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines), probes
 
@@ -195,13 +256,21 @@ def _ngspice_version():
 # ---------------------------------------------------------------------------------------------
 # Building
 
-def build(device, corner_name, out_dir=BUILD, work_dir=None, sizing_path=SIZING):
-    """Sweep one device at one corner and write OUT_DIR/CORNER/DEVICE.npz; return its path."""
+def build(device, corner_name, out_dir=BUILD, work_dir=None, sizing_path=SIZING,
+          device_grid=None):
+    """Sweep one device at one corner and write OUT_DIR/CORNER/DEVICE.npz; return its path.
+
+    DEVICE_GRID ({"l_um": [...], "wf_um": [...], "extra": [...]}) replaces the grid for
+    studies of it.
+    """
     spice.corner(corner_name)
     g = grid(sizing_path)
     if device not in g:
         raise TableError(f"unknown device '{device}' (known: {', '.join(g)})")
-    points = [(l, w) for l in g[device]["l_um"] for w in g[device]["wf_um"]]
+    if device_grid is not None:
+        g[device] = {"l_um": sorted(device_grid["l_um"]), "wf_um": sorted(device_grid["wf_um"]),
+                     "points": _points(device_grid)}
+    points = g[device]["points"]
     work = Path(work_dir or Path(out_dir) / "work" / corner_name / device)
     # wrdata appends, so a run left from before would be read twice
     shutil.rmtree(work, ignore_errors=True)
@@ -211,24 +280,23 @@ def build(device, corner_name, out_dir=BUILD, work_dir=None, sizing_path=SIZING)
     spice.run(noise_text, work / "noise", corner_name)
 
     sign = -1 if device in PMOS else 1
-    nl, nw = len(g[device]["l_um"]), len(g[device]["wf_um"])
-    shape = (nl, nw, len(VSB), len(VDS), len(VGS))
+    shape = (len(points), len(VSB), len(VDS), len(VGS))
     tables = {p: np.empty(shape) for p in PARAMS + ["qch"]}
     for j in range(len(VSB)):
-        raw = read_raw(work / "dc" / f"dc{j}.raw")
+        parts = [read_raw(work / "dc" / f"dc{j}_{part}.raw") for part in range(2)]
+        raw = {name: np.concatenate([part[name] for part in parts]) for name in parts[0]}
         vg, vd = sign * raw["v(g)"], sign * raw["v(d)"]
         if vg.size != len(VGS) * len(VDS):
-            raise TableError(f"dc{j}.raw: {vg.size} points, expected {len(VGS) * len(VDS)}")
+            raise TableError(f"dc{j}: {vg.size} points, expected {len(VGS) * len(VDS)}")
         if (np.abs(vg.reshape(len(VDS), len(VGS)) - VGS[None, :]).max() > 1e-6
                 or np.abs(vd.reshape(len(VDS), len(VGS)) - VDS[:, None]).max() > 1e-6):
-            raise TableError(f"dc{j}.raw: the sweep does not follow the grid")
+            raise TableError(f"dc{j}: the sweep does not follow the grid")
         for k in range(len(points)):
-            il, iw = divmod(k, nw)
             for p in PARAMS:
                 values = raw[_probe(f"a{k}", device, p).lower()].reshape(len(VDS), len(VGS))
-                tables[p][il, iw, j] = np.abs(values) if (device in PMOS and p in MAGNITUDES) else values
+                tables[p][k, j] = np.abs(values) if (device in PMOS and p in MAGNITUDES) else values
             # mobile charge of the channel, shared between drain and source
-            tables["qch"][il, iw, j] = np.abs(tables["qd"][il, iw, j] + tables["qs"][il, iw, j])
+            tables["qch"][k, j] = np.abs(tables["qd"][k, j] + tables["qs"][k, j])
 
     temp_k = spice.corner(corner_name).temp_c + 273.15
     rows = np.loadtxt(work / "noise" / "noise.txt", ndmin=2)
@@ -242,19 +310,18 @@ def build(device, corner_name, out_dir=BUILD, work_dir=None, sizing_path=SIZING)
         raise TableError(f"noise.txt: frequencies {rows[:frequencies, 0]}, expected 1 Hz to 1 kHz")
     values = rows[:, 1::2].reshape(-1, frequencies, len(vectors))
     nshape = (len(NOISE_VSB), len(NOISE_VDS), len(NOISE_VGS))
-    sid = np.empty((nl, nw) + nshape)
-    sfl = np.empty((nl, nw) + nshape)
-    ef = np.empty((nl, nw) + nshape)
+    sid = np.empty((len(points),) + nshape)
+    sfl = np.empty((len(points),) + nshape)
+    ef = np.empty((len(points),) + nshape)
     for k in range(len(points)):
-        il, iw = divmod(k, nw)
         total = values[:, 0, 2 * k] ** 2
         flicker = values[:, 0, 2 * k + 1] ** 2
         flicker_1k = values[:, 1, 2 * k + 1] ** 2
-        sid[il, iw] = (total - flicker).reshape(nshape)
-        sfl[il, iw] = flicker.reshape(nshape)
+        sid[k] = (total - flicker).reshape(nshape)
+        sfl[k] = flicker.reshape(nshape)
         with np.errstate(divide="ignore", invalid="ignore"):
             slope = np.where(flicker_1k > 0, np.log10(flicker / flicker_1k) / 3, 1.0)
-        ef[il, iw] = slope.reshape(nshape)
+        ef[k] = slope.reshape(nshape)
 
     out = Path(out_dir) / corner_name
     out.mkdir(parents=True, exist_ok=True)
@@ -263,13 +330,15 @@ def build(device, corner_name, out_dir=BUILD, work_dir=None, sizing_path=SIZING)
     head = {"kit": spice.KIT, "device": device, "corner": corner_name, "process": c.process,
             "temp_c": c.temp_c, "ngspice": _ngspice_version(), "init": spice.INIT,
             "generator": "celvo tables (celvo/tables.py)",
-            "grid": {"l_um": g[device]["l_um"], "wf_um": g[device]["wf_um"], "vsb_v": VSB.tolist(),
+            "grid": {"l_um": g[device]["l_um"], "wf_um": g[device]["wf_um"],
+                     "points": [list(pt) for pt in points], "vsb_v": VSB.tolist(),
                      "vds_v": VDS.tolist(), "vgs_v": VGS.tolist(),
                      "noise_vsb_v": NOISE_VSB.tolist(), "noise_vds_v": NOISE_VDS.tolist(),
                      "noise_vgs_v": NOISE_VGS.tolist()}}
+    # single precision and no compression: the build's time goes to ngspice, not to zlib
     tmp = path.with_suffix(".tmp.npz")
-    np.savez_compressed(tmp, header=json.dumps(head), sid=sid, sfl=sfl, ef=ef, temp_k=temp_k,
-                        **tables)
+    np.savez(tmp, header=json.dumps(head), sid=sid, sfl=sfl, ef=ef, temp_k=temp_k,
+             **{name: array.astype(np.float32) for name, array in tables.items()})
     os.replace(tmp, path)
     return path
 
@@ -283,13 +352,41 @@ def build_all(corners=None, devices=None, workers=None, out_dir=BUILD):
         return [build(d, c, out_dir) for d, c in jobs]
     from concurrent.futures import ProcessPoolExecutor
     # the largest jobs first, so that two workers end together
-    jobs.sort(key=lambda job: -len(BASE_GRID[job[0]]["l_um"]) * len(BASE_GRID[job[0]]["wf_um"]))
+    jobs.sort(key=lambda job: -len(_points(BASE_GRID[job[0]])))
     with ProcessPoolExecutor(max_workers=min(workers, len(jobs))) as pool:
         return list(pool.map(build, *zip(*jobs), [out_dir] * len(jobs)))
 
 
 # ---------------------------------------------------------------------------------------------
 # Looking up
+
+def reachable(vsb, vds, vgs):
+    """Whether a device between the rails can see this bias: drain and gate within VDD of bulk."""
+    return (vsb + vds <= RAIL_V + 1e-9) & (vsb + vgs <= RAIL_V + 1e-9)
+
+
+def axis_weights(axis, x, points=2, coordinate=np.log):
+    """[(index, weight)] of the POINTS grid values around X, Lagrange weights in COORDINATE.
+
+    A grid value of X gives that point alone. Near an end the points shift inward.
+    """
+    axis = np.asarray(axis, dtype=float)
+    hit = np.flatnonzero(np.isclose(axis, x, rtol=1e-9, atol=1e-9))
+    if hit.size:
+        return [(int(hit[0]), 1.0)]
+    points = min(points, len(axis))
+    start = int(np.clip(np.searchsorted(axis, x) - points // 2, 0, len(axis) - points))
+    nodes = coordinate(axis[start:start + points])
+    u = coordinate(x)
+    out = []
+    for i in range(points):
+        w = 1.0
+        for j in range(points):
+            if i != j:
+                w *= (u - nodes[j]) / (nodes[i] - nodes[j])
+        out.append((start + i, float(w)))
+    return out
+
 
 class Table:
     def __init__(self, device, corner_name, table_dir=None):
@@ -305,16 +402,31 @@ class Table:
                 self.data = {k: data[k] for k in data.files}
             self.header = json.loads(str(self.data.pop("header")))
             g = self.header["grid"]
+            self.points = [tuple(map(float, pt)) for pt in g["points"]]
+            self.index = {pt: k for k, pt in enumerate(self.points)}
+            self.wf_of = np.array([w for _, w in self.points])
+            # every base length with every base width is a point
             self.l_um, self.wf_um = np.array(g["l_um"]), np.array(g["wf_um"])
-            shape = (len(self.l_um), len(self.wf_um), len(VSB), len(VDS), len(VGS))
+            missing = [(l, w) for l in self.l_um for w in self.wf_um if (l, w) not in self.index]
+            if missing:
+                raise TableError(f"no sweep of the base pair {missing[0]}")
+            shape = (len(self.points), len(VSB), len(VDS), len(VGS))
             if self.header["device"] != device or self.header["corner"] != corner_name:
                 raise TableError("header names another device or corner")
             if (g["vgs_v"] != VGS.tolist() or g["vds_v"] != VDS.tolist()
-                    or g["vsb_v"] != VSB.tolist()):
+                    or g["vsb_v"] != VSB.tolist() or g["noise_vgs_v"] != NOISE_VGS.tolist()
+                    or g["noise_vds_v"] != NOISE_VDS.tolist()
+                    or g["noise_vsb_v"] != NOISE_VSB.tolist()):
                 raise TableError("bias grid differs from this celvo's")
             for p in PARAMS + ["qch"]:
                 if self.data[p].shape != shape or not np.all(np.isfinite(self.data[p])):
                     raise TableError(f"{p} has shape {self.data[p].shape} or a value not finite")
+            # ngspice gives no noise for a few devices at VGS = VDS = 0; a lookup that reaches
+            # such a point refuses, since its figures come out not finite
+            noise_shape = (len(self.points), len(NOISE_VSB), len(NOISE_VDS), len(NOISE_VGS))
+            for p in ("sid", "sfl", "ef"):
+                if self.data[p].shape != noise_shape:
+                    raise TableError(f"{p} has shape {self.data[p].shape}, not {noise_shape}")
             self.temp_k = float(self.data["temp_k"])
         except TableError as e:
             raise TableError(f"{path}: garbled table: {e}") from None
@@ -322,16 +434,65 @@ class Table:
             raise TableError(f"{path}: garbled table: {type(e).__name__}: {e}") from None
         self.device, self.corner = device, corner_name
 
-    def _index(self, l_um, wf_um):
-        il = np.flatnonzero(np.isclose(self.l_um, l_um, rtol=0, atol=1e-6))
-        iw = np.flatnonzero(np.isclose(self.wf_um, wf_um, rtol=0, atol=1e-6))
-        if not il.size:
-            raise TableError(f"L {l_um:g} um is not a grid length of {self.device} "
-                             f"({', '.join(f'{x:g}' for x in self.l_um)})")
-        if not iw.size:
-            raise TableError(f"finger width {wf_um:g} um is not a grid width of {self.device} "
-                             f"({', '.join(f'{x:g}' for x in self.wf_um)})")
-        return il[0], iw[0]
+    def _axis(self, axis, x, label):
+        if not axis[0] * (1 - 1e-9) <= x <= axis[-1] * (1 + 1e-9):
+            raise TableError(f"{label} {x:g} um is outside the grid of {self.device} "
+                             f"({axis[0]:g} to {axis[-1]:g} um)")
+
+    def blend(self, l_um, wf_um):
+        """[(k, weight, threshold weight)] of the grid devices that make one finger.
+
+        A swept pair is read alone. Any other size is blended from the base lengths and
+        widths around it: figures linearly in log L, the threshold linearly in 1/L, both
+        linearly in 1/W of the finger.
+        """
+        for (l, w), k in self.index.items():
+            if math.isclose(l, l_um, rel_tol=1e-9) and math.isclose(w, wf_um, rel_tol=1e-9):
+                return [(k, 1.0, 1.0)]
+        self._axis(self.l_um, l_um, "L")
+        self._axis(self.wf_um, wf_um, "finger width")
+        lengths = axis_weights(self.l_um, l_um, 2, np.log)
+        thresholds = dict(axis_weights(self.l_um, l_um, 2, np.reciprocal))
+        widths = axis_weights(self.wf_um, wf_um, 2, np.reciprocal)
+        return [(self.index[(self.l_um[il], self.wf_um[iw])], a * b, thresholds[il] * b)
+                for il, a in lengths for iw, b in widths]
+
+    def _mix(self, parts, wf_um, per_width=True, in_log=False):
+        """One finger's figure from [(k, weight, value)] of its grid devices.
+
+        A figure that grows with the width is blended per micron of finger width.
+        """
+        if len(parts) == 1 and parts[0][1] == 1.0:
+            return parts[0][2]
+        densities = [(w, v / self.wf_of[k] if per_width else v) for k, w, v in parts]
+        if in_log and all(v > 0 for _, v in densities):
+            density = math.exp(sum(w * math.log(v) for w, v in densities))
+        else:
+            density = sum(w * v for w, v in densities)
+        return density * wf_um if per_width else density
+
+    def align(self, blend, vsb, vds, vgs):
+        """The gate bias of each grid device at the point's overdrive, and the point's VTH."""
+        if len(blend) == 1:
+            return [vgs], self._interp(self.data["vth"][blend[0][0]], vsb, vds, vgs)
+        vth = [self._interp(self.data["vth"][k], vsb, vds, vgs) for k, _, _ in blend]
+        vth_point = sum(wv * v for (_, _, wv), v in zip(blend, vth))
+        # a shift past the top of the grid is held at the top
+        return [min(max(vgs + v - vth_point, VGS[0]), VGS[-1]) for v in vth], vth_point
+
+    def finger(self, name, l_um, wf_um, vsb, vds, vgs, blend=None, aligned=None):
+        """Table quantity NAME of one finger at a bias, blended between grid devices.
+
+        The grid devices are read at the same overdrive VGS - VTH as the point, because their
+        thresholds differ by up to 0.12 V between neighbouring short lengths.
+        """
+        blend = blend or self.blend(l_um, wf_um)
+        gates, vth_point = aligned or self.align(blend, vsb, vds, vgs)
+        if name == "vth":
+            return vth_point
+        parts = [(k, w, self._interp(self.data[name][k], vsb, vds, gate))
+                 for (k, w, _), gate in zip(blend, gates)]
+        return self._mix(parts, wf_um, name not in INTENSIVE, name in LOG_BLEND)
 
     @staticmethod
     def _check_bias(name, value, axis):
@@ -360,10 +521,10 @@ class Table:
 
     def vgs_for_gm_id(self, l_um, wf_um, gm_id, vds, vsb):
         """VGS on the strong-inversion side of the gm/ID peak where gm/ID equals GM_ID."""
-        il, iw = self._index(l_um, wf_um)
+        blend = self.blend(l_um, wf_um)
         self._check_bias("VDS", vds, VDS)
         self._check_bias("VSB", vsb, VSB)
-        curve = np.array([self._ratio(il, iw, vsb, vds, v) for v in VGS])
+        curve = np.array([self.gm_id_ratio(l_um, wf_um, vsb, vds, v, blend) for v in VGS])
         peak = float(np.nanmax(curve))
         if gm_id > peak:
             raise TableError(f"gm/ID {gm_id:g} /V is above the peak {peak:.4g} /V of "
@@ -376,23 +537,28 @@ class Table:
                              f"strong-inversion side ({np.nanmin(curve):.4g} /V)")
         lo = falls[-1]
         hi = lo + 1
-        return brentq(lambda v: self._ratio(il, iw, vsb, vds, v) - gm_id, VGS[lo], VGS[hi],
-                      xtol=1e-9)
+        return brentq(lambda v: self.gm_id_ratio(l_um, wf_um, vsb, vds, v, blend) - gm_id,
+                      VGS[lo], VGS[hi], xtol=1e-9)
 
-    def _ratio(self, il, iw, vsb, vds, vgs):
-        gm = self._interp(self.data["gm"][il, iw], vsb, vds, vgs)
-        id_a = self._interp(self.data["id"][il, iw], vsb, vds, vgs)
+    def gm_id_ratio(self, l_um, wf_um, vsb, vds, vgs, blend=None):
+        blend = blend or self.blend(l_um, wf_um)
+        aligned = self.align(blend, vsb, vds, vgs)
+        gm = self.finger("gm", l_um, wf_um, vsb, vds, vgs, blend, aligned)
+        id_a = self.finger("id", l_um, wf_um, vsb, vds, vgs, blend, aligned)
         return gm / id_a if id_a > 0 else float("nan")
 
     def small_signal(self, l_um, w_um, nf, vds, vsb, vgs):
         """Currents, conductances and capacitances of W_UM in NF fingers at one bias."""
         if nf < 1 or int(nf) != nf:
             raise TableError(f"nf {nf} is not a positive whole number")
-        il, iw = self._index(l_um, w_um / nf)
+        wf_um = w_um / nf
+        blend = self.blend(l_um, wf_um)
         self._check_bias("VDS", vds, VDS)
         self._check_bias("VSB", vsb, VSB)
         self._check_bias("VGS", vgs, VGS)
-        per = {p: self._interp(self.data[p][il, iw], vsb, vds, vgs) for p in PARAMS + ["qch"]}
+        aligned = self.align(blend, vsb, vds, vgs)
+        per = {p: self.finger(p, l_um, wf_um, vsb, vds, vgs, blend, aligned)
+               for p in PARAMS + ["qch"]}
         out = {
             "id_a": nf * per["id"],
             "gm_s": nf * per["gm"],
@@ -413,7 +579,8 @@ class Table:
             "vgs_v": vgs,
         }
         # source junction, the drain junction's capacitance at VDS = 0 for each source diffusion
-        capbs = self._interp(self.data["capbd"][il, iw], vsb, 0.0, vgs)
+        capbs = self.finger("capbd", l_um, wf_um, vsb, 0.0, vgs, blend,
+                            self.align(blend, vsb, 0.0, vgs))
         out["csb_f"] = (nf + 2) // 2 * capbs
         # what a drain or a source node sees with the other terminals held: intrinsic, overlap
         # and junction
@@ -424,13 +591,18 @@ class Table:
                 raise TableError(f"{name} is not finite at this bias (VGS {vgs:g} V)")
         return out
 
+    def current(self, l_um, w_um, nf, vds, vsb, vgs):
+        """Drain current of W_UM in NF fingers (a magnitude for PMOS)."""
+        return nf * self.finger("id", l_um, w_um / nf, vsb, vds, vgs)
+
     def channel_conductance(self, l_um, w_um, nf, vsb, vgs, dv=0.005):
         """Slope of the terminal current at VDS = 0, drain and source resistances included."""
-        il, iw = self._index(l_um, w_um / nf)
+        wf_um = w_um / nf
+        blend = self.blend(l_um, wf_um)
         self._check_bias("VSB", vsb, VSB)
         self._check_bias("VGS", vgs, VGS)
-        current = self.data["id"][il, iw]
-        rise = self._interp(current, vsb, dv, vgs) - self._interp(current, vsb, 0.0, vgs)
+        rise = (self.finger("id", l_um, wf_um, vsb, dv, vgs, blend)
+                - self.finger("id", l_um, wf_um, vsb, 0.0, vgs, blend))
         return nf * rise / dv
 
     def lookup(self, l_um, w_um, nf, vds, vsb, vgs=None, gm_id=None):
@@ -440,23 +612,32 @@ class Table:
         if (vgs is None) == (gm_id is None):
             raise TableError("give exactly one of VGS and gm/ID")
         wf_um = w_um / nf
-        il, iw = self._index(l_um, wf_um)
+        blend = self.blend(l_um, wf_um)
         if gm_id is not None:
             vgs = self.vgs_for_gm_id(l_um, wf_um, gm_id, vds, vsb)
         out = self.small_signal(l_um, w_um, nf, vds, vsb, vgs)
         gm_finger = out["gm_s"] / nf
 
+        # gamma = sid/(4kT gm) and kf = sfl/gm**2 are smooth on the coarse grid, and kf W
+        # changes little with the finger width
         noise_axes = (NOISE_VSB, NOISE_VDS, NOISE_VGS)
-        gm_noise = RegularGridInterpolator((VSB, VDS, VGS), self.data["gm"][il, iw])
         points = np.array(np.meshgrid(*noise_axes, indexing="ij")).reshape(3, -1).T
-        gm_coarse = gm_noise(points).reshape(len(NOISE_VSB), len(NOISE_VDS), len(NOISE_VGS))
         thermal = 4 * BOLTZMANN * self.temp_k
-        with np.errstate(divide="ignore", invalid="ignore"):
-            gamma = np.where(gm_coarse > 0, self.data["sid"][il, iw] / (thermal * gm_coarse), 0)
-            kf = np.where(gm_coarse > 0, self.data["sfl"][il, iw] / gm_coarse ** 2, 0)
-        gamma_here = self._interp(gamma, vsb, vds, vgs, noise_axes, method="linear")
-        kf_here = self._interp(kf, vsb, vds, vgs, noise_axes, method="linear")
-        ef_here = self._interp(self.data["ef"][il, iw], vsb, vds, vgs, noise_axes, method="linear")
+        gamma_parts, kf_parts, ef_parts = [], [], []
+        gates, _ = self.align(blend, vsb, vds, vgs)
+        for (k, w, _), gate in zip(blend, gates):
+            gm_noise = RegularGridInterpolator((VSB, VDS, VGS), self.data["gm"][k])
+            gm_coarse = gm_noise(points).reshape(len(NOISE_VSB), len(NOISE_VDS), len(NOISE_VGS))
+            with np.errstate(divide="ignore", invalid="ignore"):
+                gamma = np.where(gm_coarse > 0, self.data["sid"][k] / (thermal * gm_coarse), 0)
+                kf = np.where(gm_coarse > 0, self.data["sfl"][k] / gm_coarse ** 2, 0)
+            here = lambda array: self._interp(array, vsb, vds, gate, noise_axes, method="linear")
+            gamma_parts.append((k, w, here(gamma)))
+            kf_parts.append((k, w, here(kf) * self.wf_of[k]))
+            ef_parts.append((k, w, here(self.data["ef"][k])))
+        gamma_here = self._mix(gamma_parts, wf_um, per_width=False)
+        kf_here = self._mix(kf_parts, wf_um, per_width=False) / wf_um
+        ef_here = self._mix(ef_parts, wf_um, per_width=False)
 
         out["gm_id"] = out["gm_s"] / out["id_a"] if out["id_a"] > 0 else float("nan")
         out["ft_hz"] = out["gm_s"] / (2 * math.pi * out["cgg_f"])
@@ -467,6 +648,7 @@ class Table:
             if not math.isfinite(value):
                 raise TableError(f"{name} is not finite at this bias (VGS {vgs:g} V)")
         return out
+
 
 def cached_table(device, corner_name, table_dir=None):
     """One Table a device, corner and folder for the life of the process."""
@@ -487,9 +669,10 @@ def lookup(device, corner_name, l_um, w_um, nf=1, vds=None, vsb=0.0, vgs=None, g
 # The fixed excerpt that every build is compared with
 
 EXCERPT_PARAMS = ["id", "gm", "gds", "vth", "cgg", "capbd", "cgso", "cgdo", "qch"]
-EXCERPT_BIAS = [(0, 5, 30), (0, 20, 35), (0, 20, 50), (0, 44, 70), (0, 44, 99),
-                (2, 5, 40), (2, 20, 45), (2, 20, 60), (2, 44, 80), (3, 30, 99)]
-EXCERPT_NOISE = [(0, 2, 8), (0, 4, 12), (2, 3, 15)]
+# (VSB, VDS, VGS) indices
+EXCERPT_BIAS = [(0, 5, 30), (0, 15, 35), (0, 15, 50), (0, 27, 70), (0, 27, 99),
+                (2, 5, 40), (2, 15, 45), (2, 15, 60), (2, 27, 80), (3, 20, 75)]
+EXCERPT_NOISE = [(0, 2, 6), (0, 4, 9), (2, 3, 11)]
 # a changed model moves these far more; two builds of the same model agree to rounding
 EXCERPT_REL = 1e-4
 
@@ -502,16 +685,17 @@ def excerpt_rows(table_dir=None, corners=None, devices=None):
             t = Table(device, corner_name, table_dir)
             lengths = sorted({0, len(t.l_um) // 2, len(t.l_um) - 1})
             for il in lengths:
-                iw = 0
+                l_um, wf_um = t.l_um[il], t.wf_um[0]
+                k = t.index[(l_um, wf_um)]
                 for iv, idd, ig in EXCERPT_BIAS:
                     for p in EXCERPT_PARAMS:
-                        rows.append((corner_name, device, p, t.l_um[il], t.wf_um[iw], VSB[iv],
-                                     VDS[idd], VGS[ig], float(t.data[p][il, iw, iv, idd, ig])))
+                        rows.append((corner_name, device, p, l_um, wf_um, VSB[iv],
+                                     VDS[idd], VGS[ig], float(t.data[p][k, iv, idd, ig])))
                 for iv, idd, ig in EXCERPT_NOISE:
                     for p in ("sid", "sfl", "ef"):
-                        rows.append((corner_name, device, p, t.l_um[il], t.wf_um[iw],
+                        rows.append((corner_name, device, p, l_um, wf_um,
                                      NOISE_VSB[iv], NOISE_VDS[idd], NOISE_VGS[ig],
-                                     float(t.data[p][il, iw, iv, idd, ig])))
+                                     float(t.data[p][k, iv, idd, ig])))
     return rows
 
 

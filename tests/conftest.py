@@ -1,4 +1,5 @@
 """Fixtures shared by the test files."""
+import re
 import subprocess
 from pathlib import Path
 
@@ -15,3 +16,16 @@ def ota_netlist(tmp_path_factory):
                        capture_output=True, text=True)
     assert r.returncode == 0, r.stdout + r.stderr
     return out / "ota.spice"
+
+
+@pytest.fixture(scope="session")
+def ota_netlist_extracted(ota_netlist, tmp_path_factory):
+    """The same netlist without the symbols' nrd and nrs, each device as Magic extracts it.
+
+    The gm/ID tables sweep that instance, so the equations are compared with it.
+    """
+    text = ota_netlist.read_text()
+    out = tmp_path_factory.mktemp("extracted") / "ota.spice"
+    out.write_text(re.sub(r"\s+nr[ds]='[^']*'", "", text))
+    assert "nrd" in text and "nrd" not in out.read_text()
+    return out

@@ -55,11 +55,11 @@ def startup_deck(cs_f, cr_f):
 
 
 @pytest.fixture(scope="module")
-def runs(tmp_path_factory, ota_netlist):
+def runs(tmp_path_factory, ota_netlist_extracted):
     """Every ngspice run started at once, one folder and one process each."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice not found on PATH")
-    netlist = ota_netlist
+    netlist = ota_netlist_extracted
 
     jobs = {}
     for bench, deck in DECKS.items():

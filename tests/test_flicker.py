@@ -14,11 +14,11 @@ SIZING = json.loads((ROOT / "designs" / "scia" / "sizing.json").read_text())["ot
 
 
 @pytest.mark.parametrize("corner_name", ["tt", "ss_hot"])
-def test_flicker_density_against_noise_run(tmp_path, ota_netlist, corner_name):
+def test_flicker_density_against_noise_run(tmp_path, ota_netlist_extracted, corner_name):
     # S(f) = 2 sum(sfl_k(1 Hz) / f^ef_k) / gm1^2 over M1, M3 and M9, plus the white density;
     # the cascodes, the tail and the bias branch are left out, so the run reads a little more
     deck = (ROOT / "tests" / "cases" / "ota_inoise.sp").read_text()
-    run = spice.run(deck, tmp_path, corner_name, includes=[ota_netlist],
+    run = spice.run(deck, tmp_path, corner_name, includes=[ota_netlist_extracted],
                     expect=["in100_v2", "in10k_v2", "f100_hz", "f10k_hz"])
     assert (run["f100_hz"], run["f10k_hz"]) == pytest.approx((100.0, 1e4), rel=1e-6)
     ota = Ota(SIZING, corner_name)

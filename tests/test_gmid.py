@@ -83,12 +83,13 @@ def terminal_deck(netlist):
 
 
 @pytest.mark.parametrize("corner_name", ["tt", "ss_hot"])
-def test_ota_devices_agree_with_lookup(tmp_path, ota_netlist, corner_name):
-    # Terminal voltages of each device in the ota_ac circuit at balance. The model's own vgs and
-    # vds are taken inside the series resistances and read a few mV short.
+def test_ota_devices_agree_with_lookup(tmp_path, ota_netlist_extracted, corner_name):
+    # Terminal voltages of each device in the ota_ac circuit at balance, the devices without the
+    # schematic's nrd and nrs as the tables sweep them.
     need_tables()
-    deck, devices = terminal_deck(ota_netlist)
-    op = spice.run(deck, tmp_path, corner_name, includes=[ota_netlist])
+    netlist = ota_netlist_extracted
+    deck, devices = terminal_deck(netlist)
+    op = spice.run(deck, tmp_path, corner_name, includes=[netlist])
     misses = []
     for name, dev in SIZING.items():
         tag = name.lower()
@@ -108,8 +109,19 @@ def test_ota_devices_agree_with_lookup(tmp_path, ota_netlist, corner_name):
 def test_sizing_points_are_grid_points():
     g = tables.grid()
     for name, dev in SIZING.items():
-        assert dev["l_um"] in g[dev["type"]]["l_um"], name
-        assert round(dev["w_um"] / dev["nf"], 6) in g[dev["type"]]["wf_um"], name
+        assert tables.on_grid(g[dev["type"]]["points"], dev["l_um"], dev["w_um"] / dev["nf"]), name
+
+
+def test_base_grid_holds_the_model_bin_edges():
+    # the models bend at their bin edges, so a blend never reaches across one
+    edges_l = {"nfet_01v8": [0.15, 0.18, 0.25, 0.5, 1.0, 2.0, 4.0],
+               "pfet_01v8": [0.15, 0.18, 0.25, 0.5, 1.0, 2.0, 4.0],
+               "nfet_01v8_lvt": [0.5, 1.0, 2.0]}
+    edges_w = [1.0, 3.0, 5.0, 7.0]
+    for device, spec in tables.BASE_GRID.items():
+        assert set(edges_l[device]) <= set(spec["l_um"]), device
+        inside = [w for w in edges_w if spec["wf_um"][0] <= w <= spec["wf_um"][-1]]
+        assert set(inside) <= set(spec["wf_um"]), device
 
 
 # ---------------------------------------------------------------------------------------------
@@ -130,8 +142,7 @@ def test_lookup_by_gm_id_finds_the_strong_inversion_root(capsys):
     assert figures["gm_id"] == pytest.approx(10, rel=1e-4)
     # the peak lies below this VGS, so a root on the weak side would have less current
     table = tables.Table("nfet_01v8", "tt")
-    il, iw = table._index(1, 4)
-    peak_vgs = tables.VGS[np.nanargmax([table._ratio(il, iw, 0, 0.9, v) for v in tables.VGS])]
+    peak_vgs = tables.VGS[np.nanargmax([table.gm_id_ratio(1, 4, 0, 0.9, v) for v in tables.VGS])]
     assert figures["vgs_v"] > peak_vgs
 
 
@@ -139,19 +150,24 @@ def test_gm_id_root_of_a_curve_with_three_crossings():
     # pfet_01v8 at L 0.15 um falls, rises and falls again in weak inversion at tt
     need_tables()
     table = tables.Table("pfet_01v8", "tt")
-    il, iw = table._index(0.15, 2.5)
-    curve = np.array([table._ratio(il, iw, 0, 0.9, v) for v in tables.VGS])
+    curve = np.array([table.gm_id_ratio(0.15, 2.5, 0, 0.9, v) for v in tables.VGS])
     falls = np.flatnonzero((curve[:-1] >= 14.5) & (curve[1:] < 14.5))
     assert len(falls) >= 2, "the case no longer has several crossings"
     vgs = table.vgs_for_gm_id(0.15, 2.5, 14.5, 0.9, 0)
     assert vgs > tables.VGS[falls[-1]] and vgs > tables.VGS[falls[0] + 1]
-    assert table._ratio(il, iw, 0, 0.9, vgs) == pytest.approx(14.5, rel=1e-6)
+    assert table.gm_id_ratio(0.15, 2.5, 0, 0.9, vgs) == pytest.approx(14.5, rel=1e-6)
 
 
 @pytest.mark.parametrize("words, reason", [
-    (["nfet_01v8", "tt", "--l", "0.7", "--w", "4", "--vgs", "0.8"], "not a grid length"),
-    (["nfet_01v8", "tt", "--l", "1", "--w", "3", "--vgs", "0.8"], "not a grid width"),
-    (["nfet_01v8", "tt", "--l", "1", "--w", "8", "--nf", "3", "--vgs", "0.8"], "not a grid width"),
+    (["nfet_01v8", "tt", "--l", "0.1499", "--w", "4", "--vgs", "0.8"], "L 0.1499 um is outside"),
+    (["nfet_01v8", "tt", "--l", "4.001", "--w", "4", "--vgs", "0.8"], "L 4.001 um is outside"),
+    (["nfet_01v8", "tt", "--l", "1", "--w", "0.999", "--vgs", "0.8"], "finger width 0.999 um is outside"),
+    (["nfet_01v8", "tt", "--l", "1", "--w", "4.001", "--vgs", "0.8"], "finger width 4.001 um is outside"),
+    (["nfet_01v8", "tt", "--l", "1", "--w", "12.01", "--nf", "3", "--vgs", "0.8"], "finger width 4.00333 um"),
+    (["nfet_01v8_lvt", "tt", "--l", "0.3499", "--w", "5", "--vgs", "0.8"], "L 0.3499 um is outside"),
+    (["nfet_01v8_lvt", "tt", "--l", "2.001", "--w", "5", "--vgs", "0.8"], "L 2.001 um is outside"),
+    (["pfet_01v8", "tt", "--l", "0.3", "--w", "2.5", "--vgs", "0.8"], "finger width 2.5 um is outside"),
+    (["pfet_01v8", "tt", "--l", "1", "--w", "12.01", "--vgs", "0.8"], "finger width 12.01 um is outside"),
     (["nfet_01v8", "tt", "--l", "1", "--w", "4", "--vgs", "1.99"], "VGS 1.99 V is outside"),
     (["nfet_01v8", "tt", "--l", "1", "--w", "4", "--vgs", "-0.01"], "VGS -0.01 V is outside"),
     (["nfet_01v8", "tt", "--l", "1", "--w", "4", "--gm-id", "60"], "above the peak"),
@@ -184,6 +200,16 @@ def test_lookup_at_the_grid_edges_is_allowed(capsys):
     assert rc == 0, err
 
 
+@pytest.mark.parametrize("l_um, w_um", [(0.15, 1.0), (4.0, 4.0), (0.15, 4.0), (4.0, 1.0),
+                                        (0.1500001, 1.0), (3.9999, 3.9999)])
+def test_lookup_at_and_just_inside_the_size_ends(capsys, l_um, w_um):
+    need_tables()
+    rc, out, err = lookup_cli(capsys, "nfet_01v8", "tt", "--l", str(l_um), "--w", str(w_um),
+                              "--vgs", "0.9", "--vds", "0.9", "--vsb", "0")
+    assert rc == 0, err
+    assert spice.parse_figures(out)["id_a"] > 0
+
+
 def test_lookup_refuses_a_missing_or_garbled_table(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(tables, "BUILD", tmp_path)
     words = ["nfet_01v8", "tt", "--l", "1", "--w", "4", "--vgs", "0.8", "--vds", "0.9",
@@ -200,7 +226,7 @@ def test_lookup_refuses_a_table_of_another_grid(tmp_path, monkeypatch, capsys):
     need_tables()
     with np.load(tables.BUILD / "tt" / "nfet_01v8.npz") as data:
         content = {k: data[k] for k in data.files}
-    content["gm"] = content["gm"][:, :, :, :, :50]
+    content["gm"] = content["gm"][:, :, :, :50]
     (tmp_path / "tt").mkdir()
     np.savez(tmp_path / "tt" / "nfet_01v8.npz", **content)
     monkeypatch.setattr(tables, "BUILD", tmp_path)

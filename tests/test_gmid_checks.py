@@ -22,14 +22,14 @@ I0_A = 100e-9
 VTH_VDS_V = 0.1
 
 
-def device_line(device, l_um, w_um, nf):
-    """Instance on d g s b with the diffusion the kit's xschem symbols give nf fingers."""
+def device_line(device, l_um, w_um, nf, name="m", nodes="d g s b"):
+    """Instance with the diffusion of nf fingers and no nrd or nrs, as Magic extracts it."""
     finger_um = w_um / nf
     drains, sources = (nf + 1) // 2, (nf + 2) // 2
-    return (f"xm d g s b sky130_fd_pr__{device} L={l_um:g} W={w_um:g} nf={nf} "
+    return (f"x{name} {nodes} sky130_fd_pr__{device} L={l_um:g} W={w_um:g} nf={nf} "
             f"ad={drains * finger_um * 0.29:g} as={sources * finger_um * 0.29:g} "
             f"pd={2 * drains * (finger_um + 0.29):g} ps={2 * sources * (finger_um + 0.29):g} "
-            f"nrd={0.29 / w_um:g} nrs={0.29 / w_um:g} sa=0 sb=0 sd=0 mult=1")
+            f"sa=0 sb=0 sd=0 mult=1")
 
 
 def sign(device):
@@ -214,3 +214,64 @@ def test_pfet_id_gm_against_op(tmp_path, bias):
     assert figures["id_a"] > 0
     assert table["id_a"] == pytest.approx(figures["id_a"], rel=0.01, abs=0)
     assert table["gm_s"] == pytest.approx(figures["gm_s"], rel=0.01, abs=0)
+
+
+# ---------------------------------------------------------------------------------------------
+# Lengths and finger widths between grid points (review case R5-2)
+
+# (device, L, W, nf): a length between grid lengths at a grid finger width, and a finger width
+# between grid widths at a grid length, of each device type
+OFF_GRID = [
+    ("nfet_01v8", 0.35, 1.0, 1), ("nfet_01v8", 1.0, 6.5, 2), ("nfet_01v8", 0.7, 3.5, 1),
+    ("pfet_01v8", 0.17, 3.0, 1), ("pfet_01v8", 1.5, 9.0, 1), ("pfet_01v8", 0.35, 32.0, 8),
+    ("nfet_01v8_lvt", 0.8, 5.0, 1), ("nfet_01v8_lvt", 1.0, 12.0, 2),
+]
+# VGS, VDS, VSB magnitudes: saturation about 0.2 V over the threshold, and triode
+OFF_GRID_BIAS = {
+    "saturation": {"nfet_01v8": (0.85, 0.9, 0.0), "pfet_01v8": (1.2, 0.9, 0.0),
+                   "nfet_01v8_lvt": (0.62, 0.9, 0.0)},
+    "triode": {"nfet_01v8": (1.3, 0.1, 0.3), "pfet_01v8": (1.5, 0.1, 0.0),
+               "nfet_01v8_lvt": (1.2, 0.1, 0.0)},
+}
+OFF_GRID_REL = 0.03
+
+
+def off_grid_deck(device, region):
+    vgs_v, vds_v, vsb_v = OFF_GRID_BIAS[region][device]
+    source_v, gate_v, drain_v, bulk_v = node_voltages(device, vgs_v, vds_v, vsb_v)
+    lines = [f"off-grid sizes of {device}, {region}", f"Vs s 0 {source_v:g}",
+             f"Vg g 0 {gate_v:g}", f"Vb b 0 {bulk_v:g}"]
+    control = ["op"]
+    for k, (name, l_um, w_um, nf) in enumerate(OFF_GRID):
+        if name != device:
+            continue
+        lines += [f"Vd{k} d{k} 0 {drain_v:g}",
+                  device_line(device, l_um, w_um, nf, f"m{k}", f"d{k} g s b")]
+        control += [f"let id{k} = {-sign(device)}*i(vd{k})", f"echo id{k} = $&id{k}",
+                    f"let gm{k} = @m.xm{k}.msky130_fd_pr__{device}[gm]", f"echo gm{k} = $&gm{k}"]
+    return "\n".join(lines + [".control", *control, ".endc", ".end"])
+
+
+@pytest.mark.parametrize("region", list(OFF_GRID_BIAS))
+@pytest.mark.parametrize("device", list(tables.BASE_GRID))
+def test_off_grid_sizes_against_op(tmp_path, device, region):
+    # the extracted instance at each size in one op, against the lookup blended from the grid
+    figures = spice.run(off_grid_deck(device, region), tmp_path, "tt")
+    vgs_v, vds_v, vsb_v = OFF_GRID_BIAS[region][device]
+    misses, checked = [], 0
+    g = tables.grid()[device]
+    for k, (name, l_um, w_um, nf) in enumerate(OFF_GRID):
+        if name != device:
+            continue
+        assert not tables.on_grid(g["points"], l_um, w_um / nf), "a case sits on the grid"
+        table = tables.lookup(device, "tt", l_um, w_um, nf, vds=vds_v, vsb=vsb_v, vgs=vgs_v)
+        for quantity, key in (("id_a", "id"), ("gm_s", "gm")):
+            simulated = figures[f"{key}{k}"]
+            error = table[quantity] / simulated - 1
+            checked += 1
+            print(f"{device} L {l_um:g} W {w_um:g} nf {nf} {region} {quantity}: lookup "
+                  f"{table[quantity]:.5g}, op {simulated:.5g} ({100 * error:+.2f} %)")
+            if abs(error) > OFF_GRID_REL:
+                misses.append(f"L {l_um:g} W {w_um:g} nf {nf} {quantity} {100 * error:+.2f} %")
+    assert checked >= 4
+    assert misses == [], "; ".join(misses)

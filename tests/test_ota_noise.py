@@ -1,4 +1,7 @@
-"""Follower noise of the ota: the equations against the ota_noise bench on the schematic."""
+"""Follower noise of the ota: the equations against the ota_noise bench on the schematic.
+
+The schematic runs without the symbols' nrd and nrs, as the tables sweep each device.
+"""
 import json
 import math
 import shutil
@@ -29,14 +32,15 @@ def need_tables():
 
 
 @pytest.fixture(scope="module")
-def bench(tmp_path_factory, ota_netlist):
+def bench(tmp_path_factory, ota_netlist_extracted):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice not found on PATH")
     deck = DECK.read_text()
 
     def one(corner_name):
         folder = tmp_path_factory.mktemp(f"ota_noise_{corner_name}")
-        return spice.run(deck, folder, corner_name, includes=[ota_netlist], expect=list(LOADS_F))
+        return spice.run(deck, folder, corner_name, includes=[ota_netlist_extracted],
+                         expect=list(LOADS_F))
 
     # one ngspice run a corner, each in its own folder
     with ThreadPoolExecutor(max_workers=len(CORNERS)) as pool:

@@ -77,3 +77,16 @@ def test_command_exit_codes(capsys):
     assert main(["values", str(CASES / "values_garbled.csv")]) == 1
     assert "not a number" in capsys.readouterr().err
     assert main(["tables"]) == 2
+
+
+@pytest.mark.parametrize("first, second", [(1.0, 1.0 + 1.00005e-4), (1.0 + 1.00005e-4, 1.0)])
+def test_tolerance_scales_with_the_larger_value(first, second):
+    # the difference is within 1e-4 of the larger value and past 1e-4 of the smaller one
+    log = f"gain_db = {first!r}\ngain_db = {second!r}\n"
+    assert read_log(log)["gain_db"] == first
+
+
+@pytest.mark.parametrize("first, second", [(1.0, 1.0 + 1.0002e-4), (1.0 + 1.0002e-4, 1.0)])
+def test_just_past_the_tolerance_of_the_larger_value_fails(first, second):
+    with pytest.raises(ReportError, match="printed twice with different values"):
+        read_log(f"gain_db = {first!r}\ngain_db = {second!r}\n")

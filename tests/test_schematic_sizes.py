@@ -64,3 +64,11 @@ def test_missing_device_fails():
 def test_garbled_line_raises():
     with pytest.raises(ValueError, match="no numeric L, W and nf"):
         read_subckt(CASES.read_text(), "case_garbled")
+
+
+def test_device_line_without_a_kit_model_raises():
+    netlist = (".subckt case_no_model VDD VSS A Y\n"
+               "XM1 Y A VSS VSS nfet_01v8 L=0.5 W=4 nf=2\n"
+               ".ends\n")
+    with pytest.raises(ValueError, match="no sky130_fd_pr__\\* model"):
+        read_subckt(netlist, "case_no_model")

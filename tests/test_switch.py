@@ -18,6 +18,7 @@ PFET = ("pfet_01v8", 6.0, 0.15)
 HOLD_F = 2e-12
 # the nfet is off at 0.9 V at ss_hot, so it is switched at 0.65 V there
 VIN_V = {"tt": 0.9, "ff_cold": 0.9, "ss_hot": 0.65}
+WEAK_HOLD_F = 1e-12
 # feedthrough gate swing, from VGS = 0 down by the clock swing
 GATE_START_V, GATE_STOP_V = 0.9, -0.9
 
@@ -32,6 +33,10 @@ CASES = {
     "dummy_tt": ("dummy.sp", "tt", {"vin_v": VIN_V["tt"]}, ["step_v"]),
     "feedthrough_tt": ("feedthrough.sp", "tt", {"vin_v": 0.9, "gate_start_v": GATE_START_V,
                                                 "gate_stop_v": GATE_STOP_V}, ["step_v"]),
+    # below threshold: 2.5/0.15 um at 0.9 V, ss_hot, 1 pF a side (review case R5-3)
+    "ron_nfet_ss_hot_weak": ("ron_nfet.sp", "ss_hot", {"vin_v": 0.9}, ["ron_ohm"]),
+    "injection_ss_hot_weak": ("injection.sp", "ss_hot", {"vin_v": 0.9, "ch_f": WEAK_HOLD_F},
+                              ["step_v"]),
 }
 
 
@@ -141,33 +146,78 @@ def test_dummy_removes_the_step(benches):
 
 
 # ---------------------------------------------------------------------------------------------
-# Refusals and limits
+# Below threshold
+
+def test_switch_below_threshold_against_ngspice(benches):
+    # the nfet at 0.9 V at ss_hot sits under its threshold, yet conducts and has a step
+    device, w_um, l_um = NFET
+    figures = switch(device, "ss_hot", w_um, l_um, 0.9, WEAK_HOLD_F)
+    ron = benches["ron_nfet_ss_hot_weak"].result()["ron_ohm"]
+    step = benches["injection_ss_hot_weak"].result()["step_v"]
+    print(f"below threshold ss_hot: overdrive {figures['overdrive_v']:.3f} V, ron equations "
+          f"{figures['ron_ohm']:.0f} ohm, DC run {ron:.0f} ohm; step equations "
+          f"{figures['dv_step_v'] * 1e3:.3f} mV, transient {step * 1e3:.3f} mV")
+
+    assert figures["overdrive_v"] < 0
+    assert figures["ron_ohm"] == pytest.approx(ron, rel=0.10, abs=0)
+    assert step < 0
+    assert figures["dv_step_v"] == pytest.approx(step, rel=0.20, abs=0)
+
 
 def crossing_vin_v():
     """Vin at which the nfet's overdrive crosses zero at tt, to 10 uV."""
     on_v, off_v = 0.9, 1.0
-    assert nfet("tt", on_v)["overdrive_v"] > 0
-    with pytest.raises(SwitchError):
-        nfet("tt", off_v)
+    assert nfet("tt", on_v)["overdrive_v"] > 0 > nfet("tt", off_v)["overdrive_v"]
     for _ in range(14):
         middle_v = (on_v + off_v) / 2
-        try:
-            nfet("tt", middle_v)
+        if nfet("tt", middle_v)["overdrive_v"] > 0:
             on_v = middle_v
-        except SwitchError:
+        else:
             off_v = middle_v
     return on_v
 
 
-def test_overdrive_either_side_of_zero():
-    # the switch at 5 mV below the crossing turns on, at 5 mV above it is refused
+def test_figures_run_on_through_the_threshold():
+    # 5 mV either side of the crossing the figures differ by a few percent, not a jump
     vin_v = crossing_vin_v()
-    below = nfet("tt", vin_v - 0.005)
-    assert 0 < below["overdrive_v"] < 0.02
-    assert 0 < below["ron_ohm"] < float("inf")
-    with pytest.raises(SwitchError, match=r"overdrive -0\.0"):
-        nfet("tt", vin_v + 0.005)
+    below, above = nfet("tt", vin_v - 0.005), nfet("tt", vin_v + 0.005)
+    assert 0 < below["overdrive_v"] < 0.02 and -0.02 < above["overdrive_v"] < 0
+    assert above["ron_ohm"] == pytest.approx(below["ron_ohm"], rel=0.2)
+    assert above["dv_step_v"] == pytest.approx(below["dv_step_v"], rel=0.2)
 
+
+def test_gate_at_the_source_is_refused_and_just_above_it_is_not():
+    device, w_um, l_um = NFET
+    figures = switch(device, "tt", w_um, l_um, 0.9, HOLD_F, vck_v=0.905)
+    assert figures["ron_ohm"] > 0 and figures["overdrive_v"] < -0.3
+    with pytest.raises(SwitchError, match="does not conduct"):
+        switch(device, "tt", w_um, l_um, 0.9, HOLD_F, vck_v=0.9)
+
+
+def test_gate_of_a_half_that_is_off_still_couples():
+    # with the clock swing at Vin the nfet of a TG has its gate on its source, yet its
+    # overlap still takes part of the clock
+    _, w_um, l_um = NFET
+    gate = switch("tg", "tt", w_um, l_um, 1.2, HOLD_F, vck_v=1.2)
+    pfet_alone = switch("pfet_01v8", "tt", w_um, l_um, 1.2, HOLD_F, vck_v=1.2)
+    assert gate["ron_ohm"] == pytest.approx(pfet_alone["ron_ohm"], rel=1e-9)
+    assert gate["dv_feedthrough_v"] < pfet_alone["dv_feedthrough_v"]
+
+
+# ---------------------------------------------------------------------------------------------
+# kT/C at the corner's temperature
+
+@pytest.mark.parametrize("corner, temp_k", [("tt", 300.15), ("ss_hot", 398.15),
+                                            ("ff_cold", 233.15)])
+def test_ktc_follows_the_corner_temperature(corner, temp_k):
+    # sqrt(k T / C) by hand: 45.52, 52.43 and 40.12 uV on 2 pF
+    expected_uv = (1.380649e-23 * temp_k / HOLD_F) ** 0.5 * 1e6
+    vin_v = 0.9 if corner != "ss_hot" else 0.65
+    assert nfet(corner, vin_v)["ktc_uv"] == pytest.approx(expected_uv, rel=1e-9)
+
+
+# ---------------------------------------------------------------------------------------------
+# Refusals and limits
 
 def run_cli(capsys, *words):
     code = cli.main(["switch", *words])
@@ -187,7 +237,8 @@ def test_shortest_length_works(capsys):
 
 
 @pytest.mark.parametrize("words, reason", [
-    (["--l", "0.14", "--ch", "2e-12"], "L 0.14 um is not a grid length"),
+    (["--l", "0.1499", "--ch", "2e-12"], "L 0.1499 um is outside the grid"),
+    (["--l", "4.001", "--ch", "2e-12"], "L 4.001 um is outside the grid"),
     (["--l", "0.15", "--ch", "abc"], "invalid float value: 'abc'"),
     (["--l", "0.15", "--ch", "-1e-12"], "hold capacitance -1e-12 F is not positive"),
     (["--l", "0.15", "--ch=-1e-12"], "hold capacitance -1e-12 F is not positive"),

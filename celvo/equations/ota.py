@@ -63,11 +63,9 @@ class Ota:
     def current(self, name, vgs, vds, vsb):
         """Drain current of device NAME (magnitudes for PMOS); biases clipped into the grid."""
         l_um, w_um, nf = self._geometry(name)
-        table = self._table(name)
-        il, iw = table._index(l_um, w_um / nf)
         vgs, vds, vsb = (_clip(v, axis) for v, axis in
                          ((vgs, tables.VGS), (vds, tables.VDS), (vsb, tables.VSB)))
-        return nf * table._interp(table.data["id"][il, iw], vsb, vds, vgs)
+        return self._table(name).current(l_um, w_um, nf, vds, vsb, vgs)
 
     def vgs_for(self, name, id_a, vds, vsb, diode=False):
         """VGS at which device NAME carries ID_A; a diode has VDS = VGS."""

@@ -50,14 +50,16 @@ def _half(device, corner_name, w_um, l_um, nf, vin_v, vck_v, table_dir=None):
         vgs_v, vsb_v = vin_v - (vdd_v - vck_v), vdd_v - vin_v
     else:
         vgs_v, vsb_v = vck_v - vin_v, vin_v
+    # the tables start at VGS = 0; a half whose gate sits at or below its source conducts
+    # nothing, but its overlap still couples the clock
+    driven = vgs_v > 0
     vgs_v = max(vgs_v, 0.0)
     on = table.small_signal(l_um, w_um, nf, 0.0, vsb_v, vgs_v)
     overdrive_v = vgs_v - on["vth_v"]
-    is_on = overdrive_v > 0
-    # square law, W L Cox read as the intrinsic gate capacitance when on
-    q_square_law_c = on["cgg_intrinsic_f"] * overdrive_v if is_on else 0.0
+    # square law, W L Cox read as the intrinsic gate capacitance, no charge below VTH
+    q_square_law_c = on["cgg_intrinsic_f"] * max(overdrive_v, 0.0)
     # conduction and charge go on below VTH, so a half near its threshold keeps both
-    conductance_s = table.channel_conductance(l_um, w_um, nf, vsb_v, vgs_v)
+    conductance_s = table.channel_conductance(l_um, w_um, nf, vsb_v, vgs_v) if driven else 0.0
     # Cov: gate-drain capacitance of the off device, taken at VGS = 0, the edge of the grid
     off = table.small_signal(l_um, w_um, nf, 0.0, vsb_v, 0.0)
     return Half(device, vgs_v, vsb_v, on["vth_v"], overdrive_v, conductance_s,
@@ -80,11 +82,11 @@ def switch(device, corner_name, w_um, l_um, vin_v, ch_f, nf=1, vck_v=None, table
     if not (0 <= vin_v <= corner.vdd_v):
         raise SwitchError(f"Vin {vin_v:g} V is outside 0 to VDD ({corner.vdd_v:g} V)")
     halves = [_half(d, corner_name, w_um, l_um, nf, vin_v, vck_v, table_dir) for d in HALVES[device]]
-    if all(h.overdrive_v <= 0 for h in halves):
-        worst = max(halves, key=lambda h: h.overdrive_v)
-        raise SwitchError(f"the switch never turns on at {corner_name}: overdrive "
-                          f"{worst.overdrive_v:.3f} V at Vin {vin_v:g} V (VTH {worst.vth_v:.3f} V "
-                          f"at VSB {worst.vsb_v:g} V)")
+    # a half below threshold still conducts, and its figures stand; only a switch whose every
+    # half has its gate at or below its source, or no conduction in the tables, is refused
+    if not any(h.conductance_s > 0 for h in halves):
+        raise SwitchError(f"the switch does not conduct at {corner_name} at Vin {vin_v:g} V: "
+                          f"no half has its gate above its source with conduction in the tables")
 
     sign = {h.device: (1 if h.device in tables.PMOS else -1) for h in halves}
     conductance_s = sum(h.conductance_s for h in halves)

@@ -32,10 +32,10 @@ LENGTHS_UM = {
 
 def curves(table, l_um):
     """id/W, gm/ID, gm/gds and fT of one finger over VGS, overlaps included in cgg."""
-    il = int(np.flatnonzero(np.isclose(table.l_um, l_um))[0])
+    k = table.index[(float(l_um), float(table.wf_um[0]))]
     iv = int(np.flatnonzero(np.isclose(VSB, VSB_V))[0])
     idd = int(np.flatnonzero(np.isclose(VDS, VDS_V))[0])
-    pick = lambda name: table.data[name][il, 0, iv, idd]
+    pick = lambda name: table.data[name][k, iv, idd].astype(float)
     current, gm, gds = pick("id"), pick("gm"), pick("gds")
     cgg = pick("cgg") + pick("cgso") + pick("cgdo") + pick("cgbo")
 

@@ -50,8 +50,7 @@ def ota_gain(corner, netlist, folder):
 def junction(device, corner, reverse_v):
     """Drain junction of one finger-wide diffusion at REVERSE_V, in pF."""
     table = tables.cached_table(device, corner)
-    il, iw = table._index(L_UM, FINGER_UM)
-    return table._interp(table.data["capbd"][il, iw], reverse_v, 0.0, 0.9) * 1e12
+    return table.finger("capbd", L_UM, FINGER_UM, reverse_v, 0.0, 0.9) * 1e12
 
 
 def square_root_fit(corner):
@@ -66,8 +65,7 @@ def square_root_fit(corner):
 
 def body_gamma(corner):
     table = tables.cached_table("nfet_01v8", corner)
-    il, iw = table._index(L_UM, FINGER_UM)
-    vth = [table._interp(table.data["vth"][il, iw], v, 0.0, 1.5) for v in (0.6, 1.2)]
+    vth = [table.finger("vth", L_UM, FINGER_UM, v, 0.0, 1.5) for v in (0.6, 1.2)]
     return (vth[1] - vth[0]) / (math.sqrt(0.8 + 1.2) - math.sqrt(0.8 + 0.6))
 
 

@@ -44,14 +44,14 @@ SWITCHES = [
 # Where the turn-off charge lands. S3 gives half to each C1 bottom plate, so each sees 2 pF.
 HOLD = {"input": (C1_F, "C1, 2 pF"), "S_fb": (SUMMING_F, "summing node, 2.2 pF"),
         "S3": (C1_F, "each C1, 2 pF")}
-# TG halves share nf, and 2.5 µm is the only finger width both tables hold
+# TG halves share nf, in fingers of 2.5 µm, a swept size of both types at L = 0.15 µm
 STEP_NF = range(1, 9)
 STEP_FINGER_UM = 2.5
 STEP_TABLE_NF = [1, 2, 3, 4, 8]
 
 
 def figures(device, corner, w_um, nf, vin_v, ch_f):
-    """switch() at one point, None where the switch never turns on."""
+    """switch() at one point, None where the switch does not conduct at all."""
     try:
         return switch(device, corner, w_um, L_UM, float(vin_v), ch_f, nf=nf)
     except SwitchError:
@@ -60,12 +60,6 @@ def figures(device, corner, w_um, nf, vin_v, ch_f):
 
 def span(low, high):
     return VIN_V[(VIN_V >= low - 1e-9) & (VIN_V <= high + 1e-9)]
-
-
-def finger_widths(device):
-    if device == "tg":
-        return [STEP_FINGER_UM]
-    return list(tables.BASE_GRID[device]["wf_um"])
 
 
 def ron_sweep():
@@ -91,8 +85,7 @@ def plot_ron(ron):
         ax.grid(True, which="both", linewidth=0.5, alpha=0.4)
     axes[0].set_ylabel("Ron (kΩ)")
     axes[0].legend(fontsize=7, frameon=False)
-    figure.suptitle("Ron at equal gate area, L = 0.15 µm, gaps where the switch is off",
-                    fontsize=9)
+    figure.suptitle("Ron at equal gate area, L = 0.15 µm", fontsize=9)
     figure.tight_layout()
     return save(figure, "ron.png")
 
@@ -121,8 +114,7 @@ def plot_step(steps):
                 ax.plot(width, value, style, color=COLORS[corner])
         ax.axhline(0, color="black", linewidth=0.5)
         ax.set(xlabel="W of each half (µm)" if device == "tg" else "W (µm)",
-               title=f"{LABELS[device]}, Vin = 0.9 V" + ("" if device == "tg"
-                                                         else ", off at ss_hot"))
+               title=f"{LABELS[device]}, Vin = 0.9 V")
         ax.grid(True, linewidth=0.5, alpha=0.4)
     axes[0].set_ylabel("step on 2.2 pF (mV)")
     for corner in CORNERS:
@@ -166,12 +158,10 @@ def ron_table(ron):
             print(f"| {corner} | {LABELS[device]} | " + " | ".join(cells) + " |")
 
 
-def usable(device, corner, low, high):
-    """Whether the type is on over the whole range at some finger width of its table."""
-    for wf_um in finger_widths(device):
-        if all(figures(device, corner, wf_um, 1, v, C1_F) for v in span(low, high)):
-            return True
-    return False
+def usable(device, corner, low, high, w_um, nf, bar_ohm):
+    """Whether the type, at the row's size, stays under the Ron bar over the whole range."""
+    rows = [figures(device, corner, w_um, nf, v, C1_F) for v in span(low, high)]
+    return all(f is not None and f["ron_ohm"] <= bar_ohm for f in rows)
 
 
 def worst(corner, w_um, nf, low, high, c_f):
@@ -183,13 +173,17 @@ def worst(corner, w_um, nf, low, high, c_f):
 
 
 def bar_table():
-    print("| switch | capacitance driven | Ron bar (kΩ) | Vin (V) | on at ss_hot | "
-          "on at all corners | TG halves | worst Ron tt / ss_hot / ff_cold (kΩ) | worst τ (ns) |")
+    print("| switch | capacitance driven | Ron bar (kΩ) | Vin (V) | under the bar at ss_hot | "
+          "under the bar at all corners | TG halves | worst Ron tt / ss_hot / ff_cold (kΩ) | "
+          "worst τ (ns) |")
     print("|---|---|---|---|---|---|---|---|---|")
     for name, c_f, text, (low, high), w_um, nf in SWITCHES:
-        types = [LABELS[d] for d in DEVICES if usable(d, "ss_hot", low, high)]
+        bar_ohm = TAU_S / c_f
+        # a single device of the TG's total gate width
+        size = {"tg": (w_um, nf), "nfet_01v8": (2 * w_um, 2 * nf), "pfet_01v8": (2 * w_um, 2 * nf)}
+        types = [LABELS[d] for d in DEVICES if usable(d, "ss_hot", low, high, *size[d], bar_ohm)]
         every = [LABELS[d] for d in DEVICES
-                 if all(usable(d, corner, low, high) for corner in CORNERS)]
+                 if all(usable(d, corner, low, high, *size[d], bar_ohm) for corner in CORNERS)]
         cells, taus = [], []
         for corner in CORNERS:
             found = worst(corner, w_um, nf, low, high, c_f)

@@ -15,14 +15,15 @@ switch turn-off step with a dummy: the injection bench plus a half-width dummy o
 Vg g 0 pwl(0 {vdd} {t_edge} {vdd} {t_edge+t_fall} 0)
 Vgd gd 0 pwl(0 0 {t_edge} 0 {t_edge+t_fall} {vdd})
 
+* each device as the extraction writes it, with no nrd or nrs
 xsw a g b 0 sky130_fd_pr__nfet_01v8 L={l_um} W={w_um} nf=1 ad={0.29*w_um} as={0.29*w_um}
-+ pd={2*(w_um+0.29)} ps={2*(w_um+0.29)} nrd={0.29/w_um} nrs={0.29/w_um} sa=0 sb=0 sd=0 mult=1
++ pd={2*(w_um+0.29)} ps={2*(w_um+0.29)} sa=0 sb=0 sd=0 mult=1
 Ca a 0 {ch_f}
 Cb b 0 {ch_f}
 
 * dummy of half the width, drain and source on b
 xdm b gd b 0 sky130_fd_pr__nfet_01v8 L={l_um} W={w_um/2} nf=1 ad={0.29*w_um/2} as={0.29*w_um/2}
-+ pd={2*(w_um/2+0.29)} ps={2*(w_um/2+0.29)} nrd={0.29/(w_um/2)} nrs={0.29/(w_um/2)} sa=0 sb=0 sd=0 mult=1
++ pd={2*(w_um/2+0.29)} ps={2*(w_um/2+0.29)} sa=0 sb=0 sd=0 mult=1
 .ic v(a)={vin_v} v(b)={vin_v}
 
 * the step is some 1e-3 of vin_v, so the tolerances sit well under a microvolt

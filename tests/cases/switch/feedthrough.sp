@@ -16,8 +16,9 @@ switch feedthrough: gate step of an nfet switch held off, input on a source, hol
 Vin a 0 {vin_v}
 Vg g 0 pwl(0 {gate_start_v} {t_edge} {gate_start_v} {t_edge+t_fall} {gate_stop_v})
 
+* each device as the extraction writes it, with no nrd or nrs
 xsw a g b 0 sky130_fd_pr__nfet_01v8 L={l_um} W={w_um} nf=1 ad={0.29*w_um} as={0.29*w_um}
-+ pd={2*(w_um+0.29)} ps={2*(w_um+0.29)} nrd={0.29/w_um} nrs={0.29/w_um} sa=0 sb=0 sd=0 mult=1
++ pd={2*(w_um+0.29)} ps={2*(w_um+0.29)} sa=0 sb=0 sd=0 mult=1
 Cb b 0 {ch_f}
 .ic v(b)={vin_v}
 

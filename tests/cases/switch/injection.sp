@@ -14,8 +14,9 @@ switch turn-off step: nfet opening between two equal capacitors, both charged to
 * gate falls from VDD to 0 at t_edge
 Vg g 0 pwl(0 {vdd} {t_edge} {vdd} {t_edge+t_fall} 0)
 
+* each device as the extraction writes it, with no nrd or nrs
 xsw a g b 0 sky130_fd_pr__nfet_01v8 L={l_um} W={w_um} nf=1 ad={0.29*w_um} as={0.29*w_um}
-+ pd={2*(w_um+0.29)} ps={2*(w_um+0.29)} nrd={0.29/w_um} nrs={0.29/w_um} sa=0 sb=0 sd=0 mult=1
++ pd={2*(w_um+0.29)} ps={2*(w_um+0.29)} sa=0 sb=0 sd=0 mult=1
 Ca a 0 {ch_f}
 Cb b 0 {ch_f}
 .ic v(a)={vin_v} v(b)={vin_v}

@@ -7,8 +7,9 @@ switch kT/C: integrated noise on the hold capacitor of an nfet switch held on
 
 Vdd vdd 0 {vdd}
 Vin a 0 dc {vin_v} ac 1
+* each device as the extraction writes it, with no nrd or nrs
 xsw a vdd b 0 sky130_fd_pr__nfet_01v8 L={l_um} W={w_um} nf=1 ad={0.29*w_um} as={0.29*w_um}
-+ pd={2*(w_um+0.29)} ps={2*(w_um+0.29)} nrd={0.29/w_um} nrs={0.29/w_um} sa=0 sb=0 sd=0 mult=1
++ pd={2*(w_um+0.29)} ps={2*(w_um+0.29)} sa=0 sb=0 sd=0 mult=1
 Cb b 0 {ch_f}
 
 .control
