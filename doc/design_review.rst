@@ -62,8 +62,8 @@ holds their whole table.
      - celvo computes the catch margin at ``ss_hot`` once the OTA is sized. No margin is
        trimmed to catch the fault.
      - ``python3 -m celvo budget designs/scia/design.toml`` at commit 3d7648f predicts a gain
-       error of −2.21 % at ``ss_hot`` with the tail at half width, against −0.35 % with the full
-       tail, so the fault should be caught with room. The simulated figure comes with the fault,
+       error of −2.21 % at ``ss_hot`` with the tail at half width (−2.22 % at commit c0d52cd),
+       against −0.35 % with the full tail, so the fault should be caught with room. The simulated figure comes with the fault,
        pending as ``celvo:faults``.
    * - DR6
      - The noise budget left out the OTA's noise sampled in phase 1, about 99 µV at the input at
@@ -71,7 +71,7 @@ holds their whole table.
      - serious
      - The term is in ``noise.py`` and in the budget, and the sizing may raise the phase-1 load.
      - ``celvo/equations/noise.py`` has the phase-1 term and ``celvo budget`` prints it:
-       122.7 µV of 155.6 µV at ``ss_hot`` (``doc/scia-budget.md``). The ``noise`` row is not
+       123.0 µV of 155.8 µV at ``ss_hot`` at commit c0d52cd (``doc/scia-budget.md``). The ``noise`` row is not
        built yet, pending as ``scia:spec:noise``.
    * - DR7
      - A noise bench with CLK held runs a dead amplifier whose outputs sit at a rail. Adding the
@@ -83,7 +83,8 @@ holds their whole table.
        rows are met at the three corners (``signoff run signoff/scia.toml``). Appendix A's H is
        in ``celvo/reference/dcs.py``, checked by a seeded discrete-time run (in-band power
        −0.26 % against a 4 σ tolerance of 2.7 %) and by a ``trrandom`` ngspice bench (−0.64 σ).
-       ``celvo budget`` counts the ota's 1/f once, weighted by H: 10.6 µV at ``ss_hot``. The
+       ``celvo budget`` counts the ota's 1/f once, weighted by H: 10.6 µV at ``ss_hot``
+       (commit c0d52cd). The
        block's noise bench is not built yet, pending as ``scia:spec:noise``.
    * - DR8
      - The settling-report test read ``build/signoff/scia/report.json``, which a fresh clone
@@ -124,10 +125,11 @@ holds their whole table.
      - ``celvo budget`` must give the follower figure and the phase-1 load or γ·n_f needed for
        10 % margin, and ``celvo size`` must act on it.
      - ``tests/test_ota_noise.py``, the equations' follower noise against the new ``ota_noise``
-       bench on the schematic: −5.4 / −4.4 / −6.0 % at 3.5 pF and −7.6 / −6.4 / −8.1 % at
-       1.2 pF (tt / ss_hot / ff_cold), inside 20 %. The extracted bench reads 93.8 / 111.0 /
-       80.6 µV at 3.5 pF. ``celvo budget`` gives 155.6 µV at ``ss_hot`` (−3.7 % margin, the 1/f
-       term included) and asks for C_L1 = 5.89 pF a side or γ·n_f = 2.57 for 10 % margin. Open until the sizing
+       bench on the schematic without nrd and nrs: −5.2 / −4.2 / −5.9 % at 3.5 pF and −7.4 /
+       −6.2 / −8.0 % at 1.2 pF (tt / ss_hot / ff_cold), inside 20 %, tables of commit c0d52cd.
+       The extracted bench reads 93.8 / 111.0 / 80.6 µV at 3.5 pF. ``celvo budget`` gives
+       155.8 µV at ``ss_hot`` at commit c0d52cd (−3.9 % margin, the 1/f term included) and asks
+       for C_L1 = 5.92 pF a side or γ·n_f = 2.57 for 10 % margin. Open until the sizing
        acts on it, pending as ``scia:spec:noise`` and ``celvo:size``.
    * - R3-2
      - Margins are thin at the crossings. The phase margin reads 62.3° at ss, −40 °C, 1.62 V and
@@ -162,9 +164,9 @@ holds their whole table.
      - The tables are swept under the kit's init at every finger width the design draws, and
        ``celvo lookup`` takes the total width and the finger count.
      - ``tests/test_gmid.py``, each ``ota`` device at the terminal voltages of the ``ota_ac``
-       circuit against ``celvo lookup``, within 3 %. Worst at ``tt`` id −0.09 % (M5), gm
-       +0.09 % (M6). Worst at ``ss_hot`` id −1.67 % (M7), gm −1.33 % (M8). Tables of commit
-       97ef16e. Closed.
+       circuit against ``celvo lookup``, within 3 %, the netlist without nrd and nrs as the
+       tables now sweep it (R5-1). Worst at ``tt`` id −0.10 % (M6), gm +0.08 % (M6). Worst at
+       ``ss_hot`` id −1.69 % (M8), gm −1.34 % (M8). Tables of commit c0d52cd. Closed.
    * - R4-1
      - The corrected noise sum left out the input referral (C1 + Cp)/C1, so it read 138 µV where
        the block reads about 152–164 µV at ``ss_hot``.
@@ -172,7 +174,8 @@ holds their whole table.
      - The plan's budget was rewritten and R3-1 corrected. The budget issue asks for the
        phase-1 load or γ·n_f that gives 10 % margin.
      - ``celvo budget`` refers the phase-1 term by (C1 + Cp)/C1 = 1.16 at ``ss_hot`` and reads
-       155.2 µV there at commit 3d7648f, 155.6 µV with the 1/f term. The ``noise``
+       155.2 µV there at commit 3d7648f, 155.6 µV with the 1/f term, and 155.8 µV at commit
+       c0d52cd on the tables of the extracted device. The ``noise``
        row is pending as ``scia:spec:noise``.
    * - R4-2
      - The CI budget left out configured rows. The power-up rows at 100 periods take about
@@ -188,9 +191,9 @@ holds their whole table.
      - serious
      - The whole table build runs in CI, and every device type, length and finger width of
        ``sizing.json`` is added to the grid.
-     - ``make`` builds all nine tables, 133.0 s on 2 cores (``doc/budget.md``).
-       ``tests/test_gmid.py`` checks that every point of ``sizing.json`` is a grid point.
-       Closed.
+     - ``make`` builds all nine tables, 133.0 s on 2 cores, and 161.8 s at commit c0d52cd
+       with 122 sizes a corner (``doc/budget.md``). ``tests/test_gmid.py`` checks that every
+       device of ``sizing.json`` is a swept size. Closed.
    * - R4-4
      - The commands could not name a finger count, and MTAIL's current differs by 11 % between
        8 fingers and one.
@@ -198,7 +201,8 @@ holds their whole table.
      - ``celvo lookup`` and ``celvo switch`` take ``--nf`` with W the total width.
      - ``celvo lookup`` takes ``--nf``. ``tests/test_gmid_checks.py`` compares W = 32 µm in 8
        fingers with an ``op`` of the same device (within 1 %, agreement 0.00 %).
-       ``celvo switch`` is not built yet, pending as ``celvo:equations``.
+       ``celvo switch`` takes ``--nf`` too (``tests/test_switch.py``, TGs of 2 and 3 fingers
+       in ``doc/switches.md``).
    * - R4-5
      - Unmet stretch rows on the open list would hold back a release although they gate
        nothing.
@@ -207,3 +211,50 @@ holds their whole table.
        figure, met or not. The rule heads ``signoff/pending``.
      - ``ota_gain_edge_db`` is printed as missed (69.77 dB at ``ss_hot``) by
        ``signoff run signoff/scia.toml`` and is not on the list. Closed.
+   * - R5-1
+     - The tables described the schematic's device, not the extracted one. The sweep set
+       nrd = nrs = 0.29/W as the kit's symbols do, and Magic's extraction writes none:
+       ``nfet_01v8`` at ``tt``, 1/0.15 µm, VGS 1.2 V, VSB 0.6 V read 20.85 µA against
+       22.49 µA (−7.3 %) at VDS 0.045 V, and an NMOS switch of 2.5/0.15 µm read 793 Ω
+       against 727 Ω at ``ff_cold``.
+     - serious
+     - Each finger is swept as extracted, with its diffusion areas and perimeters and no nrd or
+       nrs. The switch decks of ``tests/cases/switch/`` and every bench that compares the
+       equations with the ``ota`` schematic run the same instance (``tests/conftest.py``
+       strips nrd and nrs from the netlist). ``doc/gmid.md`` gives the schematic's offset at
+       L = 0.15, 0.5 and 1 µm in triode and saturation at the three corners.
+     - ``python3 doc/gmid/schematic_vs_extracted.py`` at commit c0d52cd: the schematic
+       instance reads −6 to −12 % of current in triode at 0.15 µm and −0.3 to −0.6 % in
+       saturation at 1 µm. With the tables of commit c0d52cd the NMOS switch of 2.5/0.15 µm
+       reads 3786 Ω against 3745 Ω from a DC run at ``tt`` (+1.1 %), and every
+       second-simulation check of ``tests/`` passes (``.ci/run``). Closed.
+   * - R5-2
+     - ``celvo lookup`` and ``celvo switch`` refused every length and finger width between grid
+       points, which a sizing tool needs.
+     - serious
+     - A size between grid points is blended from the four grid devices around it, per micron
+       of finger width, in log L and 1/W, the current and gm in logarithm, each grid device
+       read at the point's overdrive. The grid holds the model's bin edges and the points that
+       a study of the blend against dense sweeps asked for. Only sizes outside the range of a
+       type are refused.
+     - ``tests/test_gmid_checks.py`` at commit c0d52cd: eight off-grid sizes of the three types
+       against direct runs of the extracted instance, in saturation and triode, at the three
+       corners, all within 3 % (worst −1.65 % at ``tt``). ``tests/test_gmid.py``: lookups just
+       past each end of each type are refused and just inside are not. The study of
+       ``doc/gmid.md`` finds the blend up to 17 % off 0.1 V over the threshold at short lengths
+       at ``ss_hot`` and ``ff_cold``. Its three worst points are strict expected failures
+       against direct runs (+16.97, +7.15, +6.16 %). Open for those lengths: more grid points
+       there need build time, of which 18 s of the 3 minutes are left.
+   * - R5-3
+     - A switch below its threshold got no figures. The NMOS of 2.5/0.15 µm at 0.9 V at
+       ``ss_hot`` was refused, while ngspice gives 50 kΩ and a turn-off step of −1.11 mV with
+       1 pF on each side.
+     - ordinary
+     - ``celvo switch`` prints the figures wherever a half has its gate above its source and
+       the tables show conduction, with ``overdrive_v`` negative below threshold, and refuses
+       only where no half conducts. The overlap of a half that does not conduct still counts
+       in the feedthrough.
+     - ``tests/test_switch.py`` at commit c0d52cd: 51.9 kΩ against 49.5 kΩ from a DC run
+       (+5.0 %, bar 10 %), −1.199 mV against −1.109 mV from a transient (+8.1 %, bar 20 %);
+       the figures run on through the threshold within 20 % at 5 mV either side; a gate at the
+       source is refused and 5 mV above it is not. Closed.

@@ -100,6 +100,8 @@ def test_ota_devices_agree_with_lookup(tmp_path, ota_netlist_extracted, corner_n
         for quantity, key in (("id_a", "id_ua"), ("gm_s", "gm_us")):
             simulated = op[f"{tag}_{key}"] * 1e-6
             error = figures[quantity] / simulated - 1
+            print(f"{corner_name} {name} {quantity}: lookup {figures[quantity]:.5g}, ngspice "
+                  f"{simulated:.5g} ({100 * error:+.2f} %)")
             if abs(error) > 0.03:
                 misses.append(f"{name} {quantity}: lookup {figures[quantity]:.4g}, "
                               f"ngspice {simulated:.4g} ({100 * error:+.2f} %)")

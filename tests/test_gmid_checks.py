@@ -236,13 +236,13 @@ OFF_GRID_BIAS = {
 OFF_GRID_REL = 0.03
 
 
-def off_grid_deck(device, region):
+def off_grid_deck(device, region, cases=None):
     vgs_v, vds_v, vsb_v = OFF_GRID_BIAS[region][device]
     source_v, gate_v, drain_v, bulk_v = node_voltages(device, vgs_v, vds_v, vsb_v)
     lines = [f"off-grid sizes of {device}, {region}", f"Vs s 0 {source_v:g}",
              f"Vg g 0 {gate_v:g}", f"Vb b 0 {bulk_v:g}"]
     control = ["op"]
-    for k, (name, l_um, w_um, nf) in enumerate(OFF_GRID):
+    for k, (name, l_um, w_um, nf) in enumerate(cases or OFF_GRID):
         if name != device:
             continue
         lines += [f"Vd{k} d{k} 0 {drain_v:g}",
@@ -252,11 +252,12 @@ def off_grid_deck(device, region):
     return "\n".join(lines + [".control", *control, ".endc", ".end"])
 
 
+@pytest.mark.parametrize("corner", list(spice.CORNERS))
 @pytest.mark.parametrize("region", list(OFF_GRID_BIAS))
 @pytest.mark.parametrize("device", list(tables.BASE_GRID))
-def test_off_grid_sizes_against_op(tmp_path, device, region):
+def test_off_grid_sizes_against_op(tmp_path, device, region, corner):
     # the extracted instance at each size in one op, against the lookup blended from the grid
-    figures = spice.run(off_grid_deck(device, region), tmp_path, "tt")
+    figures = spice.run(off_grid_deck(device, region), tmp_path, corner)
     vgs_v, vds_v, vsb_v = OFF_GRID_BIAS[region][device]
     misses, checked = [], 0
     g = tables.grid()[device]
@@ -264,14 +265,45 @@ def test_off_grid_sizes_against_op(tmp_path, device, region):
         if name != device:
             continue
         assert not tables.on_grid(g["points"], l_um, w_um / nf), "a case sits on the grid"
-        table = tables.lookup(device, "tt", l_um, w_um, nf, vds=vds_v, vsb=vsb_v, vgs=vgs_v)
+        table = tables.lookup(device, corner, l_um, w_um, nf, vds=vds_v, vsb=vsb_v, vgs=vgs_v)
         for quantity, key in (("id_a", "id"), ("gm_s", "gm")):
             simulated = figures[f"{key}{k}"]
             error = table[quantity] / simulated - 1
             checked += 1
-            print(f"{device} L {l_um:g} W {w_um:g} nf {nf} {region} {quantity}: lookup "
+            print(f"{corner} {device} L {l_um:g} W {w_um:g} nf {nf} {region} {quantity}: lookup "
                   f"{table[quantity]:.5g}, op {simulated:.5g} ({100 * error:+.2f} %)")
             if abs(error) > OFF_GRID_REL:
                 misses.append(f"L {l_um:g} W {w_um:g} nf {nf} {quantity} {100 * error:+.2f} %")
     assert checked >= 4
     assert misses == [], "; ".join(misses)
+
+
+# Listed misses: sizes and biases where the study of doc/gmid.md finds the blend more than 3 %
+# off in strong inversion, each against a direct run. They are kept as expected failures until
+# the grid holds more points there.
+# (corner, device, L, W, (VGS, VDS, VSB) magnitudes)
+BLEND_MISSES = [
+    ("ff_cold", "pfet_01v8", 0.17, 3.0, (1.02, 1.35, 0.6)),
+    ("ff_cold", "nfet_01v8", 0.15, 3.5, (0.96, 0.63, 0.9)),
+    ("ss_hot", "nfet_01v8", 0.235, 1.0, (0.96, 0.36, 0.9)),
+]
+
+
+@pytest.mark.xfail(strict=True, reason=(
+    "the threshold moves by up to 0.12 V between neighbouring short lengths and its blend is "
+    "some mV off, which 0.1 V over the threshold is 6 to 17 % of the current (doc/gmid.md)"))
+@pytest.mark.parametrize("corner, device, l_um, w_um, bias", BLEND_MISSES,
+                         ids=[f"{c}-{d}-{l:g}-{w:g}" for c, d, l, w, _ in BLEND_MISSES])
+def test_blend_near_threshold_at_short_lengths(tmp_path, corner, device, l_um, w_um, bias):
+    vgs_v, vds_v, vsb_v = bias
+    source_v, gate_v, drain_v, bulk_v = node_voltages(device, vgs_v, vds_v, vsb_v)
+    deck = "\n".join([f"blend miss of {device}", f"Vs s 0 {source_v:g}", f"Vg g 0 {gate_v:g}",
+                      f"Vb b 0 {bulk_v:g}", f"Vd d 0 {drain_v:g}",
+                      device_line(device, l_um, w_um, 1), ".control", "op",
+                      drain_current(device), "echo id_a = $&id_a", ".endc", ".end"])
+    simulated = spice.run(deck, tmp_path, corner, expect=["id_a"])["id_a"]
+    table = tables.lookup(device, corner, l_um, w_um, 1, vds=vds_v, vsb=vsb_v, vgs=vgs_v)
+    print(f"{corner} {device} L {l_um:g} W {w_um:g}: lookup {table['id_a']:.5g}, op "
+          f"{simulated:.5g} ({100 * (table['id_a'] / simulated - 1):+.2f} %)")
+
+    assert table["id_a"] == pytest.approx(simulated, rel=OFF_GRID_REL, abs=0)

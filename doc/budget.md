@@ -33,17 +33,19 @@ prints the minutes of each of its stages.
 build must fit 3 minutes on 2 cores. Each table is one ngspice deck of DC sweeps and one of
 `.noise` runs, and the decks run side by side in a pool of workers.
 
-| command | cores | wall time |
-|---|---|---|
-| `python3 -m celvo tables` (8 workers) | 8 | 43 s |
-| `build_all(workers=2)` under `taskset -c 6,7` | 2 | 133.0 s |
-| `build_all(workers=1)` under `taskset -c 7` | 1 | 235.9 s |
+| command | cores | sizes a corner | wall time |
+|---|---|---|---|
+| `taskset -c 0,1 python3 -m celvo tables --workers 2` at commit c0d52cd | 2 | 122 | 2 min 42 s |
+| `build_all(workers=2)` under `taskset -c 6,7` at commit 14b93e5 | 2 | 48 | 2 min 13 s |
 
-The 2-core run is at commit 14b93e5 and the 1-core run at d0ff292 (the same grid, without the
-drain and source charges), both on the same machine with other work on the remaining cores. The
-2-core build leaves about 45 s of the 3 minutes. The VSB grid reaches 1.35 V for the switches,
-which took the 2-core build from 95.6 s to about 135 s. A coarser VDS grid between the design's
-own points is the next saving if the budget tightens.
+The grid of commit c0d52cd holds the model's bin edges and the points that the blend between
+grid sizes needs (`doc/gmid.md`), 122 sizes a corner (29 of `nfet_01v8`, 78 of `pfet_01v8`,
+15 of `nfet_01v8_lvt`) against 48 before. Three changes pay for them. VDS runs in 90 mV steps
+above 0.45 V (28 points, not 45), the noise grid holds 16 values of VGS (not 21), and the
+tables are written in single precision without compression, since zlib took 5 of the 31 s of
+one table. One size costs about 0.65 s of one core in the DC deck and 0.29 s in the noise
+deck a corner. The build leaves 18 s of the 3 minutes, enough for about ten more sizes a
+corner. The run was made with the other six cores of the machine idle.
 
 ## The whole CI run on 2 cores
 

@@ -178,11 +178,12 @@ to fs, where H, which goes as (ωTs)², makes the low end irrelevant.
 
 | | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| 1/f residue at the input (µV rms) | 9.92 | 10.59 | 9.48 |
-| block noise with it (µV rms) | 131.8 | 155.6 | 113.9 |
+| 1/f residue at the input (µV rms) | 9.97 | 10.60 | 9.58 |
+| block noise with it (µV rms) | 132.0 | 155.8 | 114.0 |
 
 Without the weighting the same density from 0.01 Hz to fs gives 23.3 µV at `ss_hot`, so
 double correlated sampling takes away a little over half of it. The rest lies near fs/2, where
 H rises above 1. Added in quadrature to the white terms, it raises the total at `ss_hot` by only
 0.4 µV. Run: `python3 -m celvo budget designs/scia/design.toml` at commit
-fc68ae7.
+c0d52cd, on tables that sweep each device as extracted. The unweighted figure is from the run
+at commit fc68ae7, on the tables of that tree.

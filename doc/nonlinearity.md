@@ -166,7 +166,8 @@ with it:
 | 1 | -0.4834 | -0.03677 |
 | 5 | -1.4392 | -0.03533 |
 
-Run: `python3 doc/nonlinearity/scia_estimate.py` at commit 9ead260, with the tables built by
-`make tables` on that tree. The estimate leaves out incomplete settling, the 1/f and thermal
+Run: `python3 doc/nonlinearity/scia_estimate.py` at commit c0d52cd, with the tables built by
+`make tables` on that tree, which sweep each device as extracted. Every figure equals that of
+the run at commit 9ead260, on the tables with the schematic's nrd and nrs, to the digits shown. The estimate leaves out incomplete settling, the 1/f and thermal
 noise, the layout's extracted parasitics and the fully differential output of `scia`, whose
 two halves compress alike. The gain bench on the extracted block will decide the row.
