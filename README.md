@@ -9,7 +9,8 @@ after the reference design of *High Precision Analog Circuits Using MOS VLSI Tec
 So far the cell `ota` stands: a fully differential folded cascode with its CMFB control on a pin,
 drawn as an xschem schematic and a Magic layout built from `designs/scia/sizing.json`, and signed
 off after extraction at the specification's three corners. Its datasheet is `doc/ota.md`. The
-gm/ID tables that celvo sizes from are built by `make` and read by `python3 -m celvo lookup`
+gm/ID tables that celvo sizes from sweep each device as Magic extracts it, are built by `make`
+and read by `python3 -m celvo lookup` at any length and finger width within their grid
 (`doc/gmid.md`), and `python3 -m celvo switch` gives a switch's on-resistance, kT/C and
 turn-off step from them (`doc/switches.md`). `python3 -m celvo budget designs/scia/design.toml`
 predicts the block's figures at each corner (`doc/scia-budget.md`), and

@@ -49,15 +49,18 @@ corner. The run was made with the other six cores of the machine idle.
 
 ## The whole CI run on 2 cores
 
-`.ci/run` on a clean clone of commit 1e0e002, pinned to two cores with `taskset -c 0,1`, an
+`.ci/run` on a clean clone of commit 11579da, pinned to two cores with `taskset -c 0,1`, an
 empty HOME and `CI=true`, took 7 minutes and passed.
 
 | stage | time |
 |---|---|
-| install | 0 s |
-| make (tables, netlist, layout) | 2 min 28 s |
-| pytest, 461 passed and 61 expected failures | 4 min 20 s |
-| `signoff run signoff/scia.toml` | 13 s |
+| install | 1 s |
+| make (tables, netlist, layout) | 2 min 50 s |
+| pytest, 517 passed and 64 expected failures | 4 min 46 s |
+| `signoff run signoff/scia.toml` | 12 s |
+
+The run before, on commit 1e0e002 with the old grid, took the same 7 minutes: 2 min 28 s of
+make and 4 min 20 s of pytest.
 
 ## What this means for the scia benches
 
