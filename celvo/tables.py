@@ -4,12 +4,13 @@ Each device type has one table a corner, swept at every (L, finger width) of its
 devices of a type sit side by side on the same gate, drain and bulk nodes, so that one DC sweep
 of one deck gives every one of them. A device of nf fingers is nf such fingers, except for its
 drain junction, which counts once for each drain diffusion, (nf + 1)/2 rounded down.
-Each device is instantiated as Magic's extraction writes it, with the diffusion areas and perimeters
-of its fingers and no nrd or nrs, because sign-off and every prediction are judged on the extracted
+Each finger is instantiated as Magic's extraction writes it, with its diffusion areas and
+perimeters and no nrd or nrs, because sign-off and every prediction are judged on the extracted
 netlist.
-Between grid lengths and finger widths a lookup blends the grid devices around the point, linear
-in 1/L and in 1/W of the finger, on per-micron figures; the current and gm are blended in
-logarithm, since near threshold they change exponentially with the length.
+A size that was not swept is blended from the four grid devices around it, per micron of
+finger width, linearly in log L and in 1/W, the current and gm in logarithm. Each grid device is
+read at the point's overdrive, its threshold blended linearly in 1/L, because the threshold of
+neighbouring short lengths differs by up to 0.12 V.
 Noise densities come from .noise runs on a coarser bias grid. A lookup interpolates them as
 ratios to 4kT*gm and to gm**2, which vary smoothly, and scales those by the fine gm. The flicker density
 falls as 1/f**ef with ef below 1 in this kit, so its slope is stored too, from 1 Hz and 1 kHz.
