@@ -254,7 +254,7 @@ holds their whole table.
        the tables show conduction, with ``overdrive_v`` negative below threshold, and refuses
        only where no half conducts. The overlap of a half that does not conduct still counts
        in the feedthrough.
-     - ``tests/test_switch.py`` at commit c0d52cd: 51.9 kΩ against 49.5 kΩ from a DC run
-       (+5.0 %, bar 10 %), −1.199 mV against −1.109 mV from a transient (+8.1 %, bar 20 %);
-       the figures run on through the threshold within 20 % at 5 mV either side; a gate at the
+     - ``tests/test_switch.py`` at commit c0d52cd reads 51.9 kΩ against 49.5 kΩ from a DC run
+       (+5.0 %, bar 10 %) and −1.199 mV against −1.109 mV from a transient (+8.1 %, bar 20 %).
+       The figures run on through the threshold within 20 % at 5 mV either side. A gate at the
        source is refused and 5 mV above it is not. Closed.
