@@ -9,7 +9,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from celvo import spice, tables  # noqa: E402
+from celvo import tables  # noqa: E402
 from celvo.budget import budget  # noqa: E402
 from celvo.equations import noise  # noqa: E402
 from celvo.equations.cmfb import Cmfb, CmfbError  # noqa: E402

@@ -1,6 +1,5 @@
 """gm/ID tables: the committed excerpt, the ota's devices against lookups, and every refusal."""
 import json
-import os
 import sys
 from pathlib import Path
 
