@@ -4,6 +4,8 @@ import sys
 
 from celvo import budget as block_budget
 from celvo import report, spice, tables
+from celvo.check import array as array_check
+from celvo.compiler import caparray
 from celvo.equations import switch as switch_equations
 from celvo.reference import dcs, nonlinearity
 
@@ -94,6 +96,24 @@ def _report(args):
     return report.main(args.words)
 
 
+def _compile(args):
+    figures = caparray.compile_array(args.design, args.name, args.out)
+    for name in ["units", "width_um", "height_um", "area_um2"]:
+        print(f"{name} = {figures[name]:.6g}")
+
+
+def _check_array(args):
+    figures, problems = array_check.check(args.gds, args.design, args.name)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    for problem in problems:
+        print(f"fail: {problem}")
+    if problems:
+        print(f"celvo: check array {args.name}: {len(problems)} failed", file=sys.stderr)
+        return 1
+    return 0
+
+
 def _join_negative_values(argv):
     """'--ch -1e-12' as '--ch=-1e-12': argparse takes an exponent form for an option name."""
     out = []
@@ -163,6 +183,22 @@ def main(argv=None):
     p.add_argument("--wts", required=True, metavar="WTS")
     p.set_defaults(run=_dcs)
 
+    p = sub.add_parser("compile", help="the compiler: a capacitor array to SPICE and GDS")
+    kinds = p.add_subparsers(dest="kind", required=True, parser_class=_Parser)
+    p = kinds.add_parser("caparray", help="common-centroid MIM array with a ring of dummies")
+    p.add_argument("design")
+    p.add_argument("name")
+    p.add_argument("--out", default="build/compiler")
+    p.set_defaults(run=_compile)
+
+    p = sub.add_parser("check", help="checks of compiled cells")
+    kinds = p.add_subparsers(dest="kind", required=True, parser_class=_Parser)
+    p = kinds.add_parser("array", help="units, centroids and the dummy ring, read from the GDS")
+    p.add_argument("gds")
+    p.add_argument("design")
+    p.add_argument("name")
+    p.set_defaults(run=_check_array)
+
     p = sub.add_parser("excerpt", help="print the fixed excerpt of the built tables")
     p.set_defaults(run=_excerpt)
 
@@ -175,7 +211,8 @@ def main(argv=None):
         return args.run(args) or 0
     except (tables.TableError, spice.SpiceError, report.ReportError,
             switch_equations.SwitchError, block_budget.BudgetError,
-            nonlinearity.NonlinearityError, dcs.DcsError) as e:
+            nonlinearity.NonlinearityError, dcs.DcsError, caparray.CompileError,
+            array_check.CheckError) as e:
         print(f"celvo: {e}", file=sys.stderr)
         return 2
     except SystemExit as e:

@@ -1,0 +1,1 @@
+"""Checks of compiled cells, read back from their GDS."""

@@ -1,0 +1,1 @@
+"""celvo's own netlister and tiler: capacitor arrays (and, later, switches)."""
