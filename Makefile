@@ -3,14 +3,18 @@
 #   make test     the above, pytest, `signoff run signoff/scia.toml` whole, and the open items
 #   make explore  schematic-level decks of the ota at the three corners, tables in build/explore/
 #   make crossings  the ota's benches, extracted, at the crossings of the specification's ranges
+#   make compiler     the compiled cells (capacitor arrays) into build/compiler/
+#   make check-arrays the symmetry check of every compiled array (part of make test)
 # Needs $PDK_ROOT with sky130A, and on PATH: xschem, magic, netgen, ngspice, signoff, python3.
 SHELL := /bin/bash
 .DELETE_ON_ERROR:
 
 PYTHON ?= python3
 # Python packages the project imports, installed by pip where this python lacks them
-PYDEPS := numpy scipy matplotlib pytest
+PYDEPS := numpy scipy matplotlib pytest jinja2 klayout
 CELLS := ota
+ARRAYS := scia_caps cmfb_caps
+DESIGN := designs/scia/design.toml
 KIT := $(PDK_ROOT)/sky130A
 MAGICRC := $(KIT)/libs.tech/magic/sky130A.magicrc
 XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
@@ -20,14 +24,18 @@ SIZING := designs/scia/sizing.json
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 TABLES := build/gmid/built
+COMPILED := $(ARRAYS:%=build/compiler/%.gds)
+COMPILER_SOURCES := $(wildcard celvo/compiler/*.py celvo/compiler/templates/*.j2)
 
-.PHONY: all tables netlists layouts tools test pytest python-deps signoff pending explore crossings clean
+.PHONY: all tables netlists layouts compiler check-arrays tools test pytest python-deps signoff \
+	pending explore crossings clean
 
-all: tables netlists layouts
+all: tables netlists layouts compiler
 
 tables: tools python-deps $(TABLES)
 netlists: tools $(NETLISTS)
 layouts: tools $(LAYOUTS)
+compiler: python-deps $(COMPILED)
 
 # A missing tool or kit file stops the build by name; nothing is skipped.
 tools:
@@ -58,6 +66,17 @@ build/gds/%.gds: designs/scia/mag/%.tcl designs/scia/mag/lib/rows.tcl $(SIZING) 
 	@test -s $@ || { echo "make: magic wrote no $@"; exit 1; }
 	@test -s build/lef/$*.lef || { echo "make: magic wrote no build/lef/$*.lef"; exit 1; }
 
+# Compiled cells: SPICE and GDS of each array and of its unit (celvo's own netlister and tiler)
+build/compiler/%.gds build/compiler/%.spice: $(COMPILER_SOURCES) $(DESIGN) | python-deps
+	@mkdir -p build/compiler
+	$(PYTHON) -m celvo compile caparray $(DESIGN) $* --out build/compiler
+
+# Units, centroids and the dummy ring of every compiled array, read back from its GDS
+check-arrays: compiler
+	@for a in $(ARRAYS); do \
+	  echo "== check array $$a"; \
+	  $(PYTHON) -m celvo check array build/compiler/$$a.gds $(DESIGN) $$a || exit 1; done
+
 pytest: all python-deps
 	$(PYTHON) -m pytest -q tests
 
@@ -70,11 +89,12 @@ pending:
 
 # pip's cache is off because HOME may be empty
 python-deps:
-	@$(PYTHON) -c "import numpy, scipy, matplotlib, pytest" 2>/dev/null \
+	@$(PYTHON) -c "import numpy, scipy, matplotlib, pytest, jinja2, klayout.db" 2>/dev/null \
 	  || $(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir $(PYDEPS) \
 	  || { echo "make: pip could not install $(PYDEPS)"; exit 1; }
 
 test: all python-deps
+	@$(MAKE) --no-print-directory check-arrays
 	@start=$$(date +%s); $(PYTHON) -m pytest -q tests; rc=$$?; \
 	  echo "stage pytest: $$(( ($$(date +%s) - start) / 60 )) min $$(( ($$(date +%s) - start) % 60 )) s"; \
 	  test $$rc -eq 0 || { echo "make: pytest failed"; exit 1; }

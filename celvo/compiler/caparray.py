@@ -164,9 +164,6 @@ def load(design_path, name):
     spec = ArraySpec(name, unit_nm, rows, dummy, tuple(left), tuple(caps))
     if spec.active % rows:
         raise CompileError(f"{where} {spec.active} active units do not fill {rows} rows")
-    if spec.rows % 2 and spec.columns % 2:
-        raise CompileError(f"{where} {spec.columns} x {rows} active units have a centre "
-                           "position, which no even count can fill symmetrically")
     return spec
 
 
@@ -199,10 +196,9 @@ def place(spec):
     # one top pin per row and side: a row gap holds one track of each side
     slots = {}
     placement = {}
-    order = sorted(range(len(spec.caps)), key=lambda k: (spec.caps[k].units, k))
     groups = {}
-    for k in order:
-        groups.setdefault(spec.caps[k].units, []).append(spec.caps[k])
+    for cap in spec.caps:
+        groups.setdefault(cap.units, []).append(cap)
     free = list(pairs)
     for units in sorted(groups):
         need = {cap.name: cap.units // 2 for cap in groups[units]}
@@ -270,7 +266,7 @@ def _cell_layers(layout):
 
 
 class _Canvas:
-    def __init__(self, db, layout, cell, index):
+    def __init__(self, db, cell, index):
         self.db, self.cell, self.index = db, cell, index
 
     def box(self, layer, x0, y0, x1, y1):
@@ -343,8 +339,8 @@ def tile(spec, placement):
     index = _cell_layers(layout)
     unit_cell = layout.create_cell(f"{spec.name}_unit")
     top_cell = layout.create_cell(spec.name)
-    _draw_unit(_Canvas(db, layout, unit_cell, index), s, lines)
-    top = _Canvas(db, layout, top_cell, index)
+    _draw_unit(_Canvas(db, unit_cell, index), s, lines)
+    top = _Canvas(db, top_cell, index)
 
     def x_of(column):
         return column * pitch_x

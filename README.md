@@ -16,24 +16,28 @@ turn-off step from them (`doc/switches.md`). `python3 -m celvo budget designs/sc
 predicts the block's figures at each corner (`doc/scia-budget.md`), and
 `python3 -m celvo analyse nonlinearity` runs the gain-nonlinearity program of the reference
 design (`doc/nonlinearity.md`), and `python3 -m celvo analyse dcs` the power transfer of double
-correlated sampling (`doc/dcs.md`). Every part still missing is a row of
-`signoff/pending`.
+correlated sampling (`doc/dcs.md`). celvo's own compiler draws the capacitor arrays
+(`python3 -m celvo compile caparray designs/scia/design.toml NAME`), common-centroid MIM arrays
+with a ring of dummies, and `python3 -m celvo check array` reads each one back from its GDS
+(`doc/arrays.md`). Every part still missing is a row of `signoff/pending`.
 
 ## Set up and run
 
 The machine needs sky130A under `$PDK_ROOT` and xschem, Magic, Netgen, ngspice 45 and `signoff`
 on PATH.
 
-    make          # gm/ID tables (ngspice), netlists (xschem) and layouts (Magic), into build/
-    make test     # make, pytest, `signoff run signoff/scia.toml` whole, then signoff/pending
+    make          # gm/ID tables (ngspice), netlists (xschem), layouts (Magic), compiled arrays
+    make test     # make, the array check, pytest, `signoff run signoff/scia.toml`, signoff/pending
 
-`make` installs numpy, scipy, matplotlib and pytest with pip when this python3 lacks them, and
+`make` installs numpy, scipy, matplotlib, pytest, jinja2 and klayout with pip when this python3
+lacks them, and
 `.ci/run` calls `make test` after the same install. A missing tool or kit file stops `make` with a message that names it.
 
 Two more targets are for design work and never run in CI. `make explore` runs the ota's
 schematic-level decks at the three corners and writes their tables to `build/explore/`.
 `make crossings` runs the ota's benches extracted at the crossings of the specification's ranges
-(`signoff/crossings.toml`).
+(`signoff/crossings.toml`). `make check-arrays`, which `make test` also runs, is the symmetry
+check of every compiled array.
 
 ## Sign-off
 
