@@ -66,8 +66,8 @@ build/gds/%.gds: designs/scia/mag/%.tcl designs/scia/mag/lib/rows.tcl $(SIZING) 
 	@test -s $@ || { echo "make: magic wrote no $@"; exit 1; }
 	@test -s build/lef/$*.lef || { echo "make: magic wrote no build/lef/$*.lef"; exit 1; }
 
-# Compiled cells: SPICE and GDS of each array and of its unit (celvo's own netlister and tiler)
-build/compiler/%.gds build/compiler/%.spice: $(COMPILER_SOURCES) $(DESIGN) | python-deps
+# Compiled cells: SPICE, GDS and LEF of each array, SPICE and GDS of its unit
+build/compiler/%.gds build/compiler/%.spice build/compiler/%.lef: $(COMPILER_SOURCES) $(DESIGN) | python-deps
 	@mkdir -p build/compiler
 	$(PYTHON) -m celvo compile caparray $(DESIGN) $* --out build/compiler
 

@@ -24,7 +24,7 @@ def write_design(tmp_path, table_text):
 GOOD = """
 [arrays.test]
 unit_um = 5.0
-rows = 2
+rows = [["T1"], ["T1"]]
 dummy = "D"
 left = ["T1"]
 
@@ -45,38 +45,60 @@ def test_every_capacitor_is_point_symmetric(name):
         assert sum(1 for value in placement.values() if value == cap.name) == cap.units
 
 
-# A row gap carries one top-plate track a side, so the rows that hold CRP cannot also hold CRN:
-# CRN sits 1.5 pitches from the centre, where CSP and CSN units sit at 1.1.
-NEAREST_MISSES = {"cmfb_caps"}
+# Each row of scia_caps carries one summing node (no SUMP track beside a SUMN one), so C3N sits at
+# the centre of the outer rows, 1.5 pitches from the array centre, where C1P units sit at 1.1.
+# In cmfb_caps the rows that hold CRP cannot also hold CRN, which goes to the outer rows likewise.
+NEAREST_MISSES = {"scia_caps", "cmfb_caps"}
+
+
+def distance_to_centre(spec, position):
+    return ((position[0] - (spec.columns - 1) / 2) ** 2
+            + (position[1] - (spec.rows - 1) / 2) ** 2)
 
 
 @pytest.mark.parametrize("name", [
-    pytest.param(name, marks=pytest.mark.xfail(strict=True, reason="listed miss: CRN is placed "
-                                               "in the outer rows")) if name in NEAREST_MISSES
-    else name for name in ARRAYS])
+    pytest.param(name, marks=pytest.mark.xfail(strict=True, reason="listed miss: the smallest "
+                                               "capacitor of one side sits in the outer rows"))
+    if name in NEAREST_MISSES else name for name in ARRAYS])
 def test_smallest_capacitors_sit_nearest_the_centre(name):
     spec = caparray.load(DESIGN, name)
     placement = caparray.place(spec)
-    centre = ((spec.columns - 1) / 2, (spec.rows - 1) / 2)
-
-    def distance(position):
-        return (position[0] - centre[0]) ** 2 + (position[1] - centre[1]) ** 2
-
     smallest = min(cap.units for cap in spec.caps)
     small = [p for p, cap in placement.items() if spec.cap(cap).units == smallest]
     large = [p for p, cap in placement.items() if spec.cap(cap).units > smallest]
-    assert max(map(distance, small)) <= min(map(distance, large))
+    assert (max(distance_to_centre(spec, p) for p in small)
+            <= min(distance_to_centre(spec, p) for p in large))
 
 
 @pytest.mark.parametrize("name", ARRAYS)
-def test_a_row_holds_one_top_pin_a_side(name):
+def test_smallest_capacitors_sit_nearest_the_centre_of_their_rows(name):
     spec = caparray.load(DESIGN, name)
     placement = caparray.place(spec)
-    for row in range(spec.rows):
-        for side in ("left", "right"):
-            pins = {spec.cap(placement[(column, row)]).top for column in range(spec.columns)
-                    if spec.side(spec.cap(placement[(column, row)])) == side}
-            assert len(pins) <= 1
+    smallest = min(cap.units for cap in spec.caps)
+    for cap in (cap for cap in spec.caps if cap.units == smallest):
+        own = [p for p, name in placement.items() if name == cap.name]
+        rows = {p[1] for p in own}
+        others = [p for p, name in placement.items()
+                  if p[1] in rows and spec.cap(name).units > smallest]
+        assert (max(distance_to_centre(spec, p) for p in own)
+                <= min(distance_to_centre(spec, p) for p in others)), cap.name
+
+
+@pytest.mark.parametrize("name", ARRAYS)
+def test_every_unit_sits_in_a_row_of_its_top_pin(name):
+    spec = caparray.load(DESIGN, name)
+    for (column, row), cap in caparray.place(spec).items():
+        assert spec.cap(cap).top in spec.row_pins[row]
+
+
+def test_scia_rows_keep_the_summing_nodes_apart():
+    spec = caparray.load(DESIGN, "scia_caps")
+    turns = caparray.directions(spec)
+    # the gap above row j is shared with row j + 1; no gap holds tracks of both nodes
+    for row in range(spec.rows - 1):
+        lower = {pin for pin, turn in turns[row].items() if turn == "up"}
+        upper = {pin for pin, turn in turns[row + 1].items() if turn == "down"}
+        assert len(lower | upper) <= 1
 
 
 def test_scia_array_holds_the_block_capacitors():
@@ -188,14 +210,18 @@ def test_small_table_compiles(tmp_path):
     (("units = 2, top", "units = 0, top"), "even count"),
     (("unit_um = 5.0", "unit_um = 5.002"), "5 nm grid"),
     (("unit_um = 5.0", "unit_um = 0.995"), "least width"),
-    (("rows = 2", "rows = 3"), "do not fill 3 rows"),
-    (("rows = 2", "rows = 0"), "rows must be"),
+    (('rows = [["T1"], ["T1"]]', 'rows = [["T1"], ["T1"], ["T1"]]'), "do not fill 3 rows"),
+    (('rows = [["T1"], ["T1"]]', 'rows = 2'), "rows must list"),
+    (('rows = [["T1"], ["T1"]]', 'rows = []'), "rows must list"),
+    (('rows = [["T1"], ["T1"]]', 'rows = [["T1", "T1"], ["T1"]]'), "names T1 twice"),
+    (('rows = [["T1"], ["T1"]]', 'rows = [["T1"], ["B1"]]'), "carries ['B1'], which is no top"),
+    (('rows = [["T1"], ["T1"]]', 'rows = [["T1", "T1", "T1"], ["T1"]]'), "rows must list"),
     (('left = ["T1"]', 'left = ["B1"]'), "no top pins"),
     (('dummy = "D"', 'dummy = "B2"'), "also a capacitor's pin"),
     (('bottom = "B1"', 'bottom = "T1"'), "both plates on T1"),
     (('bottom = "B2"', 'bottom = "B1"'), "share both pins"),
     (('units = 2, top = "T1"', 'units = 2, top = "B2"'), "top and bottom plates"),
-    (("rows = 2", "rows = 2\nspare = 1"), "unknown keys"),
+    (("unit_um = 5.0", "unit_um = 5.0\nspare = 1"), "unknown keys"),
     (('dummy = "D"\n', ""), "lacks 'dummy'"),
     (("A = { units = 2, top", "A = { units = 2, side = 1, top"), "exactly units, top and bottom"),
 ])
@@ -221,28 +247,56 @@ def test_least_unit_is_taken(tmp_path):
 
 def test_one_row_places(tmp_path):
     # even counts always fill an even number of positions, so no centre position is left over
-    text = GOOD.replace("rows = 2", "rows = 1")
+    text = GOOD.replace('rows = [["T1"], ["T1"]]', 'rows = [["T1"]]')
     spec = caparray.load(write_design(tmp_path, text), "test")
     placement = caparray.place(spec)
     assert spec.columns == 8 and len(placement) == 8
 
 
-def test_three_right_side_pins_in_two_rows_are_refused(tmp_path):
-    text = """
+TWO_PINS = """
 [arrays.test]
 unit_um = 5.0
-rows = 2
+rows = [["T1", "T2"], ["T1", "T2"]]
 dummy = "D"
 left = ["T1"]
 
 [arrays.test.caps]
 A = { units = 2, top = "T2", bottom = "B1" }
-B = { units = 2, top = "T3", bottom = "B2" }
-C = { units = 4, top = "T1", bottom = "B3" }
+C = { units = 6, top = "T1", bottom = "B3" }
 """
+
+
+def test_rows_that_carry_different_pins_in_a_pair_are_refused(tmp_path):
+    text = TWO_PINS.replace('rows = [["T1", "T2"], ["T1", "T2"]]', 'rows = [["T1", "T2"], ["T1"]]')
+    with pytest.raises(caparray.CompileError, match="rows 0 and 1 carry different pins"):
+        caparray.load(write_design(tmp_path, text), "test")
+
+
+def test_a_pin_no_row_carries_is_refused(tmp_path):
+    text = TWO_PINS.replace('rows = [["T1", "T2"], ["T1", "T2"]]', 'rows = [["T1"], ["T1"]]')
+    with pytest.raises(caparray.CompileError, match="no row carries"):
+        caparray.load(write_design(tmp_path, text), "test")
+
+
+def test_a_capacitor_without_room_in_its_rows_is_refused(tmp_path):
+    text = TWO_PINS.replace('rows = [["T1", "T2"], ["T1", "T2"]]',
+                            'rows = [["T1"], ["T2"], ["T2"], ["T1"]]')
     spec = caparray.load(write_design(tmp_path, text), "test")
-    with pytest.raises(caparray.CompileError, match="no symmetric place is left for B"):
+    with pytest.raises(caparray.CompileError, match="no symmetric place left for C"):
         caparray.place(spec)
+
+
+def test_two_pins_leaving_one_side_in_one_gap_are_refused(tmp_path):
+    text = TWO_PINS.replace('left = ["T1"]', 'left = ["T1", "T2"]')
+    spec = caparray.load(write_design(tmp_path, text), "test")
+    with pytest.raises(caparray.CompileError, match="via4 pads of"):
+        caparray.tile(spec, caparray.place(spec))
+
+
+def test_two_pins_leaving_both_sides_compile(tmp_path):
+    spec = caparray.load(write_design(tmp_path, TWO_PINS), "test")
+    layout = caparray.tile(spec, caparray.place(spec))
+    assert layout.cell("test") is not None
 
 
 @pytest.mark.parametrize("text, reason", [
@@ -256,3 +310,22 @@ def test_missing_or_garbled_design(tmp_path, text, reason):
         path.write_text(text)
     with pytest.raises(caparray.CompileError, match=re.escape(reason)):
         caparray.load(path, "test")
+
+
+@pytest.mark.parametrize("name", ARRAYS)
+def test_abstract_matches_the_layout(compiled, name):
+    import klayout.db as db
+
+    out, figures = compiled
+    spec = caparray.load(DESIGN, name)
+    text = (out / f"{name}.lef").read_text()
+    assert re.findall(r"^  PIN (\S+)$", text, re.M) == spec.ports
+    size = re.search(r"SIZE (\S+) BY (\S+) ;", text)
+    assert float(size.group(1)) == pytest.approx(figures[name]["width_um"], abs=1e-3)
+    assert float(size.group(2)) == pytest.approx(figures[name]["height_um"], abs=1e-3)
+    layout = db.Layout()
+    layout.read(str(out / f"{name}.gds"))
+    box = layout.cell(name).dbbox()
+    origin = re.search(r"ORIGIN (\S+) (\S+) ;", text)
+    assert (float(origin.group(1)), float(origin.group(2))) == pytest.approx((-box.left,
+                                                                             -box.bottom))

@@ -1,17 +1,19 @@
 """Common-centroid arrays of sky130_fd_pr__cap_mim_m3_1 units with a full ring of dummies.
 
-An `[arrays.NAME]` table of the design file gives the unit's side, the number of active rows and,
-for each capacitor, its unit count and the pins of its two plates. `place` puts each capacitor's
-units in point-symmetric pairs about the array centre, the smallest capacitors nearest it. The
-tiler (`tile`) and the netlister (`netlist`) read the same table, but neither uses the other's
-output, so a unit drawn and not netlisted, or the reverse, shows up in LVS.
+An `[arrays.NAME]` table of the design file gives the unit's side, the top-plate pins that each
+active row carries and, for each capacitor, its unit count and the pins of its two plates.
+`place` puts each capacitor's units in point-symmetric pairs about the array centre, the smallest
+capacitors nearest it, each unit in a row that carries its top pin. The tiler (`tile`) and the
+netlister (`netlist`) read the same table, but neither uses the other's output, so a unit drawn
+and not netlisted, or the reverse, shows up in LVS.
 
 Wiring. Every unit has a met3 bottom plate with a tab on its left side, where a via2 drops to a
 met2 stub that crosses the met1 tracks of its row; a via1 joins the stub to the track of its
-bottom pin. Top plates (met4) reach a met4 track in a row gap through a stub, up for the top pins
-that leave on the left and down for the others. Tracks end on met5 buses (top pins) outside the
-ring and on met2 buses (bottom pins) under the ring columns, so top-plate and bottom-plate wires
-only ever cross at right angles.
+bottom pin. Top plates (met4) reach a met4 track in the row gap above or below through a stub.
+A row's first pin takes the gap above and its second the gap below; a row of one pin turns
+towards a neighbour row of the same pin, so tracks of different pins meet only where a row holds
+two. Tracks end on met5 buses (top pins) outside the ring and on met2 buses (bottom pins) under
+the ring columns, so top-plate and bottom-plate wires only ever cross at right angles.
 """
 import math
 import tomllib
@@ -60,10 +62,14 @@ class Capacitor:
 class ArraySpec:
     name: str
     unit_nm: int
-    rows: int
+    row_pins: tuple
     dummy: str
     left: tuple
     caps: tuple
+
+    @property
+    def rows(self):
+        return len(self.row_pins)
 
     @property
     def active(self):
@@ -122,8 +128,11 @@ def load(design_path, name):
         raise CompileError(f"{where} unit_um = {unit_um} is under capm's least width of 1 um")
 
     rows = table["rows"]
-    if not isinstance(rows, int) or isinstance(rows, bool) or rows < 1:
-        raise CompileError(f"{where} rows must be a whole number of at least 1")
+    if (not isinstance(rows, list) or not rows
+            or not all(isinstance(pins, list) and 1 <= len(pins) <= 2
+                       and all(isinstance(pin, str) for pin in pins) for pins in rows)):
+        raise CompileError(f"{where} rows must list, bottom row first, the one or two top-plate "
+                           "pins of each active row")
     dummy = table["dummy"]
     left = table["left"]
     if not isinstance(dummy, str) or not dummy:
@@ -161,9 +170,22 @@ def load(design_path, name):
     if len(set(pairs)) != len(pairs):
         raise CompileError(f"{where} two capacitors share both pins")
 
-    spec = ArraySpec(name, unit_nm, rows, dummy, tuple(left), tuple(caps))
-    if spec.active % rows:
-        raise CompileError(f"{where} {spec.active} active units do not fill {rows} rows")
+    row_pins = tuple(tuple(pins) for pins in rows)
+    for j, pins in enumerate(row_pins):
+        if not set(pins) <= tops:
+            raise CompileError(f"{where} row {j} carries {sorted(set(pins) - tops)}, which is "
+                               "no top pin")
+        if len(set(pins)) != len(pins):
+            raise CompileError(f"{where} row {j} names {pins[0]} twice")
+    for j, pins in enumerate(row_pins):
+        if set(pins) != set(row_pins[-1 - j]):
+            raise CompileError(f"{where} rows {j} and {len(row_pins) - 1 - j} carry different "
+                               "pins, so no capacitor can sit in both of a symmetric pair")
+    if tops - {pin for pins in row_pins for pin in pins}:
+        raise CompileError(f"{where} no row carries {sorted(tops - set(sum(row_pins, ())))}")
+    spec = ArraySpec(name, unit_nm, row_pins, dummy, tuple(left), tuple(caps))
+    if spec.active % spec.rows:
+        raise CompileError(f"{where} {spec.active} active units do not fill {spec.rows} rows")
     return spec
 
 
@@ -193,8 +215,6 @@ def place(spec):
                 count += placement.get((i + di, j + dj)) == name
         return count
 
-    # one top pin per row and side: a row gap holds one track of each side
-    slots = {}
     placement = {}
     groups = {}
     for cap in spec.caps:
@@ -206,25 +226,39 @@ def place(spec):
             for cap in groups[units]:
                 if not need[cap.name]:
                     continue
-                side = spec.side(cap)
-                allowed = [pair for pair in free
-                           if all(slots.get((position[1], side), cap.top) == cap.top
-                                  for position in pair)]
-                if allowed:
-                    # nearest ring about the centre first, then the fewest like neighbours
-                    nearest = distance(allowed[0])
-                    ring = [pair for pair in allowed if distance(pair) - nearest < 1e-9]
-                    pair = min(ring, key=lambda pair: alike(pair, cap.name))
-                else:
-                    raise CompileError(f"[arrays.{spec.name}] no symmetric place is left for "
-                                       f"{cap.name}: its rows already hold another "
-                                       f"{side}-side top pin")
+                allowed = [pair for pair in free if cap.top in spec.row_pins[pair[0][1]]]
+                if not allowed:
+                    raise CompileError(f"[arrays.{spec.name}] the rows that carry {cap.top} "
+                                       f"have no symmetric place left for {cap.name}")
+                # nearest ring about the centre first, then the fewest like neighbours
+                nearest = distance(allowed[0])
+                ring = [pair for pair in allowed if distance(pair) - nearest < 1e-9]
+                pair = min(ring, key=lambda pair: alike(pair, cap.name))
                 free.remove(pair)
                 for position in pair:
                     placement[position] = cap.name
-                    slots[(position[1], side)] = cap.top
                 need[cap.name] -= 1
     return placement
+
+
+def directions(spec):
+    """Row -> {top pin: 'up' or 'down'}, the row gap its units' stubs reach."""
+    turns = {}
+    for row, pins in enumerate(spec.row_pins):
+        if len(pins) == 2:
+            turns[row] = {pins[0]: "up", pins[1]: "down"}
+            continue
+        pin = pins[0]
+        above = spec.row_pins[row + 1] if row + 1 < spec.rows else ()
+        below = spec.row_pins[row - 1] if row > 0 else ()
+        if pin in above:
+            turn = "up"
+        elif pin in below:
+            turn = "down"
+        else:
+            turn = "up" if 2 * row >= spec.rows - 1 else "down"
+        turns[row] = {pin: turn}
+    return turns
 
 
 @dataclass(frozen=True)
@@ -396,12 +430,13 @@ def tile(spec, placement):
         top.via(L.VIA3, x_centre, (y0 + y1) // 2, L.VIA3_NM)
 
     # dummy straps (met3) outside the ring columns
+    strap_top = y_top + TRACK_OFFSET_NM + TRACK_WIDTH_NM + 100
     for x0, x1 in (strap_left, strap_right):
-        top.box(L.MET3, x0, PIN_Y_NM, x1, y_top)
+        top.box(L.MET3, x0, PIN_Y_NM, x1, strap_top)
 
-    # ring rows: stubs to a dummy track each, bottoms on the dummy line
+    # ring rows: stubs outwards to a dummy track each, bottoms on the dummy line
     dummy_line = lines - 1
-    for row, up in ((0, True), (last_row, False)):
+    for row, up in ((0, False), (last_row, True)):
         y0, y1 = up_track(row) if up else down_track(row)
         top.box(L.MET4, reach_left, y0, reach_right, y1)
         strap_via3(via_left, y0, y1)
@@ -456,34 +491,43 @@ def tile(spec, placement):
         bus5_x[pin] = (x0, x0 + L.MET5_WIDTH_NM)
     bus5_top = {pin: PIN_Y_NM for pin in bus5_x}
 
+    turns = directions(spec)
+    pads = {}
     for row in range(rows):
         grid_row = row + 1
         in_row = [(column + 1, spec.cap(placement[(column, row)])) for column in range(columns)]
 
         # top plates
-        for side, track in (("left", up_track), ("right", down_track)):
-            members = [(column, cap) for column, cap in in_row if spec.side(cap) == side]
+        for pin, turn in turns[row].items():
+            members = [column for column, cap in in_row if cap.top == pin]
             if not members:
                 continue
-            pin = members[0][1].top
-            y0, y1 = track(grid_row)
+            y0, y1 = up_track(grid_row) if turn == "up" else down_track(grid_row)
             x0_bus, x1_bus = bus5_x[pin]
             centre = (x0_bus + x1_bus) // 2
             pad = L.VIA4_NM // 2 + L.VIA4_MET4_ENCLOSURE_NM
-            columns_used = [column for column, _ in members]
-            if side == "left":
-                x_end = x_of(max(columns_used)) + (s + TOP_STUB_WIDTH_NM) // 2 + 5
+            if pin in spec.left:
+                x_end = x_of(max(members)) + (s + TOP_STUB_WIDTH_NM) // 2 + 5
                 top.box(L.MET4, centre - pad, y0, x_end, y1)
             else:
-                x_start = x_of(min(columns_used)) + (s - TOP_STUB_WIDTH_NM) // 2 - 5
+                x_start = x_of(min(members)) + (s - TOP_STUB_WIDTH_NM) // 2 - 5
                 top.box(L.MET4, x_start, y0, centre + pad, y1)
             y_centre = (y0 + y1) // 2
-            top.box(L.MET4, centre - pad, y_centre - pad, centre + pad, y_centre + pad)
-            top.via(L.VIA4, centre, y_centre, L.VIA4_NM)
+            gap = grid_row if turn == "up" else grid_row - 1
+            near = [other for other, other_y in pads.get((gap, pin in spec.left), [])
+                    if abs(other_y - y_centre) < 2 * pad + L.MET4_SPACE_NM]
+            if any(other != pin for other in near):
+                raise CompileError(f"[arrays.{spec.name}] the via4 pads of {pin} and "
+                                   f"{near[0]} meet in one row gap on the same side")
+            pads.setdefault((gap, pin in spec.left), []).append((pin, y_centre))
+            # a second track of the same pin in this gap lands on the first one's pad
+            if not near:
+                top.box(L.MET4, centre - pad, y_centre - pad, centre + pad, y_centre + pad)
+                top.via(L.VIA4, centre, y_centre, L.VIA4_NM)
             bus5_top[pin] = max(bus5_top[pin], y_centre + L.VIA4_NM // 2
                                 + L.VIA4_MET5_ENCLOSURE_NM)
-            for column, _ in members:
-                top_stub(Unit(column, grid_row, None), side == "left")
+            for column in members:
+                top_stub(Unit(column, grid_row, None), turn == "up")
 
         # bottom plates: one met1 line a pin
         row_pins = list(dict.fromkeys(cap.bottom for _, cap in in_row))
@@ -503,13 +547,18 @@ def tile(spec, placement):
                 via1_on_line(x_of(column) + stub_centre, grid_row, line)
 
     # buses and pins
+    pins = {}
     for pin, (x0, x1) in bus_x.items():
         top.box(L.MET2, x0, PIN_Y_NM, x1, bus_top[pin])
         top.label(L.MET2, pin, (x0 + x1) // 2, PIN_Y_NM + 250)
+        pins[pin] = (L.MET2, (x0, PIN_Y_NM, x1, bus_top[pin]))
     for pin, (x0, x1) in bus5_x.items():
         top.box(L.MET5, x0, PIN_Y_NM, x1, bus5_top[pin])
         top.label(L.MET5, pin, (x0 + x1) // 2, PIN_Y_NM + 800)
+        pins[pin] = (L.MET5, (x0, PIN_Y_NM, x1, bus5_top[pin]))
     top.label(L.MET3, spec.dummy, (strap_left[0] + strap_left[1]) // 2, PIN_Y_NM + 250)
+    pins[spec.dummy] = (L.MET3, (strap_left[0], PIN_Y_NM, strap_left[1], strap_top))
+    layout.pin_shapes = pins
     return layout
 
 
@@ -558,6 +607,28 @@ def netlist(spec, design_path):
     return array, unit
 
 
+LEF_LAYERS = {L.MET1: "met1", L.MET2: "met2", L.MET3: "met3", L.MET4: "met4", L.MET5: "met5"}
+
+
+def lef(spec, layout):
+    """Abstract of the array: each pin on its bus, every metal layer obstructed."""
+    box = layout.cell(spec.name).bbox()
+
+    def um(value_nm):
+        return f"{value_nm / 1000:.3f}"
+
+    pins = []
+    for pin in spec.ports:
+        metal, (x0, y0, x1, y1) = layout.pin_shapes[pin]
+        pins.append(dict(name=pin, layer=LEF_LAYERS[metal], use="GROUND" if pin == spec.dummy
+                         else "SIGNAL", rect=" ".join(map(um, (x0, y0, x1, y1)))))
+    return _environment().get_template("caparray.lef.j2").render(
+        name=spec.name, origin=f"{um(-box.left)} {um(-box.bottom)}",
+        size=f"{um(box.width())} BY {um(box.height())}", pins=pins,
+        obstruction=" ".join(map(um, (box.left, box.bottom, box.right, box.top))),
+        layers=list(LEF_LAYERS.values()))
+
+
 def mim_nominal_f(unit_um, units=1):
     """Capacitance of MIM units by the kit's typical area model: 2 fF/um^2 on (w + 0.15 um)^2."""
     return units * 2e-15 * (unit_um + 0.15) ** 2
@@ -572,6 +643,7 @@ def compile_array(design_path, name, out_dir):
     out_dir = Path(out_dir)
     (out_dir / f"{name}.spice").write_text(array_text)
     (out_dir / f"{name}_unit.spice").write_text(unit_text)
+    (out_dir / f"{name}.lef").write_text(lef(spec, layout))
     box = layout.cell(name).dbbox()
     units = (spec.columns + 2) * (spec.rows + 2)
     figures = {"units": units, "units_active": spec.active, "units_dummy": units - spec.active,
