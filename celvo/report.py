@@ -12,6 +12,10 @@ FIGURE = re.compile(r"^(\w+) =(?: (.*))?$")
 SAME_REL = 1e-4
 
 
+# signoff's 'where' of a mismatch row: the corner, then the statistic and the sample count
+SAMPLES = re.compile(r"^(\w+), (\S+) of (\d+) samples$")
+
+
 class ReportError(ValueError):
     pass
 
@@ -63,8 +67,12 @@ def read_runs(folder, corners):
     return table
 
 
-def read_values(path):
-    """{row: {corner: value}}, units {row: unit}, corners in order, from signoff's values.csv."""
+def read_values(path, samples=None):
+    """{row: {corner: value}}, units {row: unit}, corners in order, from signoff's values.csv.
+
+    Rows over mismatch samples go to `samples` as {row: (corner, statistic, count, [low, high])}
+    when a dict is given, and are refused when not.
+    """
     path = Path(path)
     if not path.is_file():
         raise ReportError(f"{path}: missing")
@@ -83,11 +91,26 @@ def read_values(path):
                 raise ReportError(f"{where}: empty row or corner")
             if units.setdefault(row, entry["unit"]) != entry["unit"]:
                 raise ReportError(f"{where}: {row} has two units")
+            statistic = SAMPLES.match(corner)
+            if statistic:
+                if samples is None:
+                    raise ReportError(f"{where}: {row} is a row over mismatch samples")
+                found = samples.setdefault(row, (*statistic.groups(), []))
+                if found[:3] != statistic.groups() or len(found[3]) == 2:
+                    raise ReportError(f"{where}: {row} has more than one pair of sample values")
+                found[3].append(_number(entry["value"], where))
+                netlists.add(entry["netlist"])
+                continue
             _put(table.setdefault(row, {}), corner, _number(entry["value"], where), where)
             netlists.add(entry["netlist"])
             if corner not in corners:
                 corners.append(corner)
-    if not table:
+    for row, (_, _, _, values) in (samples or {}).items():
+        if len(values) != 2:
+            raise ReportError(f"{path}: {row} has one sample value, where the lower and upper "
+                              "end of its statistic are printed")
+        values.sort()
+    if not table and not samples:
         raise ReportError(f"{path}: no values")
     if len(netlists) != 1:
         raise ReportError(f"{path}: values from more than one kind of netlist: {sorted(netlists)}")
@@ -108,13 +131,27 @@ def markdown(table, corners, units=None, digits=4):
     return "\n".join(lines) + "\n"
 
 
+def samples_markdown(samples, units, digits=4):
+    """Rows over mismatch samples: the low and high end of each statistic."""
+    lines = ["| figure | unit | corner | statistic | samples | low | high |",
+             "|---|---|---|---|---|---|---|"]
+    for row, (corner, statistic, count, (low, high)) in samples.items():
+        lines.append(f"| {row} | {units.get(row, '')} | {corner} | {statistic} | {count} | "
+                     f"{low:#.{digits}g} | {high:#.{digits}g} |")
+    return "\n".join(lines) + "\n"
+
+
 def main(argv):
     usage = ("usage: python3 -m celvo.report values VALUES_CSV\n"
              "       python3 -m celvo.report runs FOLDER CORNER[,CORNER...]")
     try:
         if len(argv) == 2 and argv[0] == "values":
-            table, units, corners = read_values(argv[1])
-            sys.stdout.write(markdown(table, corners, units))
+            samples = {}
+            table, units, corners = read_values(argv[1], samples)
+            if table:
+                sys.stdout.write(markdown(table, corners, units))
+            if samples:
+                sys.stdout.write(("\n" if table else "") + samples_markdown(samples, units))
         elif len(argv) == 3 and argv[0] == "runs":
             corners = argv[2].split(",")
             sys.stdout.write(markdown(read_runs(argv[1], corners), corners))

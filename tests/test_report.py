@@ -90,3 +90,32 @@ def test_tolerance_scales_with_the_larger_value(first, second):
 def test_just_past_the_tolerance_of_the_larger_value_fails(first, second):
     with pytest.raises(ReportError, match="printed twice with different values"):
         read_log(f"gain_db = {first!r}\ngain_db = {second!r}\n")
+
+
+def test_rows_over_samples_get_a_table_of_their_own():
+    samples = {}
+    table, units, corners = read_values(CASES / "values_samples.csv", samples)
+    assert corners == ["tt", "ss_hot"] and list(table) == ["ratio_error_p"]
+    # printed high first in the file, the low end comes first
+    assert samples == {"ratio_mismatch_p": ("tt", "3sigma", "40", [-0.2517, 0.0652])}
+
+
+def test_rows_over_samples_are_refused_where_not_asked_for():
+    with pytest.raises(ReportError, match="row over mismatch samples"):
+        read_values(CASES / "values_samples.csv")
+
+
+@pytest.mark.parametrize("case, reason", [
+    ("values_samples_three.csv", "more than one pair"),
+    ("values_samples_one.csv", "has one sample value"),
+])
+def test_bad_sample_rows_fail(case, reason):
+    with pytest.raises(ReportError, match=reason):
+        read_values(CASES / case, {})
+
+
+def test_values_command_prints_both_tables(capsys):
+    assert main(["values", str(CASES / "values_samples.csv")]) == 0
+    text = capsys.readouterr().out
+    assert "| ratio_error_p | % | -0.09150 | -0.08040 |" in text
+    assert "| ratio_mismatch_p | % | tt | 3sigma | 40 | -0.2517 | 0.06520 |" in text
