@@ -3,8 +3,10 @@ Design review table
 
 Every finding of the reviews of celvo has a row here. DR1 to DR9 come from the review of the
 plan before the first cell, R2-1 and R2-2 from the second reading of the plan, R3-1 to R3-5 from
-the review of the ``ota`` landing and R4-1 to R4-5 from the reading of the plan as changed after
-it. A finding is *serious* when it would let a binding row fail or pass wrongly, or break the CI
+the review of the ``ota`` landing, R4-1 to R4-5 from the reading of the plan as changed after
+it, R5-1 to R5-4 from the review of the tool and R6-1 to R6-5 from the reading of the plan that
+followed. R6-1, R6-2 and R6-4 get their rows with the parts they concern (the sizing and the
+switch compiler). A finding is *serious* when it would let a binding row fail or pass wrongly, or break the CI
 budget, and *ordinary* otherwise.
 
 The last column names what shows the fix and what it showed. A row whose part is not built yet
@@ -258,3 +260,38 @@ holds their whole table.
        (+5.0 %, bar 10 %) and −1.199 mV against −1.109 mV from a transient (+8.1 %, bar 20 %).
        The figures run on through the threshold within 20 % at 5 mV either side. A gate at the
        source is refused and 5 mV above it is not. Closed.
+   * - R5-4
+     - The mismatch of the ratio C1/C3 was on no list. The combined library varies each MIM
+       instance by σ = 0.47 %/√(area in µm²), so C3 of 0.2 pF has σ ≈ 0.05 % and the ratio's
+       3σ ≈ 0.15 % of the 1 % gain-error row.
+     - ordinary
+     - ``doc/arrays.md`` computes σ of C1/C3 by hand and the array's own rows
+       ``c1_c3_mismatch_p`` and ``_n`` hold mean ± 3σ of 40 fixed-seed samples within ±0.65 %
+       on the extracted array. The block's gain error over 40 samples is the stretch row
+       ``gain_error_mismatch``, which waits for the gain bench.
+     - By hand σ = 0.0493 %, 0.0471 % on the extracted array. ``signoff run signoff/scia.toml
+       --only spec`` at commit b71258e: σ = 0.0528 % (P) and 0.0432 % (N), mean ± 3σ from
+       −0.252 to +0.065 % and from −0.227 to +0.032 %. Open for the block under
+       ``celvo:stretch:gain_error_mismatch``.
+   * - R6-3
+     - The symmetry check could not tell C1P from C3P. Both top plates are the summing node, so
+       tracing the top plate finds 22 units on one net, and a plain via3-to-met3 connection
+       joins both plates of every unit.
+     - serious
+     - ``celvo check array`` knows a unit by the pair of pins that its two plates reach, and
+       joins via3 to met3 only outside capm. It reads only the drawn shapes and the pin texts
+       of the top cell.
+     - ``tests/test_check_array.py`` at commit 01037ea: one C3P unit swapped with its C1P
+       neighbour fails with C3P 4.41 µm and C1P 0.441 µm off the centre. With via3 over capm
+       joined to met3, or with the grid gap narrowed, the tests failed, so they see both
+       mistakes. Closed.
+   * - R6-5
+     - The CMFB array could not be common-centroid with one-unit capacitors. Cr = 0.05 pF a
+       side is one 50 fF unit, and CRP and CRN cannot both sit at the centre.
+     - ordinary
+     - Every capacitor has an even unit count, which ``celvo compile caparray`` demands. The
+       CMFB array uses 25 fF units, so Cr is two units a side and Cs eight.
+     - ``make check-arrays`` at commit b8843c4: every centroid of ``cmfb_caps`` is 0 µm off the
+       centre, all 22 ring positions filled. CRN sits in the outer rows, 1.5 pitches from the
+       centre, because a row that holds CRP has no track left for RTN; that is a listed miss
+       of ``tests/test_caparray.py``. Closed.

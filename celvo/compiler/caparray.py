@@ -31,7 +31,7 @@ class CompileError(Exception):
 GAP_X_NM = 1900             # between units in a row: the tab, then capm.11 to the next unit
 GAP_Y_NM = 1800             # between rows: two met4 tracks
 TAB_NM = 415                # bottom-plate tab past capm, on the left
-# Magic grows a via2 cut by 0.04 um into its contact area and keeps that 0.1 um from capm
+# capm.8 keeps a via2 0.14 um from capm; Magic checks it on its via2 contact, 0.04 um larger
 VIA2_X_NM = -350
 VIA2_Y_NM = 200
 STUB_X_NM = (-435, -65)     # met2 stub beside the unit, from the via2 across the tracks

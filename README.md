@@ -49,7 +49,7 @@ everything that failed is on the pending list `signoff/pending`, which CI prints
 
 The specification is `signoff/scia.limits.toml`, a locked copy whose limits never change.
 `signoff/scia.toml` includes it together with `signoff/ota.inc.toml`, the ota's cell, benches and
-own rows.
+own rows, and `signoff/arrays.inc.toml`, the same for the two capacitor arrays.
 
 ## Repository
 
