@@ -44,3 +44,22 @@ def test_capacitors_against_area_model(figures, side):
     assert figures[f"ratio_{side}"] == pytest.approx(c1_ff / c3_ff, rel=0.005)
     assert abs(figures[f"ratio_error_{side}_pct"]) < 0.01
     assert abs(figures[f"cp_top_{side}_ff"]) < 0.1
+
+
+@pytest.fixture(scope="module")
+def cmfb_figures(tmp_path_factory):
+    out = tmp_path_factory.mktemp("caps_cmfb")
+    compile_array(DESIGN, "cmfb_caps", out / "cell")
+    deck = DECK.with_name("caps_cmfb.sp").read_text()
+    return spice.run(deck, out / "run", "tt", includes=[out / "cell" / "cmfb_caps.spice"])
+
+
+@pytest.mark.parametrize("side", ["p", "n"])
+def test_cmfb_capacitors_against_area_model(cmfb_figures, side):
+    spec = load(DESIGN, "cmfb_caps")
+    cs_ff, cr_ff = hand_ff(spec, f"CS{side.upper()}"), hand_ff(spec, f"CR{side.upper()}")
+    assert cmfb_figures[f"cs{side}_ff"] == pytest.approx(cs_ff, rel=0.005)
+    assert cmfb_figures[f"cr{side}_ff"] == pytest.approx(cr_ff, rel=0.005)
+    assert cmfb_figures[f"ratio_{side}"] == pytest.approx(0.25, rel=0.005)
+    assert abs(cmfb_figures[f"cp_rt{side}_ff"]) < 0.1
+    assert abs(cmfb_figures["cp_cm_ff"]) < 0.1
