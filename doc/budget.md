@@ -49,18 +49,23 @@ corner. The run was made with the other six cores of the machine idle.
 
 ## The whole CI run on 2 cores
 
-`.ci/run` on a clean clone of commit 11579da, pinned to two cores with `taskset -c 0,1`, an
+`.ci/run` on a clean clone of commit 2685efa, pinned to two cores with `taskset -c 0,1`, an
 empty HOME and `CI=true`, took 7 minutes and passed.
 
 | stage | time |
 |---|---|
 | install | 1 s |
-| make (tables, netlist, layout) | 2 min 50 s |
-| pytest, 517 passed and 64 expected failures | 4 min 46 s |
-| `signoff run signoff/scia.toml` | 12 s |
+| make (tables, netlist, layout, compiled arrays) | 2 min 57 s |
+| pytest, 593 passed and 66 expected failures | 4 min 13 s |
+| `signoff run signoff/scia.toml` | 28 s |
 
-The run before, on commit 1e0e002 with the old grid, took the same 7 minutes: 2 min 28 s of
-make and 4 min 20 s of pytest.
+The compiled arrays add little. Both compile in 2.5 s and `make check-arrays` takes 2.0 s on the
+same two cores, and their tests take 9 s of the pytest stage. The signoff stage grew from 12 s to
+28 s with the arrays' DRC, LVS and extraction, their two benches at three corners and 40
+mismatch samples each (0.15 s of ngspice a run), and the fault `ring_dummy_removed`, which
+rebuilds both arrays in a copy of the project and runs the check (15 s).
+
+The runs before, on commits 11579da and 1e0e002, took the same 7 minutes with 12 s of signoff.
 
 ## What this means for the scia benches
 
