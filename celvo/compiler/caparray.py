@@ -15,7 +15,6 @@ towards a neighbour row of the same pin, so tracks of different pins meet only w
 two. Tracks end on met5 buses (top pins) outside the ring and on met2 buses (bottom pins) under
 the ring columns, so top-plate and bottom-plate wires only ever cross at right angles.
 """
-import math
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -330,18 +329,26 @@ def _draw_unit(canvas, unit_nm, lines):
     stub_top = LINE_Y0_NM + (lines - 1) * LINE_PITCH_NM + LINE_WIDTH_NM
     canvas.box(L.MET2, STUB_X_NM[0], VIA2_Y_NM - L.VIA2_MET2_ENCLOSURE_NM, STUB_X_NM[1], stub_top)
 
-    # via3 array over capm, centred
+    # The top plate is capm itself, so met4 is one strip down the middle with a column of via3.
+    # Magic's extraction adds met4-to-met3 capacitance through capm, which capm screens in
+    # fact; a whole met4 plate read 4.2 fF of it on a 6.92 um unit.
     span = s - 2 * L.CAPM_VIA3_INSET_NM
     count = (span - L.VIA3_NM) // L.VIA3_PITCH_NM + 1
     start = (s - ((count - 1) * L.VIA3_PITCH_NM + L.VIA3_NM)) // 2
     start -= start % L.GRID_NM
-    for a in range(count):
-        for b in range(count):
-            x = start + a * L.VIA3_PITCH_NM
-            y = start + b * L.VIA3_PITCH_NM
-            canvas.box(L.VIA3, x, y, x + L.VIA3_NM, y + L.VIA3_NM)
+    x = _strip_x(s)[0] + (TOP_STUB_WIDTH_NM - L.VIA3_NM) // 2
+    for b in range(count):
+        y = start + b * L.VIA3_PITCH_NM
+        canvas.box(L.VIA3, x, y, x + L.VIA3_NM, y + L.VIA3_NM)
     m4 = L.CAPM_MET4_INSET_NM
-    canvas.box(L.MET4, m4, m4, s - m4, s - m4)
+    canvas.box(L.MET4, _strip_x(s)[0], m4, _strip_x(s)[1], s - m4)
+
+
+def _strip_x(unit_nm):
+    """Met4 strip and top stubs of a unit, in x."""
+    x0 = (unit_nm - TOP_STUB_WIDTH_NM) // 2
+    x0 -= x0 % L.GRID_NM
+    return x0, x0 + TOP_STUB_WIDTH_NM
 
 
 def _line_y(row_y, line):
@@ -405,8 +412,7 @@ def tile(spec, placement):
         return y - TRACK_WIDTH_NM, y
 
     def top_stub(unit, up):
-        x0 = x_of(unit.column) + (s - TOP_STUB_WIDTH_NM) // 2
-        x0 -= x0 % L.GRID_NM
+        x0 = x_of(unit.column) + _strip_x(s)[0]
         overlap = L.CAPM_MET4_INSET_NM + 100
         if up:
             y0, y1 = y_of(unit.row) + s - overlap, up_track(unit.row)[1]
@@ -454,10 +460,10 @@ def tile(spec, placement):
     for row in range(1, last_row):
         y_mid = y_of(row) + s // 2
         y_mid -= y_mid % L.GRID_NM
-        inner = L.CAPM_MET4_INSET_NM + 100
-        top.box(L.MET4, reach_left, y_mid - half, inner, y_mid + half)
+        top.box(L.MET4, reach_left, y_mid - half, _strip_x(s)[1], y_mid + half)
         top.via(L.VIA3, via_left, y_mid, L.VIA3_NM)
-        top.box(L.MET4, x_right - inner, y_mid - half, reach_right, y_mid + half)
+        top.box(L.MET4, x_of(last_column) + _strip_x(s)[0], y_mid - half, reach_right,
+                y_mid + half)
         top.via(L.VIA3, via_right, y_mid, L.VIA3_NM)
         # left: met2 from the unit's own via2 pad to a via2 on the strap
         y0 = y_of(row) + VIA2_Y_NM - L.VIA2_MET2_ENCLOSURE_NM
@@ -507,10 +513,10 @@ def tile(spec, placement):
             centre = (x0_bus + x1_bus) // 2
             pad = L.VIA4_NM // 2 + L.VIA4_MET4_ENCLOSURE_NM
             if pin in spec.left:
-                x_end = x_of(max(members)) + (s + TOP_STUB_WIDTH_NM) // 2 + 5
+                x_end = x_of(max(members)) + _strip_x(s)[1]
                 top.box(L.MET4, centre - pad, y0, x_end, y1)
             else:
-                x_start = x_of(min(members)) + (s - TOP_STUB_WIDTH_NM) // 2 - 5
+                x_start = x_of(min(members)) + _strip_x(s)[0]
                 top.box(L.MET4, x_start, y0, centre + pad, y1)
             y_centre = (y0 + y1) // 2
             gap = grid_row if turn == "up" else grid_row - 1
