@@ -269,9 +269,9 @@ holds their whole table.
        ``c1_c3_mismatch_p`` and ``_n`` hold mean ± 3σ of 40 fixed-seed samples within ±0.65 %
        on the extracted array. The block's gain error over 40 samples is the stretch row
        ``gain_error_mismatch``, which waits for the gain bench.
-     - By hand σ = 0.0493 %, 0.0471 % on the extracted array. ``signoff run signoff/scia.toml
-       --only spec`` at commit b71258e: σ = 0.0528 % (P) and 0.0432 % (N), mean ± 3σ from
-       −0.252 to +0.065 % and from −0.227 to +0.032 %. Open for the block under
+     - By hand σ = 0.0493 %, 0.0485 % on the extracted array. ``signoff run
+       signoff/scia.toml`` at commit 450633a: σ = 0.0543 % (P) and 0.0444 % (N), mean ± 3σ
+       from −0.254 to +0.072 % and from −0.228 to +0.038 %. Open for the block under
        ``celvo:stretch:gain_error_mismatch``.
    * - R6-3
      - The symmetry check could not tell C1P from C3P. Both top plates are the summing node, so
@@ -291,7 +291,7 @@ holds their whole table.
      - ordinary
      - Every capacitor has an even unit count, which ``celvo compile caparray`` demands. The
        CMFB array uses 25 fF units, so Cr is two units a side and Cs eight.
-     - ``make check-arrays`` at commit b8843c4: every centroid of ``cmfb_caps`` is 0 µm off the
+     - ``make check-arrays`` at commit 450633a: every centroid of ``cmfb_caps`` is 0 µm off the
        centre, all 22 ring positions filled. CRN sits in the outer rows, 1.5 pitches from the
        centre, because a row that holds CRP has no track left for RTN; that is a listed miss
        of ``tests/test_caparray.py``. Closed.
