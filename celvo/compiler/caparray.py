@@ -1,19 +1,10 @@
 """Common-centroid arrays of sky130_fd_pr__cap_mim_m3_1 units with a full ring of dummies.
 
-An `[arrays.NAME]` table of the design file gives the unit's side, the top-plate pins that each
-active row carries and, for each capacitor, its unit count and the pins of its two plates.
-`place` puts each capacitor's units in point-symmetric pairs about the array centre, the smallest
-capacitors nearest it, each unit in a row that carries its top pin. The tiler (`tile`) and the
-netlister (`netlist`) read the same table, but neither uses the other's output, so a unit drawn
-and not netlisted, or the reverse, shows up in LVS.
-
-Wiring. Every unit has a met3 bottom plate with a tab on its left side, where a via2 drops to a
-met2 stub that crosses the met1 tracks of its row; a via1 joins the stub to the track of its
-bottom pin. Top plates (met4) reach a met4 track in the row gap above or below through a stub.
-A row's first pin takes the gap above and its second the gap below; a row of one pin turns
-towards a neighbour row of the same pin, so tracks of different pins meet only where a row holds
-two. Tracks end on met5 buses (top pins) outside the ring and on met2 buses (bottom pins) under
-the ring columns, so top-plate and bottom-plate wires only ever cross at right angles.
+`place` puts the units of each capacitor of an `[arrays.NAME]` table in point-symmetric pairs
+about the array centre, the smallest capacitors nearest it, each unit in a row that carries its
+top pin. `tile` draws the units and their wiring with klayout.db, and `netlist` writes the SPICE
+from jinja2 templates. Both read the same table and neither uses the other's output, so a unit
+drawn but not netlisted shows up in LVS.
 """
 import tomllib
 from dataclasses import dataclass
