@@ -49,21 +49,23 @@ corner. The run was made with the other six cores of the machine idle.
 
 ## The whole CI run on 2 cores
 
-`.ci/run` on a clean clone of commit 2685efa, pinned to two cores with `taskset -c 0,1`, an
-empty HOME and `CI=true`, took 7 minutes and passed.
+`.ci/run` on a clean clone of commit bdf676c, pinned to two cores with `taskset -c 0,1`, an
+empty HOME and `CI=true`, took 7 minutes and passed. The run of commit 2685efa before it, with
+the first wiring of the arrays, took the same.
 
-| stage | time |
-|---|---|
-| install | 1 s |
-| make (tables, netlist, layout, compiled arrays) | 2 min 57 s |
-| pytest, 593 passed and 66 expected failures | 4 min 13 s |
-| `signoff run signoff/scia.toml` | 28 s |
+| stage | bdf676c | 2685efa |
+|---|---|---|
+| install | 1 s | 1 s |
+| make (tables, netlist, layout, compiled arrays) | 2 min 44 s | 2 min 57 s |
+| pytest | 4 min 20 s (595 passed, 66 expected failures) | 4 min 13 s (593, 66) |
+| `signoff run signoff/scia.toml` | 31 s | 28 s |
 
 The compiled arrays add little. Both compile in 2.5 s and `make check-arrays` takes 2.0 s on the
-same two cores, and their tests take 9 s of the pytest stage. The signoff stage grew from 12 s to
-28 s with the arrays' DRC, LVS and extraction, their two benches at three corners and 40
-mismatch samples each (0.15 s of ngspice a run), and the fault `ring_dummy_removed`, which
-rebuilds both arrays in a copy of the project and runs the check (15 s).
+same two cores (at commit 2685efa), and their tests take 9 s of the pytest stage. The signoff
+stage grew from 12 s to about 30 s with the arrays' DRC, LVS and extraction, their two benches at
+three corners and 40 mismatch samples each (0.15 s of ngspice a run), and the fault
+`ring_dummy_removed`, which rebuilds both arrays in a copy of the project and runs the check (15
+to 16 s).
 
 The runs before, on commits 11579da and 1e0e002, took the same 7 minutes with 12 s of signoff.
 
