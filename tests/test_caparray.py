@@ -329,3 +329,30 @@ def test_abstract_matches_the_layout(compiled, name):
     origin = re.search(r"ORIGIN (\S+) (\S+) ;", text)
     assert (float(origin.group(1)), float(origin.group(2))) == pytest.approx((-box.left,
                                                                              -box.bottom))
+
+
+BUSES = """
+[arrays.test]
+unit_um = 2.9
+rows = [["T1", "T2"], ["T1", "T2"]]
+dummy = "D"
+left = ["T1"]
+
+[arrays.test.caps]
+A = { units = 2, top = "T1", bottom = "B1" }
+B = { units = 2, top = "T1", bottom = "B2" }
+C = { units = 4, top = "T2", bottom = "B3" }
+"""
+
+
+def test_two_bottom_buses_fit_under_a_ring_column_of_2_9_um(tmp_path):
+    spec = caparray.load(write_design(tmp_path, BUSES), "test")
+    assert caparray.tile(spec, caparray.place(spec)).cell("test") is not None
+
+
+def test_a_third_bottom_bus_on_one_side_is_refused(tmp_path):
+    text = BUSES.replace('C = { units = 4, top = "T2"', 'C = { units = 4, top = "T1"')
+    text = text.replace('rows = [["T1", "T2"], ["T1", "T2"]]', 'rows = [["T1"], ["T1"]]')
+    spec = caparray.load(write_design(tmp_path, text), "test")
+    with pytest.raises(caparray.CompileError, match="3 bottom buses do not fit"):
+        caparray.tile(spec, caparray.place(spec))
