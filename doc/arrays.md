@@ -79,6 +79,9 @@ N-side pins (and RTP, RTN) on the east.
 | `scia_caps` | 78 (44 active) | 121.36 µm | 54.37 µm | 6 598 µm² |
 | `cmfb_caps` | 42 (20 active) | 46.93 µm | 33.19 µm | 1 558 µm² |
 
+The sizes are those that `celvo compile caparray` prints at commit 450633a, and signoff's area
+figures agree.
+
 ## The unit
 
 The kit's model gives a MIM unit 2 fF/µm² over (w + 0.15 µm)², so the unit of `scia_caps` is
@@ -112,9 +115,10 @@ contact, which is 0.04 µm larger than the cut, so 0.1 µm failed), a met2 stub 
 and a met4 strip 0.5 µm wide down the middle of capm over one column of via3. The top plate is
 capm itself, so met4 only has to reach it. A met4 plate over the whole of capm, as Magic's own
 generator draws it, made the extraction add capacitance from met4 to met3 through capm, which
-capm screens in fact. The unit alone, extracted with Magic (`ext2spice cthresh 0`), read 4.19 fF
-between its plates with the whole plate and none with met4 and via3 taken away, and in the array
-the plates added 4.5 fF between the two summing nodes. The strip leaves a tenth of that.
+capm screens in fact. The unit of commit 1a7e57b, extracted alone with Magic (`gds read`,
+`extract all`, `ext2spice cthresh 0` in a batch script that is not kept), read 4.19 fF between
+its plates with the whole plate and none with met4 and via3 taken away, and in the array the
+plates added 4.5 fF between the two summing nodes. The strip leaves a tenth of that.
 
 - Bottom plates. The met2 stub crosses the met1 lines that run under the row, one line for each
   bottom pin of the row, and a via1 joins it to its own line. The lines end on met2 buses under
@@ -149,7 +153,8 @@ Both arrays are cells of `signoff/scia.toml`, with the compiled SPICE as their s
 compiled LEF as their abstract (`signoff/arrays.inc.toml`). `signoff run signoff/scia.toml` at
 commit 450633a passed DRC in the kit's KLayout deck and in Magic's full rules, LVS, PEX and the
 LEF check on both. LVS does not see a missing dummy, since netgen drops a unit with both plates on
-one net; the symmetry check below does.
+one net. With the fault below planted in a copy at commit bb813bf, `signoff run
+signoff/scia.toml --only lvs` passed. The symmetry check below sees it.
 
 ## Capacitance, ratio and parasitic
 
@@ -204,10 +209,10 @@ The N side carries 11 fF more parasitic than the P side because its rows border 
 where the P rows border the N rows. That makes the two feedback factors differ by about 0.4 %,
 which moves each side's static gain error 1/(Aβ) by about a thousandth of a percent.
 
-The extraction still adds 1.7 % to every capacitor over the model's value, which already holds
-the edge of capm through dw. About 0.3 fF a unit of that is the met4 strip over capm (the 4.19 fF
-above scaled by the strip's share of the area). The rest is the stubs, tab and tracks. It cancels in every
-ratio and raises the capacitance that kT/C and settling see by that share.
+The extraction still adds 1.7 % to every capacitor over the model's value, which already holds the
+edge of capm through dw. About 0.3 fF a unit of that is the met4 strip over capm (the 4.19 fF
+above scaled by the strip's share of the area). The rest is the stubs, tab and tracks. It cancels
+in every ratio and raises the capacitance that kT/C and settling see by that share.
 
 ## Mismatch of the ratio
 
