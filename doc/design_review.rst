@@ -1,13 +1,13 @@
 Design review table
 ===================
 
-Every finding of the reviews of celvo has a row here. DR1 to DR9 come from the review of the
-plan before the first cell, R2-1 and R2-2 from the second reading of the plan, R3-1 to R3-5 from
-the review of the ``ota`` landing, R4-1 to R4-5 from the reading of the plan as changed after
-it, R5-1 to R5-4 from the review of the tool and R6-1 to R6-5 from the reading of the plan that
-followed. R6-1, R6-2 and R6-4 get their rows with the parts they concern (the sizing and the
-switch compiler). A finding is *serious* when it would let a binding row fail or pass wrongly, or break the CI
-budget, and *ordinary* otherwise.
+Every finding of the reviews of celvo has a row here. DR1 to DR9 come from the review of the plan
+before the first cell, R2-1 and R2-2 from the second reading of the plan, R3-1 to R3-5 from the
+review of the ``ota`` landing, R4-1 to R4-5 from the reading of the plan as changed after it, R5-1
+to R5-4 from the review of the tool and R6-1 to R6-5 from the reading of the plan that followed.
+R6-1, R6-2 and R6-4 get their rows with the parts they concern (the sizing and the switch
+compiler). A finding is *serious* when it would let a binding row fail or pass wrongly, or break
+the CI budget, and *ordinary* otherwise.
 
 The last column names what shows the fix and what it showed. A row whose part is not built yet
 says so and names its entry in ``signoff/pending``. Runs named "crossings" are
