@@ -3,7 +3,7 @@
 #   make test     the above, pytest, `signoff run signoff/scia.toml` whole, and the open items
 #   make explore  schematic-level decks of the ota at the three corners, tables in build/explore/
 #   make crossings  the ota's benches, extracted, at the crossings of the specification's ranges
-#   make compiler     the compiled cells (capacitor arrays) into build/compiler/
+#   make compiler     the compiled cells (capacitor arrays and switches) into build/compiler/
 #   make check-arrays the symmetry check of every compiled array (part of make test)
 # Needs $PDK_ROOT with sky130A, and on PATH: xschem, magic, netgen, ngspice, signoff, python3.
 SHELL := /bin/bash
@@ -14,6 +14,7 @@ PYTHON ?= python3
 PYDEPS := numpy scipy matplotlib pytest jinja2 klayout
 CELLS := ota
 ARRAYS := scia_caps cmfb_caps
+SWITCHES := sw_in sw_fb sw_s3
 DESIGN := designs/scia/design.toml
 KIT := $(PDK_ROOT)/sky130A
 MAGICRC := $(KIT)/libs.tech/magic/sky130A.magicrc
@@ -24,7 +25,7 @@ SIZING := designs/scia/sizing.json
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 TABLES := build/gmid/built
-COMPILED := $(ARRAYS:%=build/compiler/%.gds)
+COMPILED := $(ARRAYS:%=build/compiler/%.gds) $(SWITCHES:%=build/compiler/%.gds)
 COMPILER_SOURCES := $(wildcard celvo/compiler/*.py celvo/compiler/templates/*.j2)
 
 .PHONY: all tables netlists layouts compiler check-arrays tools test pytest python-deps signoff \
@@ -66,10 +67,15 @@ build/gds/%.gds: designs/scia/mag/%.tcl designs/scia/mag/lib/rows.tcl $(SIZING) 
 	@test -s $@ || { echo "make: magic wrote no $@"; exit 1; }
 	@test -s build/lef/$*.lef || { echo "make: magic wrote no build/lef/$*.lef"; exit 1; }
 
-# Compiled cells: SPICE, GDS and LEF of each array, SPICE and GDS of its unit
-build/compiler/%.gds build/compiler/%.spice build/compiler/%.lef: $(COMPILER_SOURCES) $(DESIGN) | python-deps
+# Compiled cells: SPICE, GDS and LEF of each array, SPICE and GDS of its unit; SPICE, GDS and LEF
+# of each switch
+$(ARRAYS:%=build/compiler/%.gds): build/compiler/%.gds: $(COMPILER_SOURCES) $(DESIGN) | python-deps
 	@mkdir -p build/compiler
 	$(PYTHON) -m celvo compile caparray $(DESIGN) $* --out build/compiler
+
+$(SWITCHES:%=build/compiler/%.gds): build/compiler/%.gds: $(COMPILER_SOURCES) $(DESIGN) celvo/tables.py | python-deps
+	@mkdir -p build/compiler
+	$(PYTHON) -m celvo compile switch $(DESIGN) $* --out build/compiler
 
 # Units, centroids and the dummy ring of every compiled array, read back from its GDS
 check-arrays: compiler

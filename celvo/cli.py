@@ -6,6 +6,7 @@ from celvo import budget as block_budget
 from celvo import report, spice, tables
 from celvo.check import array as array_check
 from celvo.compiler import caparray
+from celvo.compiler import switch as switch_compiler
 from celvo.equations import switch as switch_equations
 from celvo.reference import dcs, nonlinearity
 
@@ -102,6 +103,12 @@ def _compile(args):
         print(f"{name} = {figures[name]:.6g}")
 
 
+def _compile_switch(args):
+    figures = switch_compiler.compile_switch(args.design, args.name, args.out)
+    for name in ["fingers", "w_um", "l_um", "w_dummy_um", "width_um", "height_um", "area_um2"]:
+        print(f"{name} = {figures[name]:.6g}")
+
+
 def _check_array(args):
     figures, problems = array_check.check(args.gds, args.design, args.name)
     for name, value in figures.items():
@@ -183,13 +190,18 @@ def main(argv=None):
     p.add_argument("--wts", required=True, metavar="WTS")
     p.set_defaults(run=_dcs)
 
-    p = sub.add_parser("compile", help="the compiler: a capacitor array to SPICE and GDS")
+    p = sub.add_parser("compile", help="the compiler: a capacitor array or a switch to SPICE and GDS")
     kinds = p.add_subparsers(dest="kind", required=True, parser_class=_Parser)
     p = kinds.add_parser("caparray", help="common-centroid MIM array with a ring of dummies")
     p.add_argument("design")
     p.add_argument("name")
     p.add_argument("--out", default="build/compiler")
     p.set_defaults(run=_compile)
+    p = kinds.add_parser("switch", help="NMOS, PMOS or transmission-gate switch with its dummies")
+    p.add_argument("design")
+    p.add_argument("name")
+    p.add_argument("--out", default="build/compiler")
+    p.set_defaults(run=_compile_switch)
 
     p = sub.add_parser("check", help="checks of compiled cells")
     kinds = p.add_subparsers(dest="kind", required=True, parser_class=_Parser)

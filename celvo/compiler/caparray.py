@@ -619,8 +619,9 @@ def lef(spec, layout):
         metal, (x0, y0, x1, y1) = layout.pin_shapes[pin]
         pins.append(dict(name=pin, layer=LEF_LAYERS[metal], use="GROUND" if pin == spec.dummy
                          else "SIGNAL", rect=" ".join(map(um, (x0, y0, x1, y1)))))
-    return _environment().get_template("caparray.lef.j2").render(
-        name=spec.name, origin=f"{um(-box.left)} {um(-box.bottom)}",
+    return _environment().get_template("block.lef.j2").render(
+        name=spec.name, command="celvo compile caparray", source="celvo/compiler/caparray.py",
+        what="capacitor array", origin=f"{um(-box.left)} {um(-box.bottom)}",
         size=f"{um(box.width())} BY {um(box.height())}", pins=pins,
         obstruction=" ".join(map(um, (box.left, box.bottom, box.right, box.top))),
         layers=list(LEF_LAYERS.values()))

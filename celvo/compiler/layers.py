@@ -1,5 +1,15 @@
 """sky130 layers (GDS layer, datatype) and the drawing rules the compiler keeps."""
 
+NWELL = (64, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+LICON = (66, 44)
+LI = (67, 20)
+MCON = (67, 44)
+NSDM = (93, 44)
+PSDM = (94, 20)
+NPC = (95, 20)
 MET1 = (68, 20)
 VIA1 = (68, 44)
 MET2 = (69, 20)
