@@ -104,3 +104,14 @@ def test_viali_reader_refuses_bad_cells(case):
 def test_viali_reader_refuses_missing_file(tmp_path):
     r = tcl(f'source designs/scia/mag/lib/rows.tcl\nputs [rows::read_viali {tmp_path / "none.mag"}]\n')
     assert r.returncode != 0
+
+
+def test_missing_symbol_stops_the_netlist(tmp_path):
+    folder = tmp_path / "xschem"
+    folder.mkdir()
+    shutil.copy(ROOT / "designs" / "scia" / "xschem" / "netlist.sh", folder)
+    for name in ("lost.sch", "lost.sym"):
+        shutil.copy(CASES / "netlist" / name, folder)
+    r = run(["bash", str(folder / "netlist.sh"), "lost", str(tmp_path / "out")])
+    assert r.returncode != 0
+    assert "lost.sch" in r.stderr

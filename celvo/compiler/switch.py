@@ -167,7 +167,12 @@ def names(design_path):
         design = tomllib.loads(path.read_text())
     except FileNotFoundError:
         raise CompileError(f"no design file {path}") from None
-    return list(design.get("switches", {}))
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as e:
+        raise CompileError(f"{path} is not TOML: {e}") from None
+    switches = design.get("switches", {})
+    if not isinstance(switches, dict):
+        raise CompileError(f"{path}: switches must be a table of [switches.NAME] tables")
+    return list(switches)
 
 
 # Tiler

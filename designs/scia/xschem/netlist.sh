@@ -43,4 +43,6 @@ HOME="$home" xschem --rcfile "$rc" \
 
 [ -s "$out" ] || { cat "$home/xschem.log" >&2; die "no netlist written: $out"; }
 grep -qi "^\.subckt $cell " "$out" || die "no '.subckt $cell' line in $out"
+# a symbol that was not found leaves only a comment in the netlist, whatever xschem's exit code
+if grep -q "IS MISSING" "$out"; then grep "IS MISSING" "$out" >&2; die "a symbol of $cell.sch was not found"; fi
 echo "$out"
