@@ -48,9 +48,11 @@ BASE_GRID = {
                            1.0, 2.0, 4.0],
                   "wf_um": [3.0, 4.0, 5.0, 7.0, 12.0], "extra": [(0.15, 2.5)]},
     "nfet_01v8_lvt": {"l_um": [0.35, 0.5, 0.6, 1.0, 2.0], "wf_um": [3.0, 5.0, 7.0],
-                      "extra": []},
+                      "extra": [(0.35, 1.25), (0.35, 2.5)]},
+    "pfet_01v8_lvt": {"l_um": [0.35, 0.5, 1.0], "wf_um": [3.0, 5.0],
+                      "extra": [(0.35, 1.25), (0.35, 2.5)]},
 }
-PMOS = {"pfet_01v8"}
+PMOS = {"pfet_01v8", "pfet_01v8_lvt"}
 
 # Bias grids in volts, magnitudes (VSG, VSD, VBS for PMOS). VSB reaches 1.35 V for switches
 # near mid-rail and the bulk of a PMOS switch at VDD.
@@ -571,6 +573,8 @@ class Table:
             "cgg_intrinsic_f": nf * per["cgg"],
             "cgs_f": nf * (per["cgso"] - per["cgs"]),
             "cgd_f": nf * (per["cgdo"] - per["cgd"]),
+            "cgso_f": nf * per["cgso"],
+            "cgdo_f": nf * per["cgdo"],
             "cdb_f": -nf * per["cdb"] + (nf + 1) // 2 * per["capbd"],
             "qch_c": nf * per["qch"],
             # magnitudes of the transcapacitances dQd/dVg and dQd/dVs, which make the drain

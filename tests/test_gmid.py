@@ -117,7 +117,7 @@ def test_base_grid_holds_the_model_bin_edges():
     # the models bend at their bin edges, so a blend never reaches across one
     edges_l = {"nfet_01v8": [0.15, 0.18, 0.25, 0.5, 1.0, 2.0, 4.0],
                "pfet_01v8": [0.15, 0.18, 0.25, 0.5, 1.0, 2.0, 4.0],
-               "nfet_01v8_lvt": [0.5, 1.0, 2.0]}
+               "nfet_01v8_lvt": [0.5, 1.0, 2.0], "pfet_01v8_lvt": [0.5, 1.0]}
     edges_w = [1.0, 3.0, 5.0, 7.0]
     for device, spec in tables.BASE_GRID.items():
         assert set(edges_l[device]) <= set(spec["l_um"]), device

@@ -225,13 +225,14 @@ OFF_GRID = [
     ("nfet_01v8", 0.35, 1.0, 1), ("nfet_01v8", 1.0, 6.5, 2), ("nfet_01v8", 0.7, 3.5, 1),
     ("pfet_01v8", 0.17, 3.0, 1), ("pfet_01v8", 1.5, 9.0, 1), ("pfet_01v8", 0.35, 32.0, 8),
     ("nfet_01v8_lvt", 0.8, 5.0, 1), ("nfet_01v8_lvt", 1.0, 12.0, 2),
+    ("pfet_01v8_lvt", 0.42, 3.0, 1), ("pfet_01v8_lvt", 0.5, 4.0, 1),
 ]
 # VGS, VDS, VSB magnitudes: saturation about 0.2 V over the threshold, and triode
 OFF_GRID_BIAS = {
     "saturation": {"nfet_01v8": (0.85, 0.9, 0.0), "pfet_01v8": (1.2, 0.9, 0.0),
-                   "nfet_01v8_lvt": (0.62, 0.9, 0.0)},
+                   "nfet_01v8_lvt": (0.62, 0.9, 0.0), "pfet_01v8_lvt": (0.75, 0.9, 0.0)},
     "triode": {"nfet_01v8": (1.3, 0.1, 0.3), "pfet_01v8": (1.5, 0.1, 0.0),
-               "nfet_01v8_lvt": (1.2, 0.1, 0.0)},
+               "nfet_01v8_lvt": (1.2, 0.1, 0.0), "pfet_01v8_lvt": (1.5, 0.1, 0.0)},
 }
 OFF_GRID_REL = 0.03
 

@@ -64,7 +64,8 @@ def test_missing_or_garbled_design(tmp_path, text, reason):
     ([("dummy = true\n", "")], "lacks 'dummy'"),
     ([("w_um = 5.0\n", "")], "lacks 'w_um'"),
     ([("nf = 2", "nf = 2\nspare = 1")], "unknown keys ['spare']"),
-    ([('"tg"', '"nfet_01v8_lvt"')], "device 'nfet_01v8_lvt' is none of nfet_01v8, pfet_01v8, tg"),
+    ([('"tg"', '"nfet_g5v0d10v5"')], "device 'nfet_g5v0d10v5' is none of nfet_01v8, pfet_01v8, "
+     "tg, nfet_01v8_lvt, pfet_01v8_lvt, tg_lvt"),
     ([('"tg"', '"nokit"')], "device 'nokit' is none of"),
     ([("nf = 2", "nf = 0")], "nf must be a whole number"),
     ([("nf = 2", "nf = 2.0")], "nf must be a whole number"),
@@ -157,14 +158,16 @@ def labels(layout, cell):
 
 
 def drawn_devices(layout, name):
-    """{gate label: (device, L nm, W nm, nf)} read from the poly, diff and nwell shapes; the
-    device is the PMOS when its gates sit in nwell. Also the count of all gates drawn."""
+    """{gate label: (device, L nm, W nm, nf)} read from the poly, diff, nwell and lvtn shapes;
+    the device is the PMOS when its gates sit in nwell, of low threshold when they sit in lvtn.
+    Also the count of all gates drawn."""
     import klayout.db as db
 
     top = layout.cell(name)
     poly = region(db, layout, top, layers.POLY).merged()
     gates = (poly & region(db, layout, top, layers.DIFF)).merged()
     nwell = region(db, layout, top, layers.NWELL)
+    lvtn = region(db, layout, top, layers.LVTN)
     out = {}
     for text, _, point in labels(layout, top):
         groups = [polygon for polygon in poly.each() if polygon.inside(point)]
@@ -175,9 +178,12 @@ def drawn_devices(layout, name):
         boxes = [polygon.bbox() for polygon in own.each()]
         in_well = own.inside(nwell).count()
         assert in_well in (0, len(boxes)), text
+        in_lvtn = own.inside(lvtn).count()
+        assert in_lvtn in (0, len(boxes)), text
         lengths = {box.width() for box in boxes}
         assert len(lengths) == 1, text
-        out[text] = ("pfet_01v8" if in_well else "nfet_01v8", lengths.pop(),
+        device = ("pfet_01v8" if in_well else "nfet_01v8") + ("_lvt" if in_lvtn else "")
+        out[text] = (device, lengths.pop(),
                      sum(box.height() for box in boxes), len(boxes))
     return out, gates.count()
 
@@ -214,7 +220,7 @@ def test_labels_nwell_and_cell_name(tiled, path, name):
     assert {layer for _, layer, _ in texts} <= {layers.LABEL[layers.MET1],
                                                 layers.LABEL[layers.MET2]}
     has_nwell = not region(db, layout, top, layers.NWELL).is_empty()
-    assert has_nwell == ("pfet_01v8" in spec.halves)
+    assert has_nwell == any(half.startswith("pfet") for half in spec.halves)
 
 
 def test_dummy_is_half_the_fingers(tiled):
@@ -240,7 +246,7 @@ def test_command_prints_its_figures(tmp_path):
                              "area_um2"]
     assert len(run.stdout.splitlines()) == 7
     assert {key: float(figures[key]) for key in ("fingers", "w_um", "l_um", "w_dummy_um")} == \
-        {"fingers": 2, "w_um": 5.0, "l_um": 0.15, "w_dummy_um": 2.5}
+        {"fingers": 2, "w_um": 5.0, "l_um": 0.35, "w_dummy_um": 2.5}
     width, height = float(figures["width_um"]), float(figures["height_um"])
     assert float(figures["area_um2"]) == pytest.approx(width * height, rel=1e-5)
     for suffix in ("spice", "gds", "lef"):

@@ -74,9 +74,9 @@ def error(predicted_value, measured_value):
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-@pytest.mark.parametrize("device, figure", [("nfet_01v8", "step_n_mv"),
-                                            ("pfet_01v8", "step_p_mv")])
-def test_each_half_step_within_20_pct(measured, sw_in, corner, device, figure):
+@pytest.mark.parametrize("half, figure", [(0, "step_n_mv"), (1, "step_p_mv")])
+def test_each_half_step_within_20_pct(measured, sw_in, corner, half, figure):
+    device = sw_in.halves[half]
     step_mv = 1e3 * predicted(sw_in, device, corner)["dv_step_v"]
     got_mv = measured[corner][figure]
     print(f"{corner} {device}: celvo {step_mv:.4f} mV, extracted {got_mv:.4f} mV, "
@@ -86,7 +86,7 @@ def test_each_half_step_within_20_pct(measured, sw_in, corner, device, figure):
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_gate_ron_within_10_pct(measured, sw_in, corner):
-    ron_kohm = predicted(sw_in, "tg", corner)["ron_ohm"] / 1e3
+    ron_kohm = predicted(sw_in, sw_in.device, corner)["ron_ohm"] / 1e3
     got_kohm = measured[corner]["ron_kohm"]
     print(f"{corner}: celvo {ron_kohm:.4f} kOhm, extracted {got_kohm:.4f} kOhm")
     assert abs(error(ron_kohm, got_kohm)) <= RON_BAND
@@ -95,9 +95,9 @@ def test_gate_ron_within_10_pct(measured, sw_in, corner):
 @pytest.mark.parametrize("corner", CORNERS)
 def test_net_step_printed(measured, sw_in, corner):
     # printed for the datasheet; a near-cancellation, so no band
-    step_mv = 1e3 * predicted(sw_in, "tg", corner)["dv_step_v"]
+    step_mv = 1e3 * predicted(sw_in, sw_in.device, corner)["dv_step_v"]
     got_mv = measured[corner]["step_tg_mv"]
-    print(f"{corner} tg: celvo {step_mv:.4f} mV, extracted {got_mv:.4f} mV, "
+    print(f"{corner} {sw_in.device}: celvo {step_mv:.4f} mV, extracted {got_mv:.4f} mV, "
           f"error {100 * error(step_mv, got_mv):+.1f} %")
     assert got_mv < 0 and step_mv < 0
 

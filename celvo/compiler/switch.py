@@ -17,7 +17,12 @@ from celvo.compiler import layers as L
 from celvo.compiler.caparray import CompileError, _Canvas, _environment
 
 DEVICES = {"nfet_01v8": ("nfet_01v8",), "pfet_01v8": ("pfet_01v8",),
-           "tg": ("nfet_01v8", "pfet_01v8")}
+           "tg": ("nfet_01v8", "pfet_01v8"),
+           "nfet_01v8_lvt": ("nfet_01v8_lvt",), "pfet_01v8_lvt": ("pfet_01v8_lvt",),
+           "tg_lvt": ("nfet_01v8_lvt", "pfet_01v8_lvt")}
+# gate pins of a half, its switch's and its dummy's, and its body
+GATES = {"n": ("CK", "CKD"), "p": ("CKB", "CKDB")}
+BODY = {"n": "VSS", "p": "VDD"}
 KEYS = {"device", "w_um", "nf", "l_um", "dummy"}
 
 # Drawing, in nm
@@ -36,13 +41,15 @@ STRAP_NM = 330              # gate strap height: a licon with 80 of poly each si
 STRAP_LICON_ENCLOSURE_NM = 80
 NPC_ENCLOSURE_NM = 100
 IMPLANT_NM = 150            # implant past its diff or tap, meeting the other implant halfway
+LVTN_NM = 180               # lvtn past the diff of a low-threshold row
 TAP_GAP_NM = 300            # diff or gate strap to the tap ring
 RING_NM = 410               # tap ring width, a licon with 120 of tap each side
 TAP_TO_NWELL_NM = 340
 NWELL_ENCLOSURE_NM = 180    # nwell past p-diff and n-tap
 MIDDLE_NM = 1940            # NMOS diff to PMOS diff, across both rings' inner sides
 BUS_NM = 300                # met2 buses
-END_MCONS = 2               # mcons on a strip, at the end where its net leaves
+END_MCONS = 1               # mcons on a strip, at the end where its net leaves
+PAD_NM = 330                # met1 pad of a strip end, 0.086 um2 with its via1 width (m1.6)
 B_BUS_INSET_NM = 30         # B's bus from the ring's inner edge
 B_RISER_NM = (300, 600)     # B's met2 riser, from the diff's right end
 VIA1_NM = 150
@@ -91,12 +98,15 @@ class SwitchSpec:
 
     @property
     def ports(self):
-        gates = {"nfet_01v8": ("CK", "CKD"), "pfet_01v8": ("CKB", "CKDB")}
-        clocks = [gates[half][0] for half in self.halves]
-        dummies = [gates[half][1] for half in self.halves] if self.dummy else []
-        rails = (["VDD"] if "pfet_01v8" in self.halves else []) + \
-            (["VSS"] if "nfet_01v8" in self.halves else [])
+        kinds = [_kind(half) for half in self.halves]
+        clocks = [GATES[kind][0] for kind in kinds]
+        dummies = [GATES[kind][1] for kind in kinds] if self.dummy else []
+        rails = [BODY[kind] for kind in sorted(kinds, reverse=True)]
         return ["A", "B", *clocks, *dummies, *rails]
+
+
+def _kind(half):
+    return "n" if half.startswith("nfet") else "p"
 
 
 def _nm(value_um, where, key):
@@ -232,10 +242,12 @@ class _Row:
     def draw(self):
         s = self.spec
         finger = s.finger_nm
-        n_type = self.half == "nfet_01v8"
+        n_type = _kind(self.half) == "n"
         self.box(L.DIFF, 0, 0, self.width, finger)
         self.box(L.NSDM if n_type else L.PSDM, -IMPLANT_NM, -IMPLANT_NM,
                  self.width + IMPLANT_NM, finger + IMPLANT_NM)
+        if self.half.endswith("_lvt"):
+            self.box(L.LVTN, -LVTN_NM, -LVTN_NM, self.width + LVTN_NM, finger + LVTN_NM)
 
         # source and drain strips: licon and li the whole finger; mcon and met1 only at the end
         # where the strip's net leaves, the inner end for A and the outer end for B, because
@@ -246,7 +258,9 @@ class _Row:
         li_y = (licon_y[0] - LI_LICON_END_NM, licon_y[-1] + LICON_NM + LI_LICON_END_NM)
         mcon_y = _spread(li_y[0], li_y[1], MCON_NM, MCON_PITCH_NM)
         ends = {"A": mcon_y[-END_MCONS:], "B": mcon_y[:END_MCONS]}
-        self.a_pad = (ends["A"][0] - MET1_MCON_END_NM, ends["A"][-1] + MCON_NM + MET1_MCON_END_NM)
+        # each pad grows to met1's least area away from the other net's strips
+        a_low = ends["A"][0] - MET1_MCON_END_NM
+        self.a_pad = (a_low, max(ends["A"][-1] + MCON_NM + MET1_MCON_END_NM, a_low + PAD_NM))
         self.b_via = {}
         for k, net in enumerate(self.strips):
             x0 = self.strip_x(k) + margin
@@ -257,8 +271,8 @@ class _Row:
                 self.box(L.MCON, x0, y, x0 + MCON_NM, y + MCON_NM)
             if net == "B":
                 xc = self.strip_x(k) + STRIP_NM // 2
-                pad = (ends["B"][0] - MET1_MCON_END_NM,
-                       ends["B"][-1] + MCON_NM + MET1_MCON_END_NM)
+                top = ends["B"][-1] + MCON_NM + MET1_MCON_END_NM
+                pad = (min(ends["B"][0] - MET1_MCON_END_NM, top - PAD_NM), top)
                 self.box(L.MET1, xc - VIA1_PAD_X_NM // 2, pad[0], xc + VIA1_PAD_X_NM // 2, pad[1])
                 yc = pad[0] + VIA1_ENCLOSURE_NM + VIA1_NM // 2
                 self.box(L.VIA1, xc - VIA1_NM // 2, yc - VIA1_NM // 2, xc + VIA1_NM // 2,
@@ -288,7 +302,8 @@ class _Row:
                     x1 = x0 + least
             self.box(L.POLY, x0, strap[0], x1, strap[1])
             end = STRAP_LICON_ENCLOSURE_NM - 30
-            xs = _spread(x0 + end, x1 - end, LICON_NM, LICON_PITCH_NM)
+            # an mcon sits on each licon, so they take the mcons' wider pitch
+            xs = _spread(x0 + end, x1 - end, LICON_NM, MCON_PITCH_NM)
             for x in xs:
                 self.box(L.LICON, x, licon_row, x + LICON_NM, licon_row + LICON_NM)
                 self.box(L.MCON, x, licon_row, x + MCON_NM, licon_row + MCON_NM)
@@ -328,7 +343,7 @@ class _Row:
         outer = (x0 - RING_NM, y0 - RING_NM, x1 + RING_NM, inner_top + RING_NM)
         sides = [(outer[0], outer[1], outer[2], y0), (outer[0], inner_top, outer[2], outer[3]),
                  (outer[0], y0, x0, inner_top), (x1, y0, outer[2], inner_top)]
-        n_type = self.half == "nfet_01v8"
+        n_type = _kind(self.half) == "n"
         implant = L.PSDM if n_type else L.NSDM
         for side in sides:
             self.box(L.TAP, *side)
@@ -376,7 +391,7 @@ def tile(spec):
     layout.dbu = 0.001
     index = {layer: layout.layer(*layer) for layer in
              (L.NWELL, L.DIFF, L.TAP, L.POLY, L.LICON, L.LI, L.MCON, L.NSDM, L.PSDM, L.NPC,
-              L.MET1, L.VIA1, L.MET2, *L.LABEL.values())}
+              L.LVTN, L.MET1, L.VIA1, L.MET2, *L.LABEL.values())}
     cell = layout.create_cell(spec.name)
     canvas = _Canvas(db, cell, index)
     strips, _ = strip_nets(spec)
@@ -395,7 +410,7 @@ def tile(spec):
 
     # nwell over the PMOS row and its ring
     for row in rows:
-        if row.half == "pfet_01v8":
+        if _kind(row.half) == "p":
             x0, y0, x1, y1 = row.outer
             e = NWELL_ENCLOSURE_NM
             canvas.box(L.NWELL, x0 - e, y0 - e, x1 + e, y1 + e)
@@ -436,15 +451,13 @@ def tile(spec):
     pins["B"] = (L.MET2, (x0, y0, x1, y1))
 
     # gate and rail pins on met1
-    gate_pins = {"nfet_01v8": {"switch": "CK", "dummy": "CKD"},
-                 "pfet_01v8": {"switch": "CKB", "dummy": "CKDB"}}
     for row in rows:
         for kind, box in row.gate_pads.items():
-            pin = gate_pins[row.half][kind]
+            pin = GATES[_kind(row.half)][kind == "dummy"]
             canvas.label(L.MET1, pin, (box[0] + box[2]) // 2, (box[1] + box[3]) // 2)
             pins[pin] = (L.MET1, box)
     for half, box in rails.items():
-        pin = "VSS" if half == "nfet_01v8" else "VDD"
+        pin = BODY[_kind(half)]
         canvas.label(L.MET1, pin, (box[0] + box[2]) // 2, (box[1] + box[3]) // 2)
         pins[pin] = (L.MET1, box)
     layout.pin_shapes = pins
@@ -467,15 +480,15 @@ def write_gds(layout, spec, out_dir):
 
 def devices(spec):
     """(instance, drain, gate, source, bulk, device, W um, nf) of every transistor."""
-    gate = {"nfet_01v8": ("CK", "CKD"), "pfet_01v8": ("CKB", "CKDB")}
-    bulk = {"nfet_01v8": "VSS", "pfet_01v8": "VDD"}
     out = []
     for half in spec.halves:
-        letter = "N" if half == "nfet_01v8" else "P"
+        kind = _kind(half)
+        gate, body = GATES[kind], BODY[kind]
+        letter = kind.upper()
         # B holds the outer strips, the sources of the tables' instance
-        out.append((f"M{letter}", "A", gate[half][0], "B", bulk[half], half, spec.w_um, spec.nf))
+        out.append((f"M{letter}", "A", gate[0], "B", body, half, spec.w_um, spec.nf))
         if spec.dummy:
-            out.append((f"M{letter}D", "B", gate[half][1], "B", bulk[half], half,
+            out.append((f"M{letter}D", "B", gate[1], "B", body, half,
                         spec.w_dummy_um, spec.dummy_fingers))
     return out
 

@@ -21,7 +21,9 @@ from celvo import spice, tables
 
 BOLTZMANN = 1.380649e-23
 HALVES = {"nfet_01v8": ("nfet_01v8",), "pfet_01v8": ("pfet_01v8",),
-          "tg": ("nfet_01v8", "pfet_01v8")}
+          "tg": ("nfet_01v8", "pfet_01v8"),
+          "nfet_01v8_lvt": ("nfet_01v8_lvt",), "pfet_01v8_lvt": ("pfet_01v8_lvt",),
+          "tg_lvt": ("nfet_01v8_lvt", "pfet_01v8_lvt")}
 
 
 class SwitchError(ValueError):
@@ -60,10 +62,11 @@ def _half(device, corner_name, w_um, l_um, nf, vin_v, vck_v, table_dir=None):
     q_square_law_c = on["cgg_intrinsic_f"] * max(overdrive_v, 0.0)
     # conduction and charge go on below VTH, so a half near its threshold keeps both
     conductance_s = table.channel_conductance(l_um, w_um, nf, vsb_v, vgs_v) if driven else 0.0
-    # Cov: gate-drain capacitance of the off device, taken at VGS = 0, the edge of the grid
+    # Cov: the overlap alone, taken at VGS = 0, the edge of the grid. A hot low-threshold
+    # device still holds channel charge there, and the channel term above counts all of it.
     off = table.small_signal(l_um, w_um, nf, 0.0, vsb_v, 0.0)
     return Half(device, vgs_v, vsb_v, on["vth_v"], overdrive_v, conductance_s,
-                on["qch_c"], q_square_law_c, off["cgd_f"])
+                on["qch_c"], q_square_law_c, off["cgdo_f"])
 
 
 def switch(device, corner_name, w_um, l_um, vin_v, ch_f, nf=1, vck_v=None, table_dir=None):
