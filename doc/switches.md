@@ -1,22 +1,63 @@
 # Switches
 
-Every switch of `scia` is a transmission gate (TG) at L = 0.15 µm. The input switches and the
-feedback and reset switches S_fb have halves of 5 µm, and the shorting switch S3 halves of
-2.5 µm, each half an `nfet_01v8` or a `pfet_01v8` in fingers of 2.5 µm, a size that both tables
-sweep on its own. All of them work near mid-rail, where an NMOS of 5 µm is below its threshold
-at `ss_hot` from 0.85 V up and reads 26 kΩ at 0.9 V, and a PMOS of 5 µm reads 16 kΩ at 0.9 V
-at `tt` and 88 kΩ at `ff_cold`. Only a TG stays under every switch's bar over its range at all
-three corners.
+Every switch of `scia` is a low-threshold transmission gate (TG), an `nfet_01v8_lvt` and a
+`pfet_01v8_lvt` at L = 0.35 µm, the least length of the PMOS. The input switches have halves of
+5 µm (2 × 2.5 µm), the feedback and reset switches S_fb halves of 2.5 µm (2 × 1.25 µm) and the
+shorting switch S3 halves of 2.5 µm (one finger). All of them work near mid-rail, and there a
+standard-threshold TG stops conducting when the supply is low and the die is cold. The compiled
+cells and their extracted figures are in `doc/switch-cells.md`.
+
+## Cold corners at the low supply
+
+Both halves of a TG at 0.9 V sit below their thresholds at −40 °C and 1.62 V in the slow and the
+skewed processes, where the body effect raises each threshold by the 0.9 V or 0.72 V between
+its source and its bulk. A standard TG at L = 0.15 µm then reads 46 to 260 kΩ, twenty times
+every switch's bar, while the low-threshold TG stays under 4 kΩ at every crossing. The table
+gives the highest Ron in kΩ over each switch's input range, for halves of 5 µm, at the crossings
+of `signoff/crossings.toml`.
+
+| corner | process | VDD (V) | T (°C) | standard TG, L = 0.15 µm, input and S3, 0.875 to 0.925 V | standard TG, L = 0.15 µm, S_fb, 0.65 to 1.15 V | low-threshold TG, L = 0.35 µm, input and S3, 0.875 to 0.925 V | low-threshold TG, L = 0.35 µm, S_fb, 0.65 to 1.15 V |
+|---|---|---|---|---|---|---|---|
+| tt | tt | 1.8 | 27 | 2.17 | 3.58 | 0.95 | 1.60 |
+| ss_cold | ss | 1.62 | -40 | 259.64 | 259.64 | 3.84 | 3.84 |
+| ff_hot_low | ff | 1.62 | 125 | 1.96 | 1.96 | 1.47 | 1.74 |
+| ss_hot_passives_low | ss | 1.62 | 125 | 4.34 | 4.34 | 2.27 | 2.46 |
+| ff_cold_passives_high | ff | 1.98 | -40 | 0.41 | 1.92 | 0.43 | 0.75 |
+| sf_hot_low | sf | 1.62 | 125 | 3.18 | 3.19 | 1.78 | 2.24 |
+| fs_hot_low | fs | 1.62 | 125 | 2.55 | 2.56 | 1.83 | 1.92 |
+| sf_cold_low | sf | 1.62 | -40 | 113.19 | 148.98 | 2.97 | 3.36 |
+| fs_cold_low | fs | 1.62 | -40 | 45.91 | 56.13 | 2.03 | 2.03 |
+
+The crossings `ss_cold`, `sf_cold_low` and `fs_cold_low` lie inside the specification's ranges
+but not among its three corners, so the study below, which reads the gm/ID tables at those three
+corners, could not see the fault. The low-threshold TG pays for its conduction with a longer
+gate, 2.3 times the gate area of a standard half of the same width, so its turn-off step is
+larger: −1.13 mV against −0.83 mV for the input switch on 2 pF at `tt`. The dummies take it out
+(`doc/switch-cells.md`).
+
+The table is printed by `python3 doc/switches/cold.py`, run from the repository root at commit
+a394c44. It runs ngspice on the kit's models directly, because the tables hold only the three
+corners of the specification.
+
+## Standard-threshold TGs at the specification's corners
+
+The rest of this page is the study that chose TGs over single devices, made with
+standard-threshold devices at L = 0.15 µm in fingers of 2.5 µm at the three corners of the
+specification. Its conclusions about the types hold for the low-threshold devices too. Near
+mid-rail an NMOS of 5 µm is below its threshold at `ss_hot` from 0.85 V up and reads 26 kΩ at
+0.9 V, and a PMOS of 5 µm reads 16 kΩ at 0.9 V at `tt` and 88 kΩ at `ff_cold`. Only a TG stays
+under every switch's bar over its range at all three corners.
 
 The figures come from `celvo switch` (`celvo/equations/switch.py`), whose on-resistance, kT/C,
 turn-off step, feedthrough and dummy rule are compared with ngspice in `tests/test_switch.py`,
-with each device as extracted. At commit c0d52cd the on-resistance agrees within 1.7 % and the
-turn-off step of an NMOS of 2.5 µm within 1.5 % at `tt`, 0.3 % at `ff_cold` and 8.4 % at
-`ss_hot` (Vin 0.65 V there). A switch below its threshold keeps its figures, with a negative
-`overdrive_v`, and only a switch whose every half has its gate at or below its source is
-refused. The NMOS of 2.5 µm at 0.9 V at `ss_hot`, 0.106 V under its threshold, reads 51.9 kΩ
-against 49.5 kΩ from a DC run (+5.0 %) and a turn-off step of −1.199 mV against −1.109 mV from a
-transient (+8.1 %) with 1 pF on each side.
+with each device as extracted. The feedthrough takes the overlap capacitance alone (the model's
+`cgdo` at VGS = 0), because the channel term already counts all of the channel's charge. At
+commit a394c44 the on-resistance agrees within 1.7 % and the turn-off step of an NMOS of 2.5 µm
+within 0.1 % at `tt`, `ff_cold` and `ss_hot` (Vin 0.65 V there). A switch below its threshold
+keeps its figures, with a negative `overdrive_v`, and only a switch whose every half has its
+gate at or below its source is refused. The NMOS of 2.5 µm at 0.9 V at `ss_hot`, 0.106 V under
+its threshold, reads 51.9 kΩ against 49.5 kΩ from a DC run (+5.0 %) and a turn-off step of
+−1.111 mV against −1.109 mV from a transient (+0.2 %) with 1 pF on each side.
 
 ## Sizing for the phase
 
@@ -51,10 +92,10 @@ on its side.
 
 | switch | TG halves | hold node | Ron (kΩ) | kT/C (µV) | injection (mV) | feedthrough (mV) | step (mV) |
 |---|---|---|---|---|---|---|---|
-| input | 5 µm (2 × 2.5 µm) | C1, 2 pF | 4.40 | 52.4 | +0.245 | -0.578 | -0.333 |
-| S_fb | 5 µm (2 × 2.5 µm) | summing node, 2.2 pF | 4.40 | 50.0 | +0.223 | -0.525 | -0.302 |
-| S_fb | 7.5 µm (3 × 2.5 µm) | summing node, 2.2 pF | 2.93 | 50.0 | +0.334 | -0.788 | -0.453 |
-| S3 | 2.5 µm (1 × 2.5 µm) | each C1, 2 pF | 8.79 | 52.4 | +0.123 | -0.289 | -0.166 |
+| input | 5 µm (2 × 2.5 µm) | C1, 2 pF | 4.40 | 52.4 | +0.245 | -0.676 | -0.430 |
+| S_fb | 5 µm (2 × 2.5 µm) | summing node, 2.2 pF | 4.40 | 50.0 | +0.223 | -0.614 | -0.391 |
+| S_fb | 7.5 µm (3 × 2.5 µm) | summing node, 2.2 pF | 2.93 | 50.0 | +0.334 | -0.921 | -0.587 |
+| S3 | 2.5 µm (1 × 2.5 µm) | each C1, 2 pF | 8.79 | 52.4 | +0.123 | -0.338 | -0.215 |
 
 The input switches open after S_fb, so their charge does not reach the summing node to first
 order. S3 leaves half its charge on each C1 bottom plate, which is a common-mode step. The step
@@ -69,12 +110,12 @@ and the plot splits it into injection (dashed) and feedthrough (dotted).
 
 | switch | corner | 2.5 µm | 5 µm | 7.5 µm | 10 µm | 20 µm |
 |---|---|---|---|---|---|---|
-| TG | tt | -0.381 | -0.763 | -1.143 | -1.524 | -3.044 |
-| TG | ss_hot | -0.151 | -0.302 | -0.453 | -0.604 | -1.204 |
-| TG | ff_cold | -0.566 | -1.131 | -1.696 | -2.261 | -4.517 |
-| NMOS | tt | -0.628 | -1.256 | -1.884 | -2.512 | -5.019 |
-| NMOS | ss_hot | -0.545 | -1.090 | -1.635 | -2.179 | -4.354 |
-| NMOS | ff_cold | -0.781 | -1.562 | -2.342 | -3.123 | -6.240 |
+| TG | tt | -0.380 | -0.759 | -1.138 | -1.517 | -3.029 |
+| TG | ss_hot | -0.196 | -0.391 | -0.587 | -0.782 | -1.560 |
+| TG | ff_cold | -0.564 | -1.128 | -1.692 | -2.255 | -4.505 |
+| NMOS | tt | -0.619 | -1.239 | -1.858 | -2.476 | -4.948 |
+| NMOS | ss_hot | -0.505 | -1.010 | -1.514 | -2.019 | -4.034 |
+| NMOS | ff_cold | -0.779 | -1.558 | -2.337 | -3.115 | -6.225 |
 
 ![Turn-off step against width](switches/step.png)
 
@@ -101,9 +142,10 @@ a type still conducts, and its Ron climbs by a decade every 0.1 V or so. Values 
 ## How they were made
 
 `python3 doc/switches/study.py`, run from the repository root after `make tables`, writes both
-plots and prints every table above. It calls `switch(...)` at every point, with the clock swing
-equal to VDD of the corner, and sweeps Vin in steps of 5 mV. Every figure here is from one run
-with the tables built at commit c0d52cd, which took 21 s. The on-resistances are 1 to 8 % lower
-than with the tables of commit 14b93e5, which swept the device with the schematic's nrd and nrs
-(the NMOS at `ff_cold` moves most), and the steps are unchanged, because the channel charge and
-the overlaps do not depend on those resistances.
+plots and prints every table of the standard-threshold study. It calls `switch(...)` at every
+point, with the clock swing equal to VDD of the corner, and sweeps Vin in steps of 5 mV. Every
+figure of the study is from one run at commit a394c44. The on-resistances are those of the
+tables of commit c0d52cd. The TG's steps at `ss_hot` are larger than at that commit (−0.196
+against −0.151 mV for halves of 2.5 µm), because the PMOS half's feedthrough then took the
+intrinsic capacitance of a device that still conducts at VGS = 0 for overlap, and so cancelled
+more of the NMOS half's.
