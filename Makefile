@@ -2,7 +2,7 @@
 #   make          netlists (xschem) and layouts (Magic) of the cells drawn so far
 #   make test     the above, pytest, `signoff run signoff/scia.toml` whole, and the open items
 #   make explore  schematic-level decks of the ota at the three corners, tables in build/explore/
-#   make crossings  the ota's benches, extracted, at the crossings of the specification's ranges
+#   make crossings  the benches of every cell, extracted, at the crossings of the specification's ranges
 #   make compiler     the compiled cells (capacitor arrays and switches) into build/compiler/
 #   make check-arrays the symmetry check of every compiled array (part of make test)
 # Needs $PDK_ROOT with sky130A, and on PATH: xschem, magic, netgen, ngspice, signoff, python3.

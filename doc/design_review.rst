@@ -5,8 +5,7 @@ Every finding of the reviews of celvo has a row here. DR1 to DR9 come from the r
 before the first cell, R2-1 and R2-2 from the second reading of the plan, R3-1 to R3-5 from the
 review of the ``ota`` landing, R4-1 to R4-5 from the reading of the plan as changed after it, R5-1
 to R5-4 from the review of the tool and R6-1 to R6-5 from the reading of the plan that followed.
-R6-1, R6-2 and R6-4 get their rows with the parts they concern (the sizing and the switch
-compiler). A finding is *serious* when it would let a binding row fail or pass wrongly, or break
+R6-1 and R6-4 get their rows with the part they concern (the sizing). A finding is *serious* when it would let a binding row fail or pass wrongly, or break
 the CI budget, and *ordinary* otherwise.
 
 The last column names what shows the fix and what it showed. A row whose part is not built yet
@@ -273,6 +272,24 @@ holds their whole table.
        signoff/scia.toml`` at commit 450633a: σ = 0.0543 % (P) and 0.0444 % (N), mean ± 3σ
        from −0.254 to +0.072 % and from −0.228 to +0.038 %. Open for the block under
        ``celvo:stretch:gain_error_mismatch``.
+   * - R6-2
+     - No NMOS switch conducts at mid-rail at ``ss_hot``, and a TG's step is a near-cancellation.
+       A 2.5/0.15 µm NMOS at 0.9 V reads 4.0 / 54 / 0.75 kΩ and a PMOS 30 / 10 / 139 kΩ (tt /
+       ss_hot / ff_cold). A 2.5 µm TG on 2 pF at ``ss_hot`` sums −0.075, +0.197, −0.525 and
+       +0.236 mV to −0.166 mV, so ±20 % of the net is 3 % of the terms.
+     - serious
+     - Every switch of scia is a TG, and since the cold crossings a low-threshold one at
+       L = 0.35 µm (``doc/switches.md``): a standard TG at 1.62 V and −40 °C read 260 kΩ at
+       0.9 V. The prediction is judged on each half with the other half's gate held off, and
+       the gate's net step is printed beside it. ``celvo switch`` now takes the overlap alone
+       as the feedthrough's capacitance, since the channel term counts all the channel's charge.
+     - ``tests/test_switch_step.py`` on the extracted ``sw_in``, ``sw_fb`` and ``sw_s3`` at
+       commit 6ffce87, 2 pF a side, 0.9 V, three corners (``doc/switch-cells.md``): the NMOS
+       halves read −12.4 to −6.2 %, the PMOS halves −23.1 to −10.3 %, with the PMOS half of
+       ``sw_fb`` at ``tt`` and ``ff_cold`` (−20.4 and −23.1 %) the two listed misses. The nets
+       agree within 3.4 % and Ron within 0.9 %. For ``sw_in`` at ``ss_hot`` celvo's four terms
+       are −0.792, −0.993, +1.348 and +0.078 mV, −0.358 mV in all against −0.346 mV extracted.
+       Open under ``scia:spec:predict_injection`` until ``celvo predict`` exists.
    * - R6-3
      - The symmetry check could not tell C1P from C3P. Both top plates are the summing node, so
        tracing the top plate finds 22 units on one net, and a plain via3-to-met3 connection

@@ -19,14 +19,17 @@ design (`doc/nonlinearity.md`), and `python3 -m celvo analyse dcs` the power tra
 correlated sampling (`doc/dcs.md`). celvo's own compiler draws the capacitor arrays
 (`python3 -m celvo compile caparray designs/scia/design.toml NAME`), common-centroid MIM arrays
 with a ring of dummies, and `python3 -m celvo check array` reads each one back from its GDS
-(`doc/arrays.md`). Every part still missing is a row of `signoff/pending`.
+(`doc/arrays.md`). It also draws the switches
+(`python3 -m celvo compile switch designs/scia/design.toml NAME`), low-threshold transmission
+gates of several fingers with their half-size dummies, signed off with benches of their
+on-resistance and turn-off step (`doc/switch-cells.md`). Every part still missing is a row of `signoff/pending`.
 
 ## Set up and run
 
 The machine needs sky130A under `$PDK_ROOT` and xschem, Magic, Netgen, ngspice 45 and `signoff`
 on PATH.
 
-    make          # gm/ID tables (ngspice), netlists (xschem), layouts (Magic), compiled arrays
+    make          # gm/ID tables (ngspice), netlists (xschem), layouts (Magic), compiled cells
     make test     # make, the array check, pytest, `signoff run signoff/scia.toml`, signoff/pending
 
 `make` installs numpy, scipy, matplotlib, pytest, jinja2 and klayout with pip when this python3
@@ -35,8 +38,8 @@ lacks them, and
 
 Two more targets are for design work and never run in CI. `make explore` runs the ota's
 schematic-level decks at the three corners and writes their tables to `build/explore/`.
-`make crossings` runs the ota's benches extracted at the crossings of the specification's ranges
-(`signoff/crossings.toml`). `make check-arrays`, which `make test` also runs, is the symmetry
+`make crossings` runs the benches of the ota, the arrays and the switches, extracted, at the
+crossings of the specification's ranges (`signoff/crossings.toml`). `make check-arrays`, which `make test` also runs, is the symmetry
 check of every compiled array.
 
 ## Sign-off
@@ -49,7 +52,8 @@ everything that failed is on the pending list `signoff/pending`, which CI prints
 
 The specification is `signoff/scia.limits.toml`, a locked copy whose limits never change.
 `signoff/scia.toml` includes it together with `signoff/ota.inc.toml`, the ota's cell, benches and
-own rows, and `signoff/arrays.inc.toml`, the same for the two capacitor arrays.
+own rows, `signoff/arrays.inc.toml`, the same for the two capacitor arrays, and
+`signoff/switches.inc.toml`, the same for the three switches.
 
 ## Repository
 

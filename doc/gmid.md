@@ -19,10 +19,12 @@ not (see below).
 |---|---|---|---|
 | `nfet_01v8` | 0.15, 0.18, 0.25, 0.3, 0.4, 0.5, 1, 2, 4 | 1, 3, 4 | 0.15/2.5 |
 | `pfet_01v8` | 0.15, 0.165, 0.18, 0.19, 0.2, 0.22, 0.25, 0.3, 0.4, 0.5, 0.55, 0.6, 1, 2, 4 | 3, 4, 5, 7, 12 | 0.15/2.5 |
-| `nfet_01v8_lvt` | 0.35, 0.5, 0.6, 1, 2 | 3, 5, 7 | |
+| `nfet_01v8_lvt` | 0.35, 0.5, 0.6, 1, 2 | 3, 5, 7 | 0.35/1.25, 0.35/2.5 |
+| `pfet_01v8_lvt` | 0.35, 0.5, 1 | 3, 5 | 0.35/1.25, 0.35/2.5 |
 
 Every length is swept with every width of its row. The single sizes are swept on their own and
-serve lookups at exactly that size, such as the 2.5 µm fingers of the switches. Every device of
+serve lookups at exactly that size, such as the fingers of the switches (2.5 µm for the
+standard study, 1.25 and 2.5 µm for the low-threshold switches that the compiler draws). Every device of
 `designs/scia/sizing.json` is added as a single size (today 1/2.5 µm for `nfet_01v8` and 0.5/2.5
 µm for `pfet_01v8`), so the ota's own devices are read without any blending.
 

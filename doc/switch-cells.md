@@ -1,0 +1,135 @@
+# Switch cells
+
+celvo's compiler draws every switch of `scia` from its layers: `sw_in`, the input switch,
+`sw_fb`, the feedback and reset switch S_fb, and `sw_s3`, the shorting switch S3. Each is a
+transmission gate of low-threshold devices (`nfet_01v8_lvt` and `pfet_01v8_lvt`) at L = 0.35 µm,
+because a standard-threshold gate stops conducting at mid-rail when the die is cold and the
+supply low (`doc/switches.md`). The NMOS half sits at the bottom in a p-tap ring, the PMOS half
+above it, mirrored, in an n-tap ring inside its nwell. The fingers of a half share one strip of
+diffusion that starts with the capacitor-side terminal B, and the half-size dummy continues the
+strip on the right, both its sides on B.
+
+The cells are described by the `[switches.NAME]` tables of `designs/scia/design.toml` and built by
+
+    python3 -m celvo compile switch designs/scia/design.toml sw_in
+
+which `make` runs for every switch. It writes `build/compiler/NAME.spice`, `NAME.gds` and
+`NAME.lef` and prints the cell's figures. The tiler (klayout.db) and the netlister (the jinja2
+template `celvo/compiler/templates/switch.spice.j2`) both read the table and neither reads the
+other's output. Neither calls Magic's generators nor copies a kit cell. Every finger width and
+length that the compiler draws must be a point of the gm/ID tables' grid, or it refuses the
+table. `designs/scia/xschem/compiled_symbols.py` types out the xschem symbol of each cell.
+
+| cell | halves | fingers | finger | L | dummy | width × height | area |
+|---|---|---|---|---|---|---|---|
+| `sw_in` | 5 µm | 2 | 2.5 µm | 0.35 µm | 2.5 µm (1 finger) | 3.99 × 9.79 µm | 39.1 µm² |
+| `sw_fb` | 2.5 µm | 2 | 1.25 µm | 0.35 µm | 1.25 µm (1 finger) | 3.99 × 7.29 µm | 29.1 µm² |
+| `sw_s3` | 2.5 µm | 1 | 2.5 µm | 0.35 µm | none | 2.71 × 9.79 µm | 26.5 µm² |
+
+S3 joins the two C1 bottom plates, so its charge lands on both alike as a common-mode step and it
+carries no dummy. S_fb has short fingers because the capacitance from its A to its B adds to C3
+in phase 2 (see below).
+
+| sw_in | sw_fb | sw_s3 |
+|---|---|---|
+| ![sw_in](switch-cells/sw_in.png) | ![sw_fb](switch-cells/sw_fb.png) | ![sw_s3](switch-cells/sw_s3.png) |
+
+The pictures are drawn by `klayout -zz -r doc/switch-cells/render.py -rd cells=sw_in,sw_fb,sw_s3`
+from the GDS of commit 6ffce87.
+
+## Ports
+
+| port | layer | what it is |
+|---|---|---|
+| A | met2, a bus across the middle, out at the left | the driven side: the input (sw_in), the ota output (sw_fb), one C1 bottom plate (sw_s3) |
+| B | met2, a riser at the right joining a bus under each half | the capacitor side: a C1 bottom plate (sw_in), a summing node (sw_fb), the other C1 bottom plate (sw_s3) |
+| CK, CKB | met1, on the gate strap of each half | the switch's clock and its complement, high and low to close it |
+| CKD, CKDB | met1, on the dummy's own gate strap | the dummy's clocks, driven in `scia` from the opposite phase (not on `sw_s3`) |
+| VSS, VDD | met1, on the outer side of each tap ring | the NMOS body and the PMOS body |
+
+A leaves each half on met1 towards the middle and B on met2 away from it, and each strip carries
+met1 only at its own end, so the two terminals' wires never run side by side beyond the
+diffusion. What is left is li beside li along each finger, about 0.05 fF per µm of finger on
+each side of an A strip (0.525 fF for `sw_in`'s fingers of 2.5 µm against 0.286 fF for
+`sw_fb`'s of 1.25 µm).
+
+## Extracted figures
+
+Each figure comes from `signoff run signoff/scia.toml` at commit 6ffce87, on the netlists that
+Magic extracts from the compiled cells, at the three corners of the specification. The bench
+`switch_step` opens each switch onto 2 pF at Vin = 0.9 V with edges of 0.2 ns, the edge that the
+clock generator is to give these gates. `switch_ron` sweeps each switch's Ron over the input
+range it sees in `scia` and reads A to B with the switch open. The predictions are
+`celvo switch` at the same width, Vin, corner and 2 pF (`tests/test_switch_step.py`).
+
+On-resistance, in kΩ. The bar keeps τ = Ron·C at a tenth of phase 2, 24 ns.
+
+| cell | range | bar | tt | ss_hot | ff_cold | at 0.9 V, tt / ss_hot / ff_cold | celvo at 0.9 V |
+|---|---|---|---|---|---|---|---|
+| `sw_in` | 0.875 to 0.925 V | 12 | 0.951 | 2.287 | 0.424 | 0.887 / 2.151 / 0.406 | 0.895 / 2.164 / 0.409 |
+| `sw_fb` | 0.65 to 1.15 V | 10.9 | 3.281 | 5.111 | 1.540 | 1.856 / 4.541 / 0.832 | 1.871 / 4.569 / 0.838 |
+| `sw_s3` | 0.875 to 0.925 V | 24 | 1.902 | 4.575 | 0.848 | 1.774 / 4.303 / 0.813 | 1.789 / 4.329 / 0.818 |
+
+Turn-off step on B, in mV, each half alone with the other half's gate held off and the dummies
+off, then the whole gate with the dummies off and driven. The error is celvo's against the
+extracted step.
+
+| cell | corner | NMOS half | celvo | error | PMOS half | celvo | error | gate | celvo | gate, dummies driven |
+|---|---|---|---|---|---|---|---|---|---|---|
+| `sw_in` | tt | −2.412 | −2.241 | −7.1 % | +1.287 | +1.097 | −14.7 % | −1.125 | −1.143 | −0.0008 |
+| `sw_in` | ss_hot | −1.938 | −1.784 | −7.9 % | +1.590 | +1.426 | −10.3 % | −0.346 | −0.358 | −0.0021 |
+| `sw_in` | ff_cold | −3.044 | −2.854 | −6.2 % | +1.205 | +0.995 | −17.5 % | −1.838 | −1.859 | −0.0023 |
+| `sw_fb` | tt | −1.223 | −1.088 | −11.1 % | +0.697 | +0.554 | −20.4 % | −0.526 | −0.533 | −0.0002 |
+| `sw_fb` | ss_hot | −0.984 | −0.862 | −12.4 % | +0.825 | +0.699 | −15.3 % | −0.159 | −0.164 | −0.0010 |
+| `sw_fb` | ff_cold | −1.541 | −1.392 | −9.7 % | +0.680 | +0.522 | −23.1 % | −0.862 | −0.869 | −0.0005 |
+| `sw_s3` | tt | −1.212 | −1.121 | −7.5 % | +0.646 | +0.549 | −15.1 % | −0.566 | −0.572 | |
+| `sw_s3` | ss_hot | −0.974 | −0.892 | −8.4 % | +0.800 | +0.713 | −10.8 % | −0.174 | −0.179 | |
+| `sw_s3` | ff_cold | −1.528 | −1.427 | −6.6 % | +0.605 | +0.497 | −17.8 % | −0.924 | −0.930 | |
+
+The prediction is judged on each half, because the gate's step is a near-cancellation of four
+terms (design review R6-2). Every NMOS half lies within 13 % and every PMOS half within 20 %, but
+for the PMOS half of `sw_fb` at `tt` and `ff_cold`, −20.4 and −23.1 %, which are listed misses
+of the test. celvo reads every PMOS half low, because the tables give `pfet_01v8_lvt` an overlap
+of only 0.02 fF/µm, and more so on the 1.25 µm fingers of `sw_fb`. The gate's net step agrees
+within 3.4 % at every corner, which is closer than its terms, so part of the halves' errors
+cancel. On-resistance agrees within 0.9 %.
+
+## The dummy
+
+The dummy takes away 99.37 to 99.96 % of the gate's step at every corner, on both cells that carry
+one (`dummy_removes_in_pct`, `dummy_removes_fb_pct`). With 2 pF on either side the channel's
+charge splits evenly, and W/2 at the same length, both sides on B, takes back exactly the half
+that lands on B and the overlap of the switch's B side. With A on a source instead, as the input
+and the ota output hold it in `scia`, the step moves by under 0.003 mV and the residual stays
+under 0.0023 mV. With edges of 2 ns the residual grows to 0.0092 mV at `ss_hot` on `sw_in`. A
+slower edge lets part of the charge flow to the source, which the W/2 rule does not see, so the
+rule holds best with fast edges. The row `sw_in_residual_step` holds the residual within ±0.1 mV, a
+twentieth of the offset row, and reads −0.0023 mV at its worst (`ff_cold`).
+
+## A to B
+
+The capacitance from A to B of the open `sw_fb` is in parallel with C3 in phase 2, so 2 fF of it
+is 1 % of gain. The drawn C1/C3 of `scia_caps` reads −0.116 % at its worst corner against its
+±0.3 % bar, which leaves 0.37 fF for what joins an output to a summing node, and the row
+`sw_fb_coupling` holds S_fb to that. It reads 0.286 fF at every corner. At 5 µm halves in
+fingers of 2.5 µm, as `sw_in` is drawn, it would read 0.525 fF, which is why S_fb takes 1.25 µm
+fingers. With standard devices at L = 0.15 µm and met1 on two mcons at each strip's end, the
+5 µm S_fb of commit eeabe28 read 0.78 fF. `sw_in` reads
+0.525 fF and `sw_s3` 0.375 fF, which touch no summing node.
+
+## At the crossings
+
+`make crossings` (`signoff run signoff/crossings.toml --only spec`) at commit 6ffce87 runs the
+switch rows at the crossings of the specification's ranges, the cold low-supply ones among them.
+Every row holds at every crossing.
+
+| row | bar | tt | ss_cold | ff_hot_low | ss_hot_passives_low | ff_cold_passives_high | sf_hot_low | fs_hot_low | sf_cold_low | fs_cold_low |
+|---|---|---|---|---|---|---|---|---|---|---|
+| `sw_in_ron` (kΩ) | ≤ 12 | 0.951 | 3.904 | 1.462 | 2.287 | 0.424 | 1.773 | 1.829 | 2.969 | 2.029 |
+| `sw_fb_ron` (kΩ) | ≤ 10.9 | 3.281 | 8.245 | 3.397 | 5.111 | 1.540 | 4.514 | 3.867 | 6.960 | 4.240 |
+| `sw_s3_ron` (kΩ) | ≤ 24 | 1.902 | 7.808 | 2.924 | 4.575 | 0.848 | 3.546 | 3.659 | 5.939 | 4.059 |
+| `sw_in_residual_step` (mV) | ±0.1 | −0.0008 | −0.0003 | −0.0027 | −0.0021 | −0.0023 | −0.0022 | −0.0026 | −0.0004 | −0.0005 |
+| `sw_fb_coupling` (fF) | ≤ 0.37 | 0.286 | 0.286 | 0.288 | 0.287 | 0.286 | 0.287 | 0.282 | 0.286 | 0.286 |
+
+`sw_fb` is the thinnest, 8.2 kΩ at `ss_cold` against 10.9 kΩ. With the standard-threshold gates
+of commit eeabe28 the same run read 275 kΩ for the input switch at `ss_cold`.
