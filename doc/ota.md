@@ -80,6 +80,21 @@ misses at every hot low-supply corner, as it does at `ss_hot`, and so does the n
 follows the temperature. The cell has no resistor or
 capacitor of its own, so the passives corners move nothing.
 
+Two cold crossings at the low supply, `sf_cold_low` and `fs_cold_low` (−40 °C, 1.62 V), joined
+`signoff/crossings.toml` with the switches, which conduct least there. `make crossings` at
+commit 6ffce87 gives the ota there:
+
+| figure | limit | sf_cold_low | fs_cold_low |
+|---|---|---|---|
+| `ota_gain_db` (dB) | ≥ 72 | 75.83 | 75.17 |
+| `ota_gbw_mhz` (MHz) | ≥ 57 | 86.84 | 85.76 |
+| `ota_pm_deg` (°) | ≥ 60 | **61.29** | 63.18 |
+| `ota_gain_edge_db` (dB, stretch) | ≥ 72 | 74.71 | 74.06 |
+| `ota_settle_ns` (ns, stretch) | ≤ 240 | 26.23 | 24.96 |
+| `ota_noise_uv` (µV, stretch) | ≤ 100 | 79.08 | 80.04 |
+
+The phase margin at `sf_cold_low`, 1.29° over its bar, is now the thinnest margin of the cell.
+
 ## Layout
 
 | figure | value |
