@@ -87,19 +87,28 @@ class ArraySpec:
         return "left" if cap.top in self.left else "right"
 
 
-def load(design_path, name):
+def read_design(design_path):
     path = Path(design_path)
     try:
-        design = tomllib.loads(path.read_text())
+        return path, tomllib.loads(path.read_text())
     except FileNotFoundError:
         raise CompileError(f"no design file {path}") from None
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as e:
         raise CompileError(f"{path} is not TOML: {e}") from None
-    arrays = design.get("arrays")
-    if not isinstance(arrays, dict) or name not in arrays:
-        known = ", ".join(arrays) if isinstance(arrays, dict) else "none"
-        raise CompileError(f"{path} has no [arrays.{name}] (arrays: {known})")
-    table = arrays[name]
+
+
+def design_table(design_path, kind, name):
+    """The table [KIND.NAME] of the design file."""
+    path, design = read_design(design_path)
+    tables = design.get(kind)
+    if not isinstance(tables, dict) or name not in tables:
+        known = ", ".join(tables) if isinstance(tables, dict) else "none"
+        raise CompileError(f"{path} has no [{kind}.{name}] ({kind}: {known})")
+    return tables[name]
+
+
+def load(design_path, name):
+    table = design_table(design_path, "arrays", name)
     where = f"[arrays.{name}]"
     for key in ("unit_um", "rows", "dummy", "left", "caps"):
         if key not in table:

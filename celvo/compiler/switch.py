@@ -7,14 +7,13 @@ has the larger share of the strips, and the dummy's fingers (W/2 in total, both 
 `tile` draws the cell with klayout.db and `netlist` writes its SPICE from a jinja2 template; both
 read the same table and neither uses the other's output.
 """
-import math
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from celvo import tables
 from celvo.compiler import layers as L
-from celvo.compiler.caparray import CompileError, _Canvas, _environment
+from celvo.compiler.caparray import (CompileError, _Canvas, _environment, design_table,
+                                     read_design)
 
 DEVICES = {"nfet_01v8": ("nfet_01v8",), "pfet_01v8": ("pfet_01v8",),
            "tg": ("nfet_01v8", "pfet_01v8"),
@@ -120,18 +119,7 @@ def _nm(value_um, where, key):
 
 def load(design_path, name, grid=None):
     """The `[switches.NAME]` table, its finger width and length held to the tables' grid."""
-    path = Path(design_path)
-    try:
-        design = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise CompileError(f"no design file {path}") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as e:
-        raise CompileError(f"{path} is not TOML: {e}") from None
-    switches = design.get("switches")
-    if not isinstance(switches, dict) or name not in switches:
-        known = ", ".join(switches) if isinstance(switches, dict) else "none"
-        raise CompileError(f"{path} has no [switches.{name}] (switches: {known})")
-    table = switches[name]
+    table = design_table(design_path, "switches", name)
     where = f"[switches.{name}]"
     if not isinstance(table, dict):
         raise CompileError(f"{where} must be a table")
@@ -172,13 +160,7 @@ def load(design_path, name, grid=None):
 
 
 def names(design_path):
-    path = Path(design_path)
-    try:
-        design = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise CompileError(f"no design file {path}") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as e:
-        raise CompileError(f"{path} is not TOML: {e}") from None
+    path, design = read_design(design_path)
     switches = design.get("switches", {})
     if not isinstance(switches, dict):
         raise CompileError(f"{path}: switches must be a table of [switches.NAME] tables")
