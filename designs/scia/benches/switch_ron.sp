@@ -3,7 +3,9 @@ switch_ron: on-resistance over each switch's input range, and A to B with the sw
 * sees in scia: 0.875 to 0.925 V for the input switch sw_in and for S3 (sw_s3), whose terminals
 * sit at the inputs, and the output swing of 0.65 to 1.15 V for S_fb (sw_fb). Each prints the
 * highest Ron of its sweep. A second copy of each is open, its dummy gates off too, with an AC
-* volt on A and B held at 0.9 V by a source, whose current is the capacitance from A to B.
+* volt on A and B held at 0.9 V by a source, whose current is the capacitance from A to B. Two
+* more copies of the open S_fb hold A at either edge of the output swing, 0.65 and 1.15 V, and
+* B at 0.9 V; the current that leaves B is what the summing node loses in phase 2.
 .param vdd = 1.8
 .param vin = 0.9
 .param dv = 1m
@@ -35,7 +37,21 @@ xs3_off cas3 cbs3 lo hi vdd vss sw_s3
 Vcas3 cas3 0 dc {vin} ac 1
 Vcbs3 cbs3 0 {vin}
 
+xfb_low alow blow lo hi lo hi vdd vss sw_fb
+Valow alow 0 0.65
+Vblow blow 0 {vin}
+xfb_high ahigh bhigh lo hi lo hi vdd vss sw_fb
+Vahigh ahigh 0 1.15
+Vbhigh bhigh 0 {vin}
+
 .control
+op
+* a source's current flows into its + node, so the current that leaves B through the switch
+let leak_fb_low_pa = -1e12*i(vblow)
+let leak_fb_high_pa = -1e12*i(vbhigh)
+echo leak_fb_low_pa = $&leak_fb_low_pa
+echo leak_fb_high_pa = $&leak_fb_high_pa
+
 dc Vain 0.875 0.925 0.005
 let ron = dv/abs(i(vdvin))/1000
 let ron_in_kohm = vecmax(ron)

@@ -117,6 +117,21 @@ fingers. With standard devices at L = 0.15 µm and met1 on two mcons at each str
 5 µm S_fb of commit eeabe28 read 0.78 fF. `sw_in` reads
 0.525 fF and `sw_s3` 0.375 fF, which touch no summing node.
 
+## Leakage
+
+`switch_ron` also holds the open `sw_fb` with A at either edge of the output swing and its B at
+0.9 V, and reads the current that leaves B, which the summing node loses in phase 2. It is the
+junctions of B's diffusion to the two bodies, and A barely moves it.
+
+| A | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| 0.65 V | 0.0067 pA | 72.48 pA | −0.72 pA |
+| 1.15 V | 0.0067 pA | 72.34 pA | −0.72 pA |
+
+At `ss_hot` the 72 pA take 17 fC from the summing node in 240 ns, which moves the output by
+87 µV, alike on both sides. The part that follows the signal, 0.14 pA, moves it by 0.2 µV.
+Run: `signoff sim signoff/scia.toml switch_ron` at commit 0c5e0d1, on the extracted cell.
+
 ## At the crossings
 
 `make crossings` (`signoff run signoff/crossings.toml --only spec`) at commit 6ffce87 runs the
