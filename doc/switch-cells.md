@@ -130,7 +130,7 @@ junctions of B's diffusion to the two bodies, and A barely moves it.
 
 At `ss_hot` the 72 pA take 17 fC from the summing node in 240 ns, which moves the output by
 87 µV, alike on both sides. The part that follows the signal, 0.14 pA, moves it by 0.2 µV.
-Run: `signoff sim signoff/scia.toml switch_ron` at commit 0c5e0d1, on the extracted cell.
+Run: `signoff sim signoff/scia.toml switch_ron` at commit f4088bf, on the extracted cell.
 
 ## At the crossings
 
