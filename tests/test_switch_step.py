@@ -123,8 +123,8 @@ def test_net_step_printed(measured, specs, corner, short):
     spec = specs[short]
     step_mv = 1e3 * predicted(spec, spec.device, corner)["dv_step_v"]
     got_mv = measured[corner][f"step_tg_{short}_mv"]
-    print(f"{spec.name} {corner} {spec.device}: celvo {step_mv:.4f} mV, extracted {got_mv:.4f} mV, "
-          f"error {100 * error(step_mv, got_mv):+.1f} %")
+    print(f"{spec.name} {corner} {spec.device}: celvo {step_mv:.4f} mV, "
+          f"extracted {got_mv:.4f} mV, error {100 * error(step_mv, got_mv):+.1f} %")
     assert got_mv < 0 and step_mv < 0
 
 

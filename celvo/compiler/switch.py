@@ -1,11 +1,9 @@
 """MOS switches of NF fingers with half-size dummies, drawn from their layers.
 
-A `[switches.NAME]` table gives the device (an NMOS, a PMOS or a transmission gate), the total
-width of each half, its finger count and length, and whether it carries a dummy. The fingers of a
-half share one diffusion strip, which starts with the switch terminal B (the capacitor side), so B
-has the larger share of the strips, and the dummy's fingers (W/2 in total, both sides on B) continue the strip on the right.
-`tile` draws the cell with klayout.db and `netlist` writes its SPICE from a jinja2 template; both
-read the same table and neither uses the other's output.
+The fingers of a half share one diffusion strip, which starts with the capacitor-side terminal B,
+so B has the larger share of the strips, and the dummy (W/2, both sides on B) continues the strip
+on the right. `tile` and `netlist` both read the `[switches.NAME]` table and neither uses the
+other's output.
 """
 from dataclasses import dataclass
 from pathlib import Path

@@ -1,4 +1,4 @@
-"""Ron of a standard and a low-threshold transmission gate at the crossings of signoff/crossings.toml.
+"""Ron of a standard and a low-threshold TG at the crossings of signoff/crossings.toml.
 
 `python3 doc/switches/cold.py`, run from the repository root, prints the table of doc/switches.md.
 The gm/ID tables hold only the specification's three corners, so each crossing is a direct

@@ -1,4 +1,7 @@
-"""Types out switch_step.sp: `python3 designs/scia/benches/switch_step.py > designs/scia/benches/switch_step.sp`."""
+"""Types out the bench switch_step.sp.
+
+    python3 designs/scia/benches/switch_step.py > designs/scia/benches/switch_step.sp
+"""
 
 # short name, cell, whether it has dummy pins
 CELLS = [("in", "sw_in", True), ("fb", "sw_fb", True), ("s3", "sw_s3", False)]
