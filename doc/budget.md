@@ -69,6 +69,35 @@ to 16 s).
 
 The runs before, on commits 11579da and 1e0e002, took the same 7 minutes with 12 s of signoff.
 
+## The compiled switches
+
+The three switch cells add their DRC, LVS and extraction and two benches at three corners. One
+corner run of `switch_step` (every switch, 26 transients of 30 ns in one deck at `reltol=1e-6`)
+takes 5.0 to 8.0 s of one core, and one of `switch_ron` (three DC sweeps and an AC point) 0.6 s.
+Both were timed three times in the folder that `signoff sim signoff/scia.toml BENCH` made, with
+`taskset -c 7 ngspice -b run.sp`, at commit 0db03e4 while the machine ran other work (load
+about 1.5). `tests/test_switch_step.py` runs `switch_step` once more through `signoff sim`.
+
+The low-threshold switches brought `pfet_01v8_lvt` into the tables and four single sizes, 132
+sizes a corner against 122. On this machine, with `taskset -c 0,1 python3 -m celvo tables
+--workers 2`, the build took 194.7 s at commit fb305db and 200.3 s at commit 0db03e4. Both are
+over the 3 minutes that the plan gives the tables. The machine that measured 2 min 42 s above
+was faster, and the new sizes cost 6 s of the build here.
+
+## The whole CI run with the switches
+
+`.ci/run` on a clean clone of commit 0db03e4, pinned to two cores with `taskset -c 0,1`, an empty
+HOME and `CI=true`, passed in 12 minutes. The session's own simulations ran on the other cores
+of the machine during the make stage.
+
+| stage | 0db03e4 |
+|---|---|
+| install | 1 s |
+| make (tables, netlist, layout, compiled arrays and switches) | 4 min 10 s |
+| pytest | 6 min 56 s (706 passed, 68 expected failures) |
+| `signoff run signoff/scia.toml` | 49 s |
+| total | 12 min |
+
 ## What this means for the scia benches
 
 The 18-device `ota` costs at most about 0.5 ms of one core per time step (at least 20,000 steps
