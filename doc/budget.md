@@ -87,16 +87,16 @@ was faster, and the new sizes cost 6 s of the build here.
 ## The whole CI run with the switches
 
 `.ci/run` on a clean clone of commit 0db03e4, pinned to two cores with `taskset -c 0,1`, an empty
-HOME and `CI=true`, passed in 12 minutes. The session's own simulations ran on the other cores
-of the machine during the make stage.
+HOME and `CI=true`, passed in 12 minutes, and on commit 6269880 in 10 minutes. During the first
+run the session's own simulations ran on the other cores of the machine; the second ran alone.
 
-| stage | 0db03e4 |
-|---|---|
-| install | 1 s |
-| make (tables, netlist, layout, compiled arrays and switches) | 4 min 10 s |
-| pytest | 6 min 56 s (706 passed, 68 expected failures) |
-| `signoff run signoff/scia.toml` | 49 s |
-| total | 12 min |
+| stage | 0db03e4 | 6269880 |
+|---|---|---|
+| install | 1 s | 1 s |
+| make (tables, netlist, layout, compiled arrays and switches) | 4 min 10 s | 4 min 3 s |
+| pytest | 6 min 56 s (706 passed, 68 expected failures) | 5 min 53 s (706, 68) |
+| `signoff run signoff/scia.toml` | 49 s | 49 s |
+| total | 12 min | 10 min |
 
 ## What this means for the scia benches
 
