@@ -616,24 +616,34 @@ def netlist(spec, design_path):
 LEF_LAYERS = {L.MET1: "met1", L.MET2: "met2", L.MET3: "met3", L.MET4: "met4", L.MET5: "met5"}
 
 
-def lef(spec, layout):
-    """Abstract of the array: each pin on its bus, every metal layer obstructed."""
-    box = layout.cell(spec.name).bbox()
+def block_lef(layout, name, ports, uses, what, command, source, layers):
+    """LEF abstract of a compiled cell: each pin on its shape, LAYERS obstructed over the cell.
+
+    USES maps a pin to its LEF USE; every other pin is a signal.
+    """
+    box = layout.cell(name).bbox()
 
     def um(value_nm):
         return f"{value_nm / 1000:.3f}"
 
     pins = []
-    for pin in spec.ports:
+    for pin in ports:
         metal, (x0, y0, x1, y1) = layout.pin_shapes[pin]
-        pins.append(dict(name=pin, layer=LEF_LAYERS[metal], use="GROUND" if pin == spec.dummy
-                         else "SIGNAL", rect=" ".join(map(um, (x0, y0, x1, y1)))))
+        pins.append(dict(name=pin, layer=LEF_LAYERS[metal], use=uses.get(pin, "SIGNAL"),
+                         rect=" ".join(map(um, (x0, y0, x1, y1)))))
     return _environment().get_template("block.lef.j2").render(
-        name=spec.name, command="celvo compile caparray", source="celvo/compiler/caparray.py",
-        what="capacitor array", origin=f"{um(-box.left)} {um(-box.bottom)}",
+        name=name, command=command, source=source, what=what,
+        origin=f"{um(-box.left)} {um(-box.bottom)}",
         size=f"{um(box.width())} BY {um(box.height())}", pins=pins,
         obstruction=" ".join(map(um, (box.left, box.bottom, box.right, box.top))),
-        layers=list(LEF_LAYERS.values()))
+        layers=layers)
+
+
+def lef(spec, layout):
+    """Abstract of the array: each pin on its bus, every metal layer obstructed."""
+    return block_lef(layout, spec.name, spec.ports, {spec.dummy: "GROUND"}, "capacitor array",
+                     "celvo compile caparray", "celvo/compiler/caparray.py",
+                     list(LEF_LAYERS.values()))
 
 
 def mim_nominal_f(unit_um, units=1):

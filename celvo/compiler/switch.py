@@ -10,8 +10,8 @@ from pathlib import Path
 
 from celvo import tables
 from celvo.compiler import layers as L
-from celvo.compiler.caparray import (CompileError, _Canvas, _environment, design_table,
-                                     read_design)
+from celvo.compiler.caparray import (CompileError, _Canvas, _environment, block_lef,
+                                     design_table, read_design)
 
 DEVICES = {"nfet_01v8": ("nfet_01v8",), "pfet_01v8": ("pfet_01v8",),
            "tg": ("nfet_01v8", "pfet_01v8"),
@@ -484,26 +484,9 @@ def netlist(spec, design_path):
 
 
 def lef(spec, layout):
-    from celvo.compiler.caparray import LEF_LAYERS
-
-    layers = dict(LEF_LAYERS)
-    box = layout.cell(spec.name).bbox()
-
-    def um(value_nm):
-        return f"{value_nm / 1000:.3f}"
-
-    pins = []
-    for pin in spec.ports:
-        metal, (x0, y0, x1, y1) = layout.pin_shapes[pin]
-        use = {"VDD": "POWER", "VSS": "GROUND"}.get(pin, "SIGNAL")
-        pins.append(dict(name=pin, layer=layers[metal], use=use,
-                         rect=" ".join(map(um, (x0, y0, x1, y1)))))
-    return _environment().get_template("block.lef.j2").render(
-        name=spec.name, command="celvo compile switch", source="celvo/compiler/switch.py",
-        what="switch", origin=f"{um(-box.left)} {um(-box.bottom)}",
-        size=f"{um(box.width())} BY {um(box.height())}", pins=pins,
-        obstruction=" ".join(map(um, (box.left, box.bottom, box.right, box.top))),
-        layers=["li1", "met1", "met2"])
+    return block_lef(layout, spec.name, spec.ports, {"VDD": "POWER", "VSS": "GROUND"}, "switch",
+                     "celvo compile switch", "celvo/compiler/switch.py",
+                     ["li1", "met1", "met2"])
 
 
 def compile_switch(design_path, name, out_dir):
