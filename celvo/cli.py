@@ -3,7 +3,7 @@ import argparse
 import sys
 
 from celvo import budget as block_budget
-from celvo import report, spice, tables
+from celvo import measure, report, spice, tables
 from celvo.check import array as array_check
 from celvo.compiler import caparray
 from celvo.compiler import switch as switch_compiler
@@ -47,9 +47,11 @@ def _switch(args):
 
 BUDGET_FIGURES = [
     "gm1_s", "gain_db", "gain_edge_db", "gbw_hz", "p2_hz", "pm_deg", "pm_margin_deg", "slew_v_us",
-    "headroom_v", "beta", "cp_f", "phase2_load_f", "gain_error_static_pct", "gain_error_pct",
-    "settle_ns", "slewing_ns", "tau_ns", "noise_uv", "noise_ktc_c1_uv", "noise_phase1_uv",
-    "noise_phase2_uv", "noise_flicker_uv", "gamma_nf", "n_f", "phase1_load_f",
+    "headroom_v", "beta", "c1_f", "cp_f", "c_out_f", "c_bottom_f", "phase2_load_f",
+    "gain_error_static_pct", "gain_error_drawn_pct", "gain_error_pct", "gain_error_ideal_s3_pct",
+    "nonlinearity_pct_fs", "ota_vt_v", "s3_ron_ohm", "s3_share_pct", "s3_w_for_settling_um", "s3_common_mode_step_mv",
+    "input_tau_ns", "settle_ns", "slewing_ns", "tau_ns", "noise_uv", "noise_ktc_c1_uv",
+    "noise_phase1_uv", "noise_phase2_uv", "noise_flicker_uv", "noise_s3_uv", "gamma_nf", "n_f", "phase1_load_f",
     "phase1_load_for_margin_f", "gamma_nf_for_margin", "phase1_share_uv", "idd_a",
     "noise_margin_pct", "gain_error_margin_pct", "cmfb_decay", "cmfb_periods_to_1mv",
     "gain_error_tail_half_pct"]
@@ -87,6 +89,10 @@ def _nonlinearity(args):
 
 def _dcs(args):
     print(f"h = {dcs.power_transfer(dcs.wts_argument(args.wts)):.6g}")
+
+
+def _measure_gain(args):
+    measure.gain_main(args.log)
 
 
 def _excerpt(args):
@@ -211,6 +217,12 @@ def main(argv=None):
     p.add_argument("name")
     p.set_defaults(run=_check_array)
 
+    p = sub.add_parser("measure", help="figures from a bench's run log")
+    kinds = p.add_subparsers(dest="kind", required=True, parser_class=_Parser)
+    p = kinds.add_parser("gain", help="gain error and nonlinearity of a staircase of levels")
+    p.add_argument("log", nargs="?", default=None, help="run log (default $SIGNOFF_DIR/run.log)")
+    p.set_defaults(run=_measure_gain)
+
     p = sub.add_parser("excerpt", help="print the fixed excerpt of the built tables")
     p.set_defaults(run=_excerpt)
 
@@ -224,7 +236,7 @@ def main(argv=None):
     except (tables.TableError, spice.SpiceError, report.ReportError,
             switch_equations.SwitchError, block_budget.BudgetError,
             nonlinearity.NonlinearityError, dcs.DcsError, caparray.CompileError,
-            array_check.CheckError) as e:
+            array_check.CheckError, measure.MeasureError) as e:
         print(f"celvo: {e}", file=sys.stderr)
         return 2
     except SystemExit as e:

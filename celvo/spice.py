@@ -30,13 +30,19 @@ class Corner:
     process: str
     temp_c: float
     vdd_v: float
+    cap: str = "nom"
 
 
+# The capacitor corner is the specification's: high with the slow devices, low with the fast.
 CORNERS = {
     "tt": Corner("tt", "tt", 27.0, 1.80),
-    "ss_hot": Corner("ss_hot", "ss", 125.0, 1.62),
-    "ff_cold": Corner("ff_cold", "ff", -40.0, 1.98),
+    "ss_hot": Corner("ss_hot", "ss", 125.0, 1.62, "high"),
+    "ff_cold": Corner("ff_cold", "ff", -40.0, 1.98, "low"),
 }
+MIM_PARAMETERS = "libs.tech/combined/continuous/parameters_cap_{cap}.spice"
+# .param sw_cap_mim_ca = {2e-15+corner_factor*2.3e-16} + ...
+MIM_PARAM = re.compile(r"^\.param\s+(sw_cap_mim_(?:ca|dw))\s*=\s*\{\s*([-+0-9.eE]+)\s*\+\s*"
+                       r"corner_factor\s*\*\s*([-+0-9.eE]+)\s*\}")
 
 
 def corner(name):
@@ -55,6 +61,33 @@ def kit_library():
     if not path.is_file():
         raise SpiceError(f"kit library not found: {path}")
     return path
+
+
+def mim_unit_f(w_um, l_um, corner_name):
+    """Capacitance of one sky130_fd_pr__cap_mim_m3_1 of W_UM by L_UM at the corner's cap corner.
+
+    The kit's model is ca (w + dw) (l + dw), with ca and dw from its parameter file of that corner.
+    """
+    c = corner(corner_name)
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpiceError("PDK_ROOT is not set (it must name the folder that holds sky130A)")
+    path = Path(root) / KIT / MIM_PARAMETERS.format(cap=c.cap)
+    if not path.is_file():
+        raise SpiceError(f"kit parameter file not found: {path}")
+    values = {}
+    for line in path.read_text().splitlines():
+        match = MIM_PARAM.match(line.strip())
+        if match:
+            try:
+                values[match.group(1)] = float(match.group(2)) + float(match.group(3))
+            except ValueError:
+                raise SpiceError(f"{path}: {match.group(1)} is not a number") from None
+    missing = [name for name in ("sw_cap_mim_ca", "sw_cap_mim_dw") if name not in values]
+    if missing:
+        raise SpiceError(f"{path}: no {', '.join(missing)}")
+    dw_um = values["sw_cap_mim_dw"] * 1e6
+    return values["sw_cap_mim_ca"] * (w_um + dw_um) * (l_um + dw_um)
 
 
 def header(corner_name):

@@ -199,6 +199,11 @@ INPUTS = [
     pytest.param("design_zero_c1.toml", None, "block.c1_f = 0.0 is not a positive number",
                  id="design_zero_c1"),
     pytest.param("design_zero_cr.toml", None, "cr_f", id="design_zero_cr"),
+    pytest.param("design_no_drawn.toml", None, "no drawn.c1_c3_error_pct, drawn.fb_coupling_f",
+                 id="design_no_drawn"),
+    pytest.param("design_no_s3.toml", None, "no switches.sw_s3", id="design_no_s3"),
+    pytest.param("design_zero_s3.toml", None, "switches.sw_s3.w_um = 0.0 is not a positive number",
+                 id="design_zero_s3"),
     pytest.param(None, "absent.json", "missing", id="sizing_missing"),
     pytest.param(None, "sizing_garbled.json", "line", id="sizing_garbled"),
     pytest.param(None, "sizing_no_mb5.json", "sizing has no MB5", id="sizing_no_mb5"),
@@ -242,12 +247,12 @@ def ss_hot_budget():
 
 
 def test_ss_hot_budget_noise_adds_in_quadrature(ss_hot_budget):
-    # sqrt(kT/C of C1 + phase 1 + phase 2 + the 1/f residue), each term in uV rms
+    # sqrt(kT/C of C1 + phase 1 + phase 2 + the 1/f residue + S3 in phase 2), each in uV rms
     figures = ss_hot_budget
     for name, value in figures.items():
         print(f"ss_hot {name} = {value:.6g}")
     terms_uv = [figures[k] for k in ("noise_ktc_c1_uv", "noise_phase1_uv", "noise_phase2_uv",
-                                     "noise_flicker_uv")]
+                                     "noise_flicker_uv", "noise_s3_uv")]
 
     assert figures["noise_uv"] == pytest.approx(math.sqrt(sum(t ** 2 for t in terms_uv)),
                                                 rel=1e-9, abs=0)

@@ -101,6 +101,26 @@ def test_scia_rows_keep_the_summing_nodes_apart():
         assert len(lower | upper) <= 1
 
 
+# each row's stubs turn towards the gap it shares with a row of the same pin, else away from the
+# middle; the two-row case is GOOD, whose rows share T1
+TURNS = {
+    "good": (GOOD, "test", {0: {"T1": "up"}, 1: {"T1": "down"}}),
+    "scia_caps": (None, "scia_caps", {0: {"SUMN": "down"}, 1: {"SUMP": "up"},
+                                      2: {"SUMP": "down"}, 3: {"SUMN": "up"}}),
+    "cmfb_caps": (None, "cmfb_caps", {0: {"CM": "up", "RTN": "down"},
+                                      1: {"CM": "up", "RTP": "down"},
+                                      2: {"CM": "up", "RTP": "down"},
+                                      3: {"CM": "up", "RTN": "down"}}),
+}
+
+
+@pytest.mark.parametrize("case", TURNS)
+def test_each_row_turns_towards_its_partner(tmp_path, case):
+    text, name, expected = TURNS[case]
+    path = write_design(tmp_path, text) if text else DESIGN
+    assert caparray.directions(caparray.load(path, name)) == expected
+
+
 def test_scia_array_holds_the_block_capacitors():
     design = tomllib.loads(DESIGN.read_text())
     spec = caparray.load(DESIGN, "scia_caps")

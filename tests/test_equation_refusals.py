@@ -65,13 +65,14 @@ def test_cmfb_takes_the_smallest_positive_capacitance():
 # The budget's temperature
 
 def test_budget_ktc_follows_the_corner_temperature():
-    # kT/C of C1 on each side, differential: sqrt(2 k T / C1), 64.4 uV at 300.15 K and
-    # 74.2 uV at 398.15 K on 2 pF
+    # kT/C of C1 on each side, differential: sqrt(2 k T / C1). At tt C1 is 2 pF at 300.15 K,
+    # 64.4 uV. At ss_hot the MIM sits at its high corner, 114.48 / 99.97 fF a 6.92 um unit (the
+    # kit's sw_cap_mim_ca and dw, read by hand), so C1 = 2.290 pF at 398.15 K, 69.3 uV; with
+    # the typical 2 pF it would be 74.1 uV.
     results = budget(DESIGN, SIZING, ["tt", "ss_hot"])
-    c1_f = 2e-12
-    for corner, temp_k in (("tt", 300.15), ("ss_hot", 398.15)):
+    for corner, temp_k, c1_f in (("tt", 300.15, 2e-12), ("ss_hot", 398.15, 2e-12 * 114.48 / 99.97)):
         expected_uv = math.sqrt(2 * BOLTZMANN * temp_k / c1_f) * 1e6
-        assert results[corner]["noise_ktc_c1_uv"] == pytest.approx(expected_uv, rel=1e-9)
+        assert results[corner]["noise_ktc_c1_uv"] == pytest.approx(expected_uv, rel=2e-4)
 
 
 # ---------------------------------------------------------------------------------------------

@@ -7,6 +7,9 @@ loop, which we keep as the second-order factor of the settling time below.
 """
 import math
 
+import numpy as np
+from scipy import linalg
+
 
 def feedback_factor(c1_f, c3_f, cp_f):
     """beta = C3/(C1 + C3 + Cp), the summing node's share of the output."""
@@ -48,3 +51,99 @@ def gain_error(gain_ideal, open_loop_gain, beta, phase_s, tau_s):
     return {"gain_error_static_pct": 100 * (static - 1),
             "gain_error_pct": 100 * (dynamic - 1),
             "closed_loop_gain": gain_ideal * dynamic}
+
+
+class NetworkError(ValueError):
+    pass
+
+
+class AmplifyPhase:
+    """One half of scia in phase 2 as a linear network, after S3 has closed.
+
+    Nodes: the ota output (o), the summing node (s) and C1's bottom plate (b), which reaches the
+    other half's through half of S3's on-resistance. The ota is a transconductance GM_S behind a
+    pole at P2_HZ with an open-loop gain OPEN_LOOP_GAIN. States are the three node voltages and
+    the lagged input of the ota, each relative to its final value's origin. The summing node
+    floats, so its charge is kept and the matrix has one zero eigenvalue.
+    """
+
+    def __init__(self, gm_s, open_loop_gain, p2_hz, c_out_f, c1_f, c3_f, cp_f, c_bottom_f,
+                 r_bottom_ohm):
+        values = {"gm_s": gm_s, "open_loop_gain": open_loop_gain, "p2_hz": p2_hz,
+                  "c_out_f": c_out_f, "c1_f": c1_f, "c3_f": c3_f, "r_bottom_ohm": r_bottom_ohm}
+        for name, value in values.items():
+            if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+                raise NetworkError(f"{name} = {value!r} is not positive")
+        for name, value in (("cp_f", cp_f), ("c_bottom_f", c_bottom_f)):
+            if not (isinstance(value, (int, float)) and math.isfinite(value) and value >= 0):
+                raise NetworkError(f"{name} = {value!r} is negative")
+        self.c1_f, self.c3_f, self.cp_f = c1_f, c3_f, cp_f
+        self.open_loop_gain = open_loop_gain
+        caps = np.array([[c_out_f + c3_f, -c3_f, 0.0],
+                         [-c3_f, c3_f + cp_f + c1_f, -c1_f],
+                         [0.0, -c1_f, c1_f + c_bottom_f]])
+        conductances = np.zeros((3, 4))
+        conductances[0, 0] = -gm_s / open_loop_gain
+        conductances[0, 3] = gm_s
+        conductances[2, 2] = -1 / r_bottom_ohm
+        w2 = 2 * math.pi * p2_hz
+        self.a = np.zeros((4, 4))
+        self.a[:3] = np.linalg.solve(caps, conductances)
+        self.caps = caps
+        self.a[3, 1] = -w2
+        self.a[3, 3] = -w2
+        # C1's bottom plate starts 1 V from its final value
+        self.start = np.array([0.0, 0.0, 1.0, 0.0])
+        self.c_out_f = c_out_f
+        self.r_bottom_ohm = r_bottom_ohm
+        self.c_bottom_f = c_bottom_f
+        self.gm_s = gm_s
+        self.p2_hz = p2_hz
+
+    def output(self, t_s):
+        """Output at T_S over its ideal C1/C3 per volt of the bottom plate's step."""
+        return float((linalg.expm(self.a * t_s) @ self.start)[0]) * self.c3_f / self.c1_f
+
+    def static(self):
+        """Final output over C1/C3: 1/(1 + 1/(A beta))."""
+        beta = feedback_factor(self.c1_f, self.c3_f, self.cp_f)
+        return 1 / (1 + 1 / (self.open_loop_gain * beta))
+
+    def time_constant_s(self):
+        """Slowest decaying mode; the zero eigenvalue of the floating node is left out."""
+        rates = -np.linalg.eigvals(self.a).real
+        fastest = np.max(np.abs(rates))
+        return 1 / np.min(rates[rates > 1e-9 * fastest])
+
+    def settle_s(self, tolerance, points=2000):
+        """Last time the output is further than TOLERANCE (relative) from its final value."""
+        final = self.static()
+        stop = 20 * self.time_constant_s()
+        times = np.linspace(0, stop, points)
+        step = linalg.expm(self.a * times[1])
+        state = self.start.copy()
+        last = 0.0
+        for t_s in times:
+            if abs(state[0] * self.c3_f / self.c1_f - final) > tolerance * final:
+                last = t_s
+            state = step @ state
+        return last
+
+    def output_noise_v2(self, node, density_a2_hz):
+        """Variance of the output in phase 2 from a white current of DENSITY_A2_HZ into NODE.
+
+        NODE is 0 (output), 1 (summing node) or 2 (bottom plate). The Lyapunov equation
+        A P + P A' + B B' S/2 = 0 gives the stationary variance of a one-sided density S. The
+        floating summing node keeps a zero eigenvalue, so a leak of 1e-3 of the slowest rate
+        stands in for its charge, which no current at the other nodes can change.
+        """
+        leak = self.a.copy()
+        caps_inv = np.linalg.inv(self.caps)
+        # a conductance at the summing node, scaled to a thousandth of the loop's rate
+        g_leak = 1e-3 * self.caps[1, 1] / self.time_constant_s()
+        leak[:3, 1] -= caps_inv[:, 1] * g_leak
+        b = np.zeros((4, 1))
+        b[:3, 0] = caps_inv[:, node]
+        p = linalg.solve_continuous_lyapunov(leak, -b @ b.T * density_a2_hz / 2)
+        return float(p[0, 0])
+

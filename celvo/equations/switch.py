@@ -41,6 +41,7 @@ class Half:
     q_channel_c: float
     q_square_law_c: float
     cov_f: float
+    c_gate_f: float
 
 
 def _half(device, corner_name, w_um, l_um, nf, vin_v, vck_v, table_dir=None):
@@ -66,7 +67,7 @@ def _half(device, corner_name, w_um, l_um, nf, vin_v, vck_v, table_dir=None):
     # device still holds channel charge there, and the channel term above counts all of it.
     off = table.small_signal(l_um, w_um, nf, 0.0, vsb_v, 0.0)
     return Half(device, vgs_v, vsb_v, on["vth_v"], overdrive_v, conductance_s,
-                on["qch_c"], q_square_law_c, off["cgdo_f"])
+                on["qch_c"], q_square_law_c, off["cgdo_f"], on["cgg_f"])
 
 
 def switch(device, corner_name, w_um, l_um, vin_v, ch_f, nf=1, vck_v=None, table_dir=None):
@@ -103,6 +104,7 @@ def switch(device, corner_name, w_um, l_um, vin_v, ch_f, nf=1, vck_v=None, table
         "ron_ohm": 1 / conductance_s,
         "ktc_uv": math.sqrt(BOLTZMANN * temp_k / ch_f) * 1e6,
         "q_channel_c": sum(h.q_channel_c for h in halves),
+        "c_channel_f": sum(h.c_gate_f for h in halves),
         "q_square_law_c": sum(h.q_square_law_c for h in halves),
         "dv_injection_v": dv_injection_v,
         "dv_feedthrough_v": dv_feedthrough_v,

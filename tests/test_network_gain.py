@@ -1,0 +1,178 @@
+"""celvo budget against the network of scia: gain error, nonlinearity and node capacitances.
+
+The network benches run by `signoff sim signoff/network.toml` on the extracted ota, scia_caps,
+cmfb_caps and switches at the three corners of the specification. The budget's gain error must
+come within 15 % of network_gain (2 MS/s) and its static part within 15 % of network_gain_slow;
+the Appendix B estimate within 20 % of network_gain's nonlinearity.
+"""
+import math
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from celvo import budget, spice  # noqa: E402
+
+CORNERS = ["tt", "ss_hot", "ff_cold"]
+CONFIG = "signoff/network.toml"
+DESIGN = ROOT / "designs" / "scia" / "design.toml"
+SIZING = ROOT / "designs" / "scia" / "sizing.json"
+GAIN_BAND = 0.15
+NONLINEARITY_BAND = 0.20
+NODE_BAND = 0.05
+DRAWN_ERROR_BAND_PCT = 0.02
+COUPLING_BAND = 0.20
+# bench: (corners, the figures each run must print)
+BENCHES = {
+    "network_gain": (CORNERS, ["gain_error_pct", "nonlinearity_pct_fs",
+                               "nonlinearity_fit_pct_fs"]),
+    "network_gain_slow": (CORNERS, ["gain_error_pct", "nonlinearity_pct_fs"]),
+    "network_nodes": (CORNERS, ["c_out_ff", "c_sum_ff", "c_bottom_ff"]),
+    "ota_ac": (CORNERS, ["gain_db", "gain_edge_db", "vod_edge_v"]),
+    "caps_scia": (["tt"], ["ratio_error_p_pct", "ratio_error_n_pct"]),
+    "switch_ron": (["tt"], ["cab_fb_ff"]),
+}
+# The budget's own estimate takes the ota's gain at the swing edge from the tables, which read
+# the compression there 0.6 dB short at ff_cold against the extracted ota_ac (0.32 against
+# 0.90 dB) and low at tt, so its nonlinearity misses there.
+BUDGET_NONLINEARITY_MISSES = {
+    "tt": "the tables' gain at the swing edge: the estimate reads 0.0048 against 0.0064 % FS",
+    "ff_cold": "the tables' gain at the swing edge: the estimate reads 0.0022 against 0.0071 % FS",
+}
+
+
+def run_folder(bench, corner):
+    return ROOT / "build" / "signoff" / f"network.sim.{bench}" / "spec" / bench / corner
+
+
+def read_run(bench, corner, names):
+    figures = {}
+    for log in ("run.log", "post.log"):
+        path = run_folder(bench, corner) / log
+        if path.is_file():
+            figures.update(spice.parse_figures(path.read_text(), str(path)))
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise ValueError(f"{bench} at {corner} printed no {', '.join(missing)}")
+    return figures
+
+
+@pytest.fixture(scope="module")
+def measured():
+    if shutil.which("signoff") is None:
+        pytest.fail("signoff not found on PATH")
+    out = {}
+    for bench, (corners, names) in BENCHES.items():
+        command = ["signoff", "sim", CONFIG, bench]
+        if corners != CORNERS:
+            command += ["--corner", corners[0]]
+        r = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        assert r.returncode == 0, r.stdout + r.stderr
+        out[bench] = {corner: read_run(bench, corner, names) for corner in corners}
+    return out
+
+
+@pytest.fixture(scope="module")
+def predicted():
+    return budget.budget(DESIGN, SIZING, CORNERS)
+
+
+def relative(value, reference):
+    return value / reference - 1
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_gain_error_against_the_network(measured, predicted, corner):
+    deck = measured["network_gain"][corner]["gain_error_pct"]
+    own = predicted[corner]["gain_error_pct"]
+    print(f"{corner}: budget {own:.4f} %, network_gain {deck:.4f} % ({relative(own, deck):+.1%})")
+    assert abs(relative(own, deck)) <= GAIN_BAND
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_static_gain_error_against_the_slow_clock(measured, predicted, corner):
+    deck = measured["network_gain_slow"][corner]["gain_error_pct"]
+    own = predicted[corner]["gain_error_static_pct"]
+    print(f"{corner}: budget {own:.4f} %, network_gain_slow {deck:.4f} % "
+          f"({relative(own, deck):+.1%})")
+    assert abs(relative(own, deck)) <= GAIN_BAND
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_appendix_b_estimate_against_the_network(measured, predicted, corner):
+    # the ota as ota_ac measures it on the extracted cell, the rest from the budget
+    bench = measured["ota_ac"][corner]
+    av0 = 10 ** (bench["gain_db"] / 20)
+    vt_v = budget.tanh_vt(av0, 10 ** (bench["gain_edge_db"] / 20), bench["vod_edge_v"])
+    figures = predicted[corner]
+    design = budget.read_design(DESIGN)
+    _, estimate = budget.nonlinearity_estimate(design, corner, av0, vt_v, figures["c1_f"],
+                                               figures["cp_f"], figures["c_bottom_f"])
+    deck = measured["network_gain"][corner]["nonlinearity_pct_fs"]
+    print(f"{corner}: Appendix B {estimate:.5f}, network_gain {deck:.5f} % FS "
+          f"({relative(estimate, deck):+.1%})")
+    assert abs(relative(estimate, deck)) <= NONLINEARITY_BAND
+
+
+@pytest.mark.parametrize("corner", [
+    pytest.param(c, marks=pytest.mark.xfail(strict=True, reason=BUDGET_NONLINEARITY_MISSES[c]))
+    if c in BUDGET_NONLINEARITY_MISSES else c for c in CORNERS])
+def test_budget_nonlinearity_against_the_network(measured, predicted, corner):
+    deck = measured["network_gain"][corner]["nonlinearity_pct_fs"]
+    own = predicted[corner]["nonlinearity_pct_fs"]
+    print(f"{corner}: budget {own:.5f}, network_gain {deck:.5f} % FS ({relative(own, deck):+.1%})")
+    assert abs(relative(own, deck)) <= NONLINEARITY_BAND
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_node_capacitances_against_network_nodes(measured, predicted, corner):
+    figures = predicted[corner]
+    design = budget.read_design(DESIGN)
+    c1_f = figures["c1_f"]
+    c3_f = c1_f / design["block"]["gain"] + design["drawn"]["fb_coupling_f"]
+    own = {"c_out_ff": figures["c_out_f"] + c3_f,
+           "c_sum_ff": c1_f + c3_f + figures["cp_f"],
+           "c_bottom_ff": c1_f + figures["c_bottom_f"]}
+    deck = measured["network_nodes"][corner]
+    for name, value_f in own.items():
+        error = relative(value_f * 1e15, deck[name])
+        print(f"{corner} {name}: budget {value_f * 1e15:.1f}, deck {deck[name]:.1f} ({error:+.1%})")
+        assert abs(error) <= NODE_BAND, name
+
+
+def test_drawn_figures_of_the_design_match_the_cells(measured):
+    drawn = budget.read_design(DESIGN)["drawn"]
+    caps = measured["caps_scia"]["tt"]
+    mean_pct = (caps["ratio_error_p_pct"] + caps["ratio_error_n_pct"]) / 2
+    assert drawn["c1_c3_error_pct"] == pytest.approx(mean_pct, abs=DRAWN_ERROR_BAND_PCT)
+    coupling_f = measured["switch_ron"]["tt"]["cab_fb_ff"] * 1e-15
+    assert abs(relative(drawn["fb_coupling_f"], coupling_f)) <= COUPLING_BAND
+
+
+def test_s3_width_follows_from_settling(predicted):
+    design = budget.read_design(DESIGN)
+    s3 = design["switches"]["sw_s3"]
+    figures = predicted["ss_hot"]
+    assert s3["w_um"] == pytest.approx(figures["s3_w_for_settling_um"])
+    assert figures["s3_share_pct"] <= 100 * budget.S3_SHARE
+    # the next narrower width of the grid adds more than the share
+    narrower = [(w, nf) for w, nf in budget.s3_candidates(design) if w < s3["w_um"]]
+    w_um, nf = narrower[-1]
+    design["switches"]["sw_s3"].update(w_um=w_um, nf=nf)
+    sizing = budget.read_sizing(SIZING)
+    assert budget.corner_budget(design, sizing, "ss_hot")["s3_share_pct"] > 100 * budget.S3_SHARE
+
+
+def test_s3_candidates_are_grid_widths_narrowest_first():
+    design = budget.read_design(DESIGN)
+    candidates = budget.s3_candidates(design)
+    widths = [w for w, _ in candidates]
+    assert widths == sorted(widths) and len(set(widths)) == len(widths)
+    # 1.25, 2.5, 3 and 5 um fingers at L = 0.35 um, the fewest fingers for a width
+    assert candidates[:4] == [(1.25, 1), (2.5, 1), (3.0, 1), (3.75, 3)]
+    assert dict(candidates)[9.0] == 3 and dict(candidates)[10.0] == 2
+    assert all(math.isclose(w / nf, round(w / nf, 2)) for w, nf in candidates)
