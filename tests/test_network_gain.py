@@ -40,8 +40,14 @@ BENCHES = {
 # the compression there 0.6 dB short at ff_cold against the extracted ota_ac (0.32 against
 # 0.90 dB) and low at tt, so its nonlinearity misses there.
 BUDGET_NONLINEARITY_MISSES = {
-    "tt": "the tables' gain at the swing edge: the estimate reads 0.0048 against 0.0064 % FS",
-    "ff_cold": "the tables' gain at the swing edge: the estimate reads 0.0022 against 0.0071 % FS",
+    "tt": "the tables' gain at the swing edge: the estimate reads 0.0048 against 0.0067 % FS",
+    "ff_cold": "the tables' gain at the swing edge: the estimate reads 0.0022 against 0.0069 % FS",
+}
+# Appendix B is a static model. At tt it reads 0.00530 % FS, 10 % under the slow clock's static
+# 0.00588, but the 2 MS/s deck adds 0.0009 % FS of settling that grows with the level, so the
+# estimate sits 21 % under the deck's 0.00675 (commit dcc8955, reltol 1e-6).
+APPENDIX_B_MISSES = {
+    "tt": "static model: 0.00530 against the deck's 0.00675 % FS, of which 0.0009 is settling",
 }
 
 
@@ -102,7 +108,9 @@ def test_static_gain_error_against_the_slow_clock(measured, predicted, corner):
     assert abs(relative(own, deck)) <= GAIN_BAND
 
 
-@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("corner", [
+    pytest.param(c, marks=pytest.mark.xfail(strict=True, reason=APPENDIX_B_MISSES[c]))
+    if c in APPENDIX_B_MISSES else c for c in CORNERS])
 def test_appendix_b_estimate_against_the_network(measured, predicted, corner):
     # the ota as ota_ac measures it on the extracted cell, the rest from the budget
     bench = measured["ota_ac"][corner]

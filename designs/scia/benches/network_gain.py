@@ -37,7 +37,10 @@ HEAD = """{title}: the network of scia in phase 1 and 2 over a staircase of {lev
 .csparam gap_2 = {{gap_2}}
 .csparam vcm_ref = {{vcm}}
 .csparam vid_fs = {{vid_fs}}
-.options reltol=1e-5
+* reltol 1e-6: at 1e-5 the nonlinearity at tt read 0.00642 % FS with tmax 0.5 ns, 0.00674 with
+* 0.2 ns and 0.00682 with 0.05 ns; at 1e-6 it reads 0.00675 and 0.00676 with 0.5 and 0.1 ns,
+* in the same time (about 8 s of one core a corner, commit dcc8955)
+.options reltol=1e-6
 
 Vdd vdd 0 {{vdd}}
 Vss vss 0 0
