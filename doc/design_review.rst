@@ -4,8 +4,10 @@ Design review table
 Every finding of the reviews of celvo has a row here. DR1 to DR9 come from the review of the plan
 before the first cell, R2-1 and R2-2 from the second reading of the plan, R3-1 to R3-5 from the
 review of the ``ota`` landing, R4-1 to R4-5 from the reading of the plan as changed after it, R5-1
-to R5-4 from the review of the tool and R6-1 to R6-5 from the reading of the plan that followed.
-R6-1 and R6-4 get their rows with the part they concern (the sizing). A finding is *serious* when it would let a binding row fail or pass wrongly, or break
+to R5-4 from the review of the tool, R6-1 to R6-5 from the reading of the plan that followed,
+and R7-1 and R7-2 from the first transient of the block's network. R6-1 and R6-4 get their rows
+with the part they concern (the sizing). R8-2, the chord through the two levels nearest zero,
+is answered inside R7-2. A finding is *serious* when it would let a binding row fail or pass wrongly, or break
 the CI budget, and *ordinary* otherwise.
 
 The last column names what shows the fix and what it showed. A row whose part is not built yet
@@ -312,3 +314,40 @@ holds their whole table.
        centre, all 22 ring positions filled. CRN sits in the outer rows, 1.5 pitches from the
        centre, because a row that holds CRP has no track left for RTN; that is a listed miss
        of ``tests/test_caparray.py``. Closed.
+   * - R7-1
+     - The budget's gain error was too hopeful. It left S3's on-resistance out of the amplify
+       loop, where it sits in series with C1, and did not count the drawn C1/C3 error. At
+       ``ss_hot`` and 2 MS/s the network of commit fb305db read −0.591 % (−0.786 % with the
+       CMFB's sense capacitors), static −0.371 %, where ``celvo budget`` gave −0.348 % (static
+       −0.259 %).
+     - serious
+     - Phase 2 is a four-state network in the budget: output, summing node, C1's bottom plate
+       with S3's Ron/2 a side, and the folding pole. S_fb's A-to-B capacitance adds to C3, the
+       drawn C1/C3 is a static factor, the MIM capacitors follow the capacitor corner and the
+       node capacitances come from ``network_nodes``. S3 is sized for that settling: 9 µm
+       halves in three fingers, the narrowest grid width that adds at most 5 % at ``ss_hot``.
+     - ``tests/test_network_gain.py`` at commit 4e68ca2 on the extracted cells: the budget's
+       gain error against ``network_gain`` −0.6 / −4.8 / −1.2 % at ``tt`` / ``ss_hot`` /
+       ``ff_cold`` (−0.4518 against −0.4544 %, −0.6096 against −0.6402 %, −0.4463 against
+       −0.4515 %) and its static part against ``network_gain_slow`` −0.4 / −4.8 / −1.2 %, bar
+       15 %; node capacitances within 1.4 %, bar 5 %. ``s3_w_for_settling_um`` = 9 at
+       ``ss_hot`` and the next narrower width misses. The block's own ``gain`` bench decides
+       the row, open under ``scia:spec:gain_error``.
+   * - R7-2
+     - The gain bench and the Appendix B estimate defined nonlinearity differently, 4.5 times
+       apart for a cubic: at ``ss_hot`` the levels lay up to 0.041 % FS off the small-signal
+       line of a cubic fit and 0.0098 % off the best-fit line. A chord through the two levels
+       nearest zero reads the first 11 % low (R8-2).
+     - serious
+     - ``nonlinearity_pct_fs`` is the reference design's (gain error at full scale less that at
+       small signal), with the small-signal line from a least-squares cubic over the seven
+       levels; ``nonlinearity_fit_pct_fs``, the worst distance from the best-fit line, is
+       printed beside it and gates nothing (``celvo measure gain``).
+     - ``tests/test_measure.py``: on y = 10x − c·x³ the two read c and 2c/9, and 1 mV of output
+       offset changes neither. ``tests/test_network_gain.py`` at commit 4e68ca2: the Appendix
+       B estimate on the extracted ota's gain against ``network_gain`` −21.4 / −11.9 / −3.6 %
+       (0.00530 / 0.03628 / 0.00666 against 0.00675 / 0.04117 / 0.00691 % FS), bar 20 %. The
+       ``tt`` figure is a listed miss: the model is static, 10 % under the slow clock's
+       0.00588 %, and the settling at 2 MS/s adds 0.0009 % FS. The budget's estimate on the
+       tables' ota misses at ``tt`` and ``ff_cold`` (−29.2 and −68.3 %), listed. Open under
+       ``scia:spec:nonlinearity`` until the ``gain`` bench of scia runs.

@@ -98,6 +98,38 @@ run the session's own simulations ran on the other cores of the machine; the sec
 | `signoff run signoff/scia.toml` | 49 s | 49 s |
 | total | 12 min | 10 min |
 
+## The network decks
+
+`tests/test_network_gain.py` runs the three network decks of `signoff/network.toml` at three
+corners through `signoff sim`, with `ota_ac`, `caps_scia` and `switch_ron` beside them. Each
+corner run of `network_gain` (4.5 µs, nine periods at 2 MS/s) and of `network_gain_slow`
+(18 µs) was copied out of the folder that `signoff sim` made, with the `.spiceinit` that
+`signoff` writes (the kit's `ngbehavior=hsa`), and timed alone on one core with
+`taskset -c 1 ngspice -b run.sp` at commit dcc8955, the other runs of the machine on other
+cores.
+
+| deck, corner | `reltol` | maximum step | wall time | `gain_error_pct` | `nonlinearity_pct_fs` |
+|---|---|---|---|---|---|
+| `network_gain`, tt | 1e-5 | 0.5 ns | 7.9 s | −0.45446 | 0.00642 |
+| `network_gain`, tt | 1e-5 | 0.1 ns | 28.5 s | −0.45437 | 0.00674 |
+| `network_gain`, tt | 1e-5 | 0.05 ns | 46.9 s | −0.45435 | 0.00682 |
+| `network_gain`, tt | 1e-6 | 0.5 ns | 8.6 s | −0.45437 | 0.00675 |
+| `network_gain`, tt | 1e-6 | 0.1 ns | 26.6 s | −0.45437 | 0.00676 |
+| `network_gain`, ss_hot | 1e-5 | 0.5 ns | 7.7 s | −0.64022 | 0.04117 |
+| `network_gain`, ss_hot | 1e-5 | 0.1 ns | 27.4 s | −0.64029 | 0.04120 |
+| `network_gain_slow`, tt | 1e-5 | 0.5 ns | 24.4 s | −0.42651 | 0.00613 |
+| `network_gain_slow`, tt | 1e-6 | 0.5 ns | 21.9 s | −0.42645 | 0.00588 |
+
+The 1e-6 runs at 0.5 ns and the 0.05 ns run at `tt` were made with up to three other ngspice
+runs on other cores. At `reltol` 1e-5 the small nonlinearity of `tt` moved by 6 % with the
+step, because the levels are read to a few µV; at 1e-6 it moves by 0.2 % and costs no more
+time, so the decks keep 0.5 ns at 1e-6 (commit 4e68ca2). The gain error moves by less than
+0.0001 points either way. Run the same way without `signoff`'s `.spiceinit`, the `ss_hot` deck
+read −0.6430 % against −0.6402 %, so a deck is only comparable when run as `signoff` runs it.
+
+The whole test took 56 s of wall time on 6 cores (`taskset -c 0-5`) at commit 4e68ca2. The CI
+stage times below carry it in the pytest stage.
+
 ## What this means for the scia benches
 
 The 18-device `ota` costs at most about 0.5 ms of one core per time step (at least 20,000 steps

@@ -116,58 +116,96 @@ point and the nonlinearity about 4e-5 % low where Av0 is large. At Av0 = 12800 a
 that is 8 % of the printed -0.000474 %. The nine points that agree are where the two residues
 happen to cancel. The tests in `tests/test_nonlinearity.py` name each point that is apart.
 
+## Two definitions
+
+The specification's `nonlinearity` row takes the reference design's definition, the gain error
+at full scale less that at small signal. A transient bench reads it from a staircase of seven
+levels x = k/3 of the full-scale input, k = −3 to 3 (`celvo measure gain`, the post script of
+the network decks and, later, of the scia `gain` bench). A least-squares cubic
+a + g·x + b·x² + c·x³ through the seven outputs gives the small-signal line a + g·x, and
+
+| name | definition | gates |
+|---|---|---|
+| `nonlinearity_pct_fs` | the largest distance of a level from the small-signal line a + g·x, in % of the full-scale output of 0.5 V | the row |
+| `nonlinearity_fit_pct_fs` | the largest distance of a level from the least-squares line through the seven levels, in % of 0.5 V | nothing; printed beside it |
+| `gain_error_pct` | the slope of that least-squares line against C1/C3 = 10, in % | the `gain_error` row |
+
+For a pure cubic y = 10x − c·x³ over x = −1 to 1 the first reads c and the second 2c/9, 4.5 times
+less (design review R7-2). A chord through the two levels nearest zero would read the first
+11 % low (R8-2), which is why the small-signal line comes from the cubic fit.
+`tests/test_measure.py` holds both on that stand-in, with and without a 1 mV output offset. The
+first definition is the one the Appendix B program computes.
+
 ## Estimate for scia
 
-At `ss_hot` the model puts the nonlinearity of `scia` at 0.037 % of full scale, three quarters of
-the specification's 0.05 %. At `tt` and `ff_cold` it is 0.005 and 0.007 %. Nearly all of it is
-the ota's gain falling toward the edge of the swing. With a linear ota the same junctions give
-under 1e-5 %.
+The estimate is the one `celvo budget` prints as `nonlinearity_pct_fs`
+(`celvo.budget.nonlinearity_estimate`). It maps `scia` onto the circuit of section 4.3 with the
+budget's own C1 at the corner (the MIM array follows the kit's capacitor corner: 2.29 pF at
+`ss_hot`, 1.73 pF at `ff_cold`), C3 = C1/10, a full-scale differential output of 0.5 V
+(Vdm = 0.05 V against 0.001 V for the small signal) and Vcm = 0 with every node voltage counted
+from its quiescent 0.9 V. Node 1, the shorted bottom plates, carries the square-root junction of
+one NMOS finger of S3 on each side, at the design file's finger of 3 µm and L = 0.35 µm, and the
+budget's bottom-plate capacitance as a fixed part. The summing node carries the budget's Cp
+(the ota's input and the drawn wiring). The junction's square-root charge comes from the
+tables' drain junction at 0.9 V, with a built-in potential fitted between 0.6 and 1.2 V, because
+the kit's junctions are not graded as a square root; it takes the place of Vbb + Vphi, with
+Vk = phi + 0.9 V. CPS is S3's NMOS channel with its body factor from the tables. The capacitors
+match to 0.1 % (E1 = E2) and the junctions exactly (E3 = E4 = 0).
 
-We map `scia` onto the circuit of section 4.3 with C1 = 2 pF and C3 = 0.2 pF, a full-scale
-differential output of 0.5 V (Vdm = 0.05 V against 0.001 V for the small signal) and Vcm = 0
-with every node voltage counted from its quiescent 0.9 V. The switches are those of
-`doc/switches.md`, TGs of 2.5 µm fingers at L = 0.15 µm. Node 1, the shorted bottom plates,
-carries one NMOS drain diffusion of the input switch and one of S3 on each side, and the summing
-node one of S_fb. Their square-root charge comes from the tables' drain junction at 0.9 V, with
-a built-in potential fitted between 0.6 and 1.2 V because the kit's junctions are not graded as
-a square root. It takes the place of Vbb + Vphi, with Vk = phi + 0.9 V. The PMOS diffusions, whose
-n-well sits at VDD, the ota's input capacitance, 0.05 pF of C1's bottom plate and wiring at
-node 1 and 0.05 pF of wiring at the summing node enter as fixed parasitics. CPS is S3's NMOS
-channel with its body factor from the tables. The capacitors match to 0.1 % (E1 = E2) and the
-junctions exactly (E3 = E4 = 0). The ota's Av0 and Vt come from the `ota_ac` bench on the
-schematic at its two converging set points, the gain at balance and at a differential output
-of 0.5 V, fitted to the tanh model, whose incremental gain is Av0 (1 − (Vo/Vt)²).
+The ota enters as a tanh of Av0 and Vt, whose incremental gain is Av0 (1 − (Vo/Vt)²), fitted to
+two set points: the gain at balance and at a differential output of 0.5 V. The budget takes both
+from the tables. The second estimate takes them from the `ota_ac` bench on the extracted ota.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| gain_db | 75.90 | 73.36 | 76.36 |
-| gain_edge_db | 75.20 | 69.78 | 75.45 |
-| vt_v | 1.803 | 0.860 | 1.585 |
-| phi_v | 0.809 | 0.738 | 0.852 |
-| cpv0_pf | 0.00301 | 0.00344 | 0.00250 |
-| pfet_pf | 0.00102 | 0.00117 | 0.00089 |
-| cin_pf | 0.2048 | 0.1987 | 0.2120 |
-| cps_pf | 0.00211 | 0.00159 | 0.00244 |
-| gamma | 0.257 | 0.310 | 0.204 |
-| gain_error_pct | -0.1716 | -0.2377 | -0.1615 |
-| nonlinearity_pct_fs | -0.00525 | -0.03715 | -0.00656 |
-| linear_nonlinearity_pct_fs | 0.000004 | 0.000006 | 0.000003 |
+| Vt from the tables (V) | 1.844 | 0.882 | 2.644 |
+| estimate on the tables' ota (`celvo budget`, % FS) | 0.00477 | 0.03329 | 0.00219 |
+| `ota_ac` gain at balance (dB) | 75.82 | 73.24 | 76.39 |
+| `ota_ac` gain at 0.5 V (dB) | 75.13 | 69.77 | 75.48 |
+| Vt from `ota_ac` (V) | 1.809 | 0.871 | 1.590 |
+| C1 (fF) | 2000.0 | 2290.3 | 1732.5 |
+| Cp, summing node (fF) | 274.8 | 268.7 | 282.0 |
+| C1 bottom plate (fF) | 124.3 | 122.8 | 125.3 |
+| gain error of the model (%) | −0.1773 | −0.2432 | −0.1672 |
+| estimate on `ota_ac`'s ota (% FS) | 0.00530 | 0.03628 | 0.00666 |
+| the same with a linear ota (% FS) | 0.0000034 | 0.0000046 | 0.0000029 |
 
-Vt is a differential voltage. At `ss_hot` it falls to 0.86 V, because the cascode M6 of the
-high output nears the edge of saturation (`designs/scia/ota-sizing.md`).
+Nearly all of the nonlinearity is the ota's gain falling toward the edge of the swing. With a
+linear ota the junctions give under 1e-5 % FS, and S3 at one finger of 2.5 µm leaves the
+`ss_hot` estimate at 0.03628 % as well. Vt is a differential voltage. At `ss_hot` it falls to
+0.87 V, because the cascode M6 of the high output nears the edge of saturation
+(`designs/scia/ota-sizing.md`). The tables read the ota's compression at the swing edge 0.6 dB
+short at `ff_cold` (0.32 against 0.91 dB), so there the budget's own estimate is a third of the
+other.
 
-The model's second op-amp input, node 3, returns C2 and C4 to ground, so a mismatch of the
-junctions there turns into gain error rather than nonlinearity. The nonlinearity hardly moves
-with it:
+Run: `python3 doc/nonlinearity/scia_estimate.py` at commit 4e68ca2 after `make`, which runs
+`signoff sim signoff/network.toml ota_ac` on the extracted ota.
 
-| junction mismatch E3 = E4 (%) | gain_error_pct | nonlinearity_pct_fs |
-|---|---|---|
-| 0 | -0.2377 | -0.03715 |
-| 1 | -0.4834 | -0.03677 |
-| 5 | -1.4392 | -0.03533 |
+## Against the network of scia
 
-Run: `python3 doc/nonlinearity/scia_estimate.py` at commit c0d52cd, with the tables built by
-`make tables` on that tree, which sweep each device as extracted. Every figure equals that of
-the run at commit 9ead260, on the tables with the schematic's nrd and nrs, to the digits shown. The estimate leaves out incomplete settling, the 1/f and thermal
-noise, the layout's extracted parasitics and the fully differential output of `scia`, whose
-two halves compress alike. The gain bench on the extracted block will decide the row.
+The network decks `network_gain` (2 MS/s) and `network_gain_slow` (a four times slower clock,
+the static part) run the drawn ota, `scia_caps`, the switches and the CMFB's sense capacitors in
+the benches' wiring (*scia budget*, section "The network of the block"). Their figures, from
+`python3 -m pytest -s tests/test_network_gain.py` at commit 4e68ca2 (`reltol` 1e-6, maximum step
+0.5 ns):
+
+| % of 0.5 V | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| `nonlinearity_pct_fs`, 2 MS/s | 0.00675 | 0.04117 | 0.00691 |
+| `nonlinearity_pct_fs`, slow clock | 0.00588 | 0.03769 | 0.00685 |
+| `nonlinearity_fit_pct_fs`, 2 MS/s | 0.00166 | 0.00987 | 0.00166 |
+| estimate on `ota_ac`'s ota, against 2 MS/s | −21.4 % | −11.9 % | −3.6 % |
+| estimate on the tables' ota, against 2 MS/s | −29.2 % | −19.1 % | −68.3 % |
+
+The estimate on the extracted ota lies within 20 % of the deck at `ss_hot` and `ff_cold`, the
+bar of the test. At `tt` it misses: it is a static model and lies 10 % under the slow clock's
+0.00588 %, but at 2 MS/s the settling adds 0.0009 % FS that grows with the level, and the deck
+reads 0.00675 %. The budget's own estimate misses at `tt` and `ff_cold` through the tables' gain
+at the swing edge. The three misses are listed in `tests/test_network_gain.py`. At `ss_hot`, the
+corner that binds the row, both estimates are low, by 12 and 19 %, and the deck's 0.0412 %
+leaves 18 % of the specification's 0.05 %.
+
+At `reltol` 1e-5 the deck read the `tt` figure 5 % low (0.00642 % with a maximum step of 0.5 ns,
+0.00674 and 0.00682 % with 0.2 and 0.05 ns), which put the `tt` estimate inside the bar. At 1e-6
+it reads 0.00675 and 0.00676 % with 0.5 and 0.1 ns, in the same 8 s of one core a corner, and
+the decks keep 1e-6.

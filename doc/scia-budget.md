@@ -3,51 +3,150 @@
 This is the budget of the proving block `scia` with today's `ota` sizes, predicted from the
 equations of `celvo/equations/` on the gm/ID tables. The block amplifies by C1/C3 = 10 with
 C1 = 2 pF at 2 MS/s. In phase 1 the ota sits in unity gain and stores its offset and noise on
-the summing nodes, and in phase 2 it settles the amplified step within 240 ns. The design file
-is `designs/scia/design.toml`.
+the summing nodes, and in phase 2 it settles the amplified step within 240 ns while S3 joins the
+two C1 bottom plates. The design file is `designs/scia/design.toml`.
 
-Every figure below is from
+Every budget figure below is from
 
     python3 -m celvo budget designs/scia/design.toml
 
-at commit c0d52cd, with the tables built by `make tables` on that tree. Those tables sweep each
-device as Magic extracts it, without the schematic's nrd and nrs, and no figure here moved by
-more than 0.2 % of itself from the tables of commit fc68ae7, which carried them.
+at commit dcc8955, with the tables built by `make` on that tree. The figures of the network decks
+are from `python3 -m pytest -s tests/test_network_gain.py` at commit 4e68ca2, which runs them
+through `signoff sim signoff/network.toml` on the extracted cells; commit 4e68ca2 changed only
+the decks' `reltol` and the test's list of misses.
+
+Three things changed the budget at commit dcc8955. The MIM capacitors follow the kit's capacitor
+corner, the amplify phase is a network with S3 and the drawn arrays in it, and S3 is sized for
+that settling. The capacitor corner moves C1 by +14.5 % at `ss_hot` and −13.4 % at `ff_cold`
+(a unit of 6.92 µm reads 114.48 and 86.60 fF against 99.97 fF, from the kit's
+`sw_cap_mim_ca` and `dw` of each corner), which the budget left out before.
+
+## Gain error
+
+The gain error is the row that the network showed too hopeful (design review R7-1). The budget
+now takes phase 2 as a network of four states: the output, the summing node, C1's bottom plate
+and the ota's folding pole. S3 sits as Ron/2 a side between C1's bottom plate and the virtual
+ground of the differential signal, in series with C1 inside the loop. S_fb's capacitance from A
+to B when open (0.287 fF) adds to C3, and the drawn C1/C3 of `scia_caps` (−0.095 % at `tt`)
+is a static factor of its own. The folding pole stands for the loop's excess phase, at
+GBW / tan(90° − phase margin). The node capacitances besides the devices' own come from
+`network_nodes` (below): 0.07 pF at the summing node, 0.10 pF at the output and 0.10 pF at C1's
+bottom plate, a side.
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| C1 at the corner (pF) | 2.000 | 2.290 | 1.732 |
+| drawn part: C1/C3 of the array and S_fb's coupling (%) | −0.238 | −0.220 | −0.260 |
+| static gain error, drawn part included (%) | −0.425 | −0.470 | −0.440 |
+| gain error with an ideal S3 (%) | −0.449 | −0.581 | −0.446 |
+| gain error at the end of phase 2 (%) | −0.452 | **−0.610** | −0.446 |
+| S3's share of the gain error | 0.7 % | 4.65 % | 0.09 % |
+| S3 Ron at 0.9 V (Ω) | 493 | 1194 | 226 |
+| margin to ±1 % (percentage points) | 0.55 | 0.39 | 0.55 |
+
+Against the network of the drawn cells:
+
+| gain error (%) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| `network_gain`, 2 MS/s | −0.4544 | −0.6402 | −0.4515 |
+| `celvo budget` `gain_error_pct` | −0.4518 (−0.6 %) | −0.6096 (−4.8 %) | −0.4463 (−1.2 %) |
+| `network_gain_slow`, a clock four times slower | −0.4264 | −0.4933 | −0.4455 |
+| `celvo budget` `gain_error_static_pct` | −0.4247 (−0.4 %) | −0.4696 (−4.8 %) | −0.4403 (−1.2 %) |
+
+`tests/test_network_gain.py` holds both within 15 % at the three corners. The budget still reads
+a little hopeful at `ss_hot`, by 0.031 points at 2 MS/s and 0.024 points on the slow clock, so
+most of what it misses is static. At `ss_hot` the block has 0.36 points left to the specification's ±1 %
+before the clock generator's edges and the layout of the whole block.
+
+### S3 sized for settling
+
+`celvo budget` prints `s3_w_for_settling_um`, the narrowest width of the tables' grid at which S3
+adds at most 5 % to the gain error that an ideal S3 would leave at the corner. The grid widths at
+S3's L = 0.35 µm are the finger widths common to both halves (1.25, 2.5, 3 and 5 µm) times one to
+eight fingers, the fewest fingers for a width. At `ss_hot` that is 9 µm (three fingers of 3 µm),
+and the design file draws it. At `tt` 2.5 µm would do and at `ff_cold` 1.25 µm.
+
+| S3 halves at `ss_hot` | 2.5 µm | 5 µm | 9 µm (drawn) | 10 µm | 20 µm | ideal |
+|---|---|---|---|---|---|---|
+| gain error (%) | −0.710 | −0.633 | −0.610 | −0.605 | −0.593 | −0.581 |
+| S3's noise in phase 2, referred to the input (µV) | 24.3 | 17.3 | 13.5 | 12.5 | 9.0 | 0 |
+
+The wider S3 costs little elsewhere. Its thermal noise in phase 2 falls with its Ron, its
+channel charge puts a common-mode step of 3.2 to 4.7 mV on the bottom plates when it opens,
+and its gate area is 3.6 times that at 2.5 µm, which the clock generator's phase-2 driver must
+drive. The network with S3 at 2.5 µm (the tree of commit dcc8955 with S3 set back, `reltol`
+1e-5) read −0.466 / −0.756 / −0.453 % at 2 MS/s.
+
+### The network of the block
+
+Three committed decks run the block's network before its schematic exists, on the extracted
+`ota`, `scia_caps`, `cmfb_caps` and switches (`signoff/network.toml`, run by
+`tests/test_network_gain.py` and never part of `signoff run`):
+
+- `network_gain` and `network_gain_slow`, typed out by `designs/scia/benches/network_gain.py`:
+  the ota, `scia_caps`, two `sw_in`, two `sw_fb` with their dummies driven by the opposite phase,
+  `sw_s3`, `cmfb_caps` as the CMFB's sense capacitors (its refresh capacitors held at Vcm), 1 pF
+  on each output, the benches' common-mode loop and ideal non-overlapping clocks. After two
+  periods at zero input a staircase of seven levels, vid = k/3 · 50 mV, climbs one level a
+  period, and each output is read where phase 2 ends. `celvo measure gain` fits the levels. The
+  clock period is 500 ns (2 MS/s, phase 2 of 240 ns) and 2000 ns for the slow deck.
+- `network_nodes`: an AC point at 1 MHz with the clocks held in phase 2 and every other node
+  held by a source, which reads the capacitance of the output, the summing node and C1's bottom
+  plate to a differential drive.
+
+| node, per side (fF) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| output, deck | 1539.3 | 1608.1 | 1477.4 |
+| output, budget (load, sense capacitor, drawn, ota, C3) | 1531.9 (−0.5 %) | 1599.0 (−0.6 %) | 1471.2 (−0.4 %) |
+| summing node, deck | 2506.9 | 2820.2 | 2218.7 |
+| summing node, budget | 2475.1 (−1.3 %) | 2788.3 (−1.1 %) | 2188.1 (−1.4 %) |
+| C1 bottom plate, deck | 2153.3 | 2440.9 | 1880.4 |
+| C1 bottom plate, budget | 2124.3 (−1.3 %) | 2413.1 (−1.1 %) | 1857.8 (−1.2 %) |
+
+The test holds each within 5 %. `cmfb_caps` also couples OUTP to OUTN by 14 fF, which the
+network carries and the budget does not. The drawn figures of the design file, C1/C3 of
+`caps_scia` and S_fb's coupling of `switch_ron`, are held to fresh runs of those benches at
+`tt` by the same test.
 
 ## Noise
 
-The noise row is the one at risk. At `ss_hot` the block reads 155.8 µV against the
-specification's 150 µV, a miss of 3.9 %.
+The noise row is the one at risk. At `ss_hot` the budget now reads 144.4 µV against the
+specification's 150 µV, a margin of 3.7 %, short of the 10 % the plan asks.
 
 | term, referred to the input (µV rms) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| kT/C of the two C1 in phase 1 | 64.4 | 74.1 | 56.7 |
-| ota follower noise sampled in phase 1 | 103.3 | 123.0 | 88.6 |
-| ota noise in phase 2 | 50.1 | 59.6 | 42.9 |
-| ota 1/f after double correlated sampling | 10.0 | 10.6 | 9.6 |
-| total | 132.0 | **155.8** | 114.0 |
-| margin to 150 µV | 12.0 % | **−3.9 %** | 24.0 % |
+| kT/C of the two C1 in phase 1 | 64.4 | 69.3 | 61.0 |
+| ota follower noise sampled in phase 1 | 100.4 | 112.7 | 91.6 |
+| ota noise in phase 2 | 47.9 | 55.5 | 42.2 |
+| S3 in phase 2 | 8.4 | 13.5 | 5.5 |
+| ota 1/f after double correlated sampling | 9.8 | 10.2 | 9.6 |
+| total | 129.2 | **144.4** | 118.4 |
+| margin to 150 µV | 13.9 % | **3.7 %** | 21.1 % |
+
+At commit c0d52cd the total at `ss_hot` was 155.8 µV. The larger C1 of the capacitor corner
+lowers kT/C and the referred follower noise, and the phase-1 load now counts 0.10 pF of drawn
+wiring at each output, which lowers the follower noise further, while the summing node's drawn
+part fell from 0.12 to 0.07 pF. S3 adds 13.5 µV at `ss_hot`: its
+4kT/Ron current between the bottom plates, taken through the phase-2 network at each half's
+bottom plate by the Lyapunov equation of the four-state model.
 
 The phase-1 term dominates. The ota's input noise is that of the pair times n_f = 1 +
 (gm3 + gm9)/gm1 = 2.63 at `ss_hot`, and the tables' thermal densities put the product γ·n_f
 at 3.80, because the kit's channel noise is about twice 4kT·gm at these lengths
 (`doc/gmid.md`). The follower stores 2kT·γ·n_f/C_L1 on the summing nodes with a phase-1 load
-C_L1 of 3.55 pF a side (C1, the summing node's parasitics of 0.32 pF, the CMFB sense
-capacitor, the 1 pF output load and the ota's own output), and the charge redistribution of
-phase 2 refers it to the input by (C1 + Cp)/C1 = 1.16.
-
-To reach 10 % margin at `ss_hot` either change alone is enough:
+C_L1 of 3.93 pF a side at `ss_hot`, and the charge redistribution of phase 2 refers it to the
+input by (C1 + Cp)/C1. To reach 10 % margin at `ss_hot` either change alone is enough:
 
 | change | today | needed for 10 % margin |
 |---|---|---|
-| phase-1 load C_L1 per side | 3.55 pF | 5.92 pF |
-| noise factor γ·n_f | 3.80 | 2.57 |
+| phase-1 load C_L1 per side | 3.93 pF | 4.87 pF |
+| noise factor γ·n_f | 3.80 | 3.21 |
 
-The sizing can lower n_f through the gm of M3/M4 and M9/M10 per gm1, which the headroom at
-`ss_hot` allows for the sinks more than for the sources, or raise the phase-1 load, which costs
-settling in phase 1. The `noise` row stays on the open list with the predicted 156 µV until the
-block is sized again and its noise bench runs. The 1/f term is the ota's 1/f density weighted
-by the power transfer of double correlated sampling (`doc/dcs.md`).
+The budget still takes the switches as ideal in phase 1; a phase-held run of the network
+reads that part about 25 % lower (design review R6-1), which the next issue takes up. The
+`noise` row stays on the open list with the predicted 144.4 µV until the block's noise bench
+runs. The 1/f term is the ota's 1/f density weighted by the power transfer of double correlated
+sampling (`doc/dcs.md`).
 
 ## Amplifier and settling
 
@@ -56,39 +155,46 @@ by the power transfer of double correlated sampling (`doc/dcs.md`).
 | gm1 (µS) | 663.0 | 556.4 | 764.0 |
 | open-loop gain (dB) | 76.39 | 73.71 | 76.87 |
 | gain at vod = 0.5 V (dB) | 75.72 | 70.34 | 76.55 |
-| GBW with the phase-2 load of 1.38 pF (MHz) | 71.35 | 59.69 | 82.19 |
+| phase-2 load (pF) | 1.48 | 1.55 | 1.43 |
+| GBW with that load (MHz) | 66.7 | 53.6 | 79.7 |
 | folding-node pole (MHz) | 320.3 | 278.4 | 366.4 |
-| phase margin at that load (°) | 71.0 | 71.9 | 70.7 |
-| slew rate, differential (V/µs) | 40.2 | 40.3 | 40.2 |
+| phase margin at that load (°) | 72.3 | 73.7 | 71.3 |
+| slew rate, differential (V/µs) | 37.6 | 36.2 | 39.0 |
 | least saturation margin (V, M3) | 0.104 | 0.119 | 0.088 |
-| feedback factor β | 0.0792 | 0.0794 | 0.0790 |
-| time constant of the loop (ns) | 28.7 | 34.2 | 24.9 |
-| 0.1 % settling of a 0.5 V step (ns) | 197.9 | 235.9 | 172.3 |
-| static gain error (%) | −0.19 | −0.26 | −0.18 |
-| gain error at the end of phase 2 (%) | −0.21 | −0.35 | −0.19 |
-| margin to ±1 % (percentage points) | 0.79 | 0.65 | 0.81 |
+| feedback factor β | 0.0808 | 0.0821 | 0.0792 |
+| slowest time constant of the phase-2 network (ns) | 29.1 | 36.3 | 24.6 |
+| 0.1 % settling of a 0.5 V step (ns) | 202.0 | 252.1 | 170.8 |
+| input switch Ron·(C1 + bottom plate) in phase 1 (ns) | 1.9 | 5.2 | 0.8 |
 | supply current, IBIAS included (µA) | 193.1 | 193.1 | 193.5 |
 
 The loop never slews in phase 2, because its time constant times the slew rate exceeds the
-0.5 V step. The settling time at `ss_hot` uses 236 of the 240 ns, but the gain error counts
-the residue that is left, and it stays well inside ±1 %.
+0.5 V step. At `ss_hot` the network needs 252 ns to settle to 0.1 % and phase 2 has 240 ns, so
+the residue is part of the gain error above, which counts what is left at the end of the phase.
 
 The CMFB error falls by Cs/(Cs + Cr) = 0.8 a period, so 31 periods take a 0.9 V start to 1 mV,
 which the power-up rows judge after 40.
 
+## Nonlinearity
+
+The budget's `nonlinearity_pct_fs` is the Appendix B model of the reference design on the
+tables' ota: 0.0048 / 0.0333 / 0.0022 % FS at `tt` / `ss_hot` / `ff_cold`. The network decks
+read 0.0067 / 0.0412 / 0.0069 % FS at 2 MS/s. *Gain nonlinearity* (sections "Estimate for
+scia" and "Against the network of scia") gives both definitions, the estimate on the extracted
+ota's gain and the three listed misses.
+
 ## The tail fault
 
 The planted fault `tail_half_width` halves the ota's tail (4 of its 8 fingers). The budget
-then predicts a gain error of −2.22 % at `ss_hot`, against −0.35 % with the full tail, so the
+then predicts a gain error of −2.96 % at `ss_hot`, against −0.61 % with the full tail, so the
 `gain_error` row should catch it with room. The simulated figure comes with the fault's entry,
 when the gain bench exists.
 
 ## How the figures compare with ngspice
 
-Each kind of figure is held to a committed bench on the ota's schematic by
+Each kind of figure of the ota is held to a committed bench on the ota's schematic by
 `tests/test_budget.py` and `tests/test_ota_noise.py`, the netlist stripped of the symbols' nrd
 and nrs as the tables sweep each device (run: `python3 -m pytest -s` on those two files at
-commit c0d52cd).
+commit c0d52cd, before the network model; the ota's equations have not changed since).
 
 | figure | tt | ss_hot | ff_cold | bar |
 |---|---|---|---|---|
@@ -100,6 +206,8 @@ commit c0d52cd).
 | follower noise, 3.5 pF, against `ota_noise` | −5.2 % | −4.2 % | −5.9 % | 20 % |
 | follower noise, 1.2 pF, against `ota_noise` | −7.4 % | −6.2 % | −8.0 % | 20 % |
 
-The CMFB decay of 0.8 a period matches an ideal-capacitor transient of the refresh to six
-digits, and so does a second pair with a decay of 0.5. The equations read the noise 4 to 8 %
-low, so the 156 µV at `ss_hot` is more likely an underestimate than an overestimate.
+The gain error, its static part and the node capacitances are held to the network decks above.
+The four-state model's settling is held to its closed form for a single pole and its noise
+integral to scipy's `quad` within 0.1 % by `tests/test_amplify_phase.py`. The CMFB decay of 0.8
+a period matches an ideal-capacitor transient of the refresh to six digits, and so does a second
+pair with a decay of 0.5. The equations read the ota's follower noise 4 to 8 % low.

@@ -24,18 +24,26 @@ table. `designs/scia/xschem/compiled_symbols.py` types out the xschem symbol of 
 |---|---|---|---|---|---|---|---|
 | `sw_in` | 5 µm | 2 | 2.5 µm | 0.35 µm | 2.5 µm (1 finger) | 3.99 × 9.79 µm | 39.1 µm² |
 | `sw_fb` | 2.5 µm | 2 | 1.25 µm | 0.35 µm | 1.25 µm (1 finger) | 3.99 × 7.29 µm | 29.1 µm² |
-| `sw_s3` | 2.5 µm | 1 | 2.5 µm | 0.35 µm | none | 2.71 × 9.79 µm | 26.5 µm² |
+| `sw_s3` | 9 µm | 3 | 3 µm | 0.35 µm | none | 3.99 × 10.79 µm | 43.1 µm² |
 
 S3 joins the two C1 bottom plates, so its charge lands on both alike as a common-mode step and it
-carries no dummy. S_fb has short fingers because the capacitance from its A to its B adds to C3
-in phase 2 (see below).
+carries no dummy. Its on-resistance sits in series with C1 inside the loop of phase 2, so
+`celvo budget` sizes it for the settling of that phase (`s3_w_for_settling_um`, see *scia
+budget*). At `ss_hot` S3 may add at most 5 % to the gain error that an ideal S3 would leave, and
+9 µm is the narrowest width of the grid that holds it. Commit dcc8955 widened S3 from one finger
+of 2.5 µm to three of 3 µm, and at that commit `celvo budget designs/scia/design.toml --corner
+ss_hot` reads 4.65 %. The row of `sw_s3` above is what
+`python3 -m celvo compile switch designs/scia/design.toml sw_s3` prints at the same commit.
+S_fb has short fingers because the capacitance from its A to its B adds to C3 in phase 2 (see
+below).
 
 | sw_in | sw_fb | sw_s3 |
 |---|---|---|
 | ![sw_in](switch-cells/sw_in.png) | ![sw_fb](switch-cells/sw_fb.png) | ![sw_s3](switch-cells/sw_s3.png) |
 
 The pictures are drawn by `klayout -zz -r doc/switch-cells/render.py -rd cells=sw_in,sw_fb,sw_s3`
-from the GDS of commit 6ffce87.
+from the GDS of commit 6ffce87. That of `sw_s3` was drawn again with `-rd cells=sw_s3` from the
+GDS of commit dcc8955.
 
 ## Ports
 
@@ -62,13 +70,18 @@ clock generator is to give these gates. `switch_ron` sweeps each switch's Ron ov
 range it sees in `scia` and reads A to B with the switch open. The predictions are
 `celvo switch` at the same width, Vin, corner and 2 pF (`tests/test_switch_step.py`).
 
+The rows of `sw_s3` are from `signoff sim signoff/scia.toml switch_step` and
+`signoff sim signoff/scia.toml switch_ron` at commit dcc8955, at the same three corners, with
+the predictions that `tests/test_switch_step.py` prints at that commit. The same runs read every
+figure of `sw_in` and `sw_fb` in the two tables below as before.
+
 On-resistance, in kΩ. The bar keeps τ = Ron·C at a tenth of phase 2, 24 ns.
 
 | cell | range | bar | tt | ss_hot | ff_cold | at 0.9 V, tt / ss_hot / ff_cold | celvo at 0.9 V |
 |---|---|---|---|---|---|---|---|
 | `sw_in` | 0.875 to 0.925 V | 12 | 0.951 | 2.287 | 0.424 | 0.887 / 2.151 / 0.406 | 0.895 / 2.164 / 0.409 |
 | `sw_fb` | 0.65 to 1.15 V | 10.9 | 3.281 | 5.111 | 1.540 | 1.856 / 4.541 / 0.832 | 1.871 / 4.569 / 0.838 |
-| `sw_s3` | 0.875 to 0.925 V | 24 | 1.902 | 4.575 | 0.848 | 1.774 / 4.303 / 0.813 | 1.789 / 4.329 / 0.818 |
+| `sw_s3` | 0.875 to 0.925 V | 24 | 0.524 | 1.263 | 0.234 | 0.489 / 1.187 / 0.224 | 0.493 / 1.194 / 0.226 |
 
 Turn-off step on B, in mV, each half alone with the other half's gate held off and the dummies
 off, then the whole gate with the dummies off and driven. The error is celvo's against the
@@ -82,9 +95,9 @@ extracted step.
 | `sw_fb` | tt | −1.223 | −1.088 | −11.1 % | +0.697 | +0.554 | −20.4 % | −0.526 | −0.533 | −0.0002 |
 | `sw_fb` | ss_hot | −0.984 | −0.862 | −12.4 % | +0.825 | +0.699 | −15.3 % | −0.159 | −0.164 | −0.0010 |
 | `sw_fb` | ff_cold | −1.541 | −1.392 | −9.7 % | +0.680 | +0.522 | −23.1 % | −0.862 | −0.869 | −0.0005 |
-| `sw_s3` | tt | −1.212 | −1.121 | −7.5 % | +0.646 | +0.549 | −15.1 % | −0.566 | −0.572 | |
-| `sw_s3` | ss_hot | −0.974 | −0.892 | −8.4 % | +0.800 | +0.713 | −10.8 % | −0.174 | −0.179 | |
-| `sw_s3` | ff_cold | −1.528 | −1.427 | −6.6 % | +0.605 | +0.497 | −17.8 % | −0.924 | −0.930 | |
+| `sw_s3` | tt | −4.352 | −4.052 | −6.9 % | +2.299 | +1.972 | −14.2 % | −2.054 | −2.080 | |
+| `sw_s3` | ss_hot | −3.497 | −3.229 | −7.7 % | +2.874 | +2.586 | −10.0 % | −0.623 | −0.644 | |
+| `sw_s3` | ff_cold | −5.490 | −5.158 | −6.0 % | +2.132 | +1.770 | −17.0 % | −3.358 | −3.388 | |
 
 The prediction is judged on each half, because the gate's step is a near-cancellation of four
 terms (design review R6-2). Every NMOS half lies within 13 % and every PMOS half within 20 %, but
@@ -92,7 +105,8 @@ for the PMOS half of `sw_fb` at `tt` and `ff_cold`, −20.4 and −23.1 %, which
 of the test. celvo reads every PMOS half low, because the tables give `pfet_01v8_lvt` an overlap
 of only 0.02 fF/µm, and more so on the 1.25 µm fingers of `sw_fb`. The gate's net step agrees
 within 3.4 % at every corner, which is closer than its terms, so part of the halves' errors
-cancel. On-resistance agrees within 0.9 %.
+cancel. On-resistance agrees within 0.9 %. The three fingers of 3 µm of `sw_s3` add no miss. Its
+NMOS half reads −6.0 to −7.7 % and its PMOS half −10.0 to −17.0 %.
 
 ## The dummy
 
@@ -114,8 +128,9 @@ is 1 % of gain. The drawn C1/C3 of `scia_caps` reads −0.116 % at its worst cor
 `sw_fb_coupling` holds S_fb to that. It reads 0.286 fF at every corner. At 5 µm halves in
 fingers of 2.5 µm, as `sw_in` is drawn, it would read 0.525 fF, which is why S_fb takes 1.25 µm
 fingers. With standard devices at L = 0.15 µm and met1 on two mcons at each strip's end, the
-5 µm S_fb of commit eeabe28 read 0.78 fF. `sw_in` reads
-0.525 fF and `sw_s3` 0.375 fF, which touch no summing node.
+5 µm S_fb of commit eeabe28 read 0.78 fF. `sw_in` reads 0.525 fF and `sw_s3`, with its three
+fingers, 0.995 fF at `tt` and 1.005 fF at `ss_hot` (`switch_ron` at commit dcc8955). Neither
+touches a summing node.
 
 ## Leakage
 
@@ -136,13 +151,16 @@ Run: `signoff sim signoff/scia.toml switch_ron` at commit f4088bf, on the extrac
 
 `make crossings` (`signoff run signoff/crossings.toml --only spec`) at commit 6ffce87 runs the
 switch rows at the crossings of the specification's ranges, the cold low-supply ones among them.
-Every row holds at every crossing.
+Every row holds at every crossing. The row `sw_s3_ron` is from
+`signoff sim signoff/crossings.toml switch_ron` at commit dcc8955, which runs that row's bench
+alone at the same nine crossings. That run read the rows `sw_in_ron`, `sw_fb_ron` and
+`sw_fb_coupling` as before.
 
 | row | bar | tt | ss_cold | ff_hot_low | ss_hot_passives_low | ff_cold_passives_high | sf_hot_low | fs_hot_low | sf_cold_low | fs_cold_low |
 |---|---|---|---|---|---|---|---|---|---|---|
 | `sw_in_ron` (kΩ) | ≤ 12 | 0.951 | 3.904 | 1.462 | 2.287 | 0.424 | 1.773 | 1.829 | 2.969 | 2.029 |
 | `sw_fb_ron` (kΩ) | ≤ 10.9 | 3.281 | 8.245 | 3.397 | 5.111 | 1.540 | 4.514 | 3.867 | 6.960 | 4.240 |
-| `sw_s3_ron` (kΩ) | ≤ 24 | 1.902 | 7.808 | 2.924 | 4.575 | 0.848 | 3.546 | 3.659 | 5.939 | 4.059 |
+| `sw_s3_ron` (kΩ) | ≤ 24 | 0.524 | 2.153 | 0.812 | 1.263 | 0.234 | 0.983 | 1.013 | 1.637 | 1.120 |
 | `sw_in_residual_step` (mV) | ±0.1 | −0.0008 | −0.0003 | −0.0027 | −0.0021 | −0.0023 | −0.0022 | −0.0026 | −0.0004 | −0.0005 |
 | `sw_fb_coupling` (fF) | ≤ 0.37 | 0.286 | 0.286 | 0.288 | 0.287 | 0.286 | 0.287 | 0.282 | 0.286 | 0.286 |
 

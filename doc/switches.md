@@ -7,6 +7,11 @@ shorting switch S3 halves of 2.5 µm (one finger). All of them work near mid-rai
 standard-threshold TG stops conducting when the supply is low and the die is cold. The compiled
 cells and their extracted figures are in `doc/switch-cells.md`.
 
+Since commit dcc8955 the design file draws S3 with halves of 9 µm in three fingers of 3 µm.
+`celvo budget` sizes it for the settling of the amplify phase, because its on-resistance sits in
+series with C1 inside the loop (see *scia budget*). The study was made before that, so the S3
+size above and the S3 rows of its tables are for halves of 2.5 µm.
+
 ## Cold corners at the low supply
 
 Both halves of a TG at 0.9 V sit below their thresholds at −40 °C and 1.62 V in the slow and the
