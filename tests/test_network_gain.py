@@ -92,19 +92,12 @@ def relative(value, reference):
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_gain_error_against_the_network(measured, predicted, corner):
-    deck = measured["network_gain"][corner]["gain_error_pct"]
-    own = predicted[corner]["gain_error_pct"]
-    print(f"{corner}: budget {own:.4f} %, network_gain {deck:.4f} % ({relative(own, deck):+.1%})")
-    assert abs(relative(own, deck)) <= GAIN_BAND
-
-
-@pytest.mark.parametrize("corner", CORNERS)
-def test_static_gain_error_against_the_slow_clock(measured, predicted, corner):
-    deck = measured["network_gain_slow"][corner]["gain_error_pct"]
-    own = predicted[corner]["gain_error_static_pct"]
-    print(f"{corner}: budget {own:.4f} %, network_gain_slow {deck:.4f} % "
-          f"({relative(own, deck):+.1%})")
+@pytest.mark.parametrize("bench, key", [("network_gain", "gain_error_pct"),
+                                        ("network_gain_slow", "gain_error_static_pct")])
+def test_gain_error_against_the_network(measured, predicted, bench, key, corner):
+    deck = measured[bench][corner]["gain_error_pct"]
+    own = predicted[corner][key]
+    print(f"{corner}: budget {key} {own:.4f} %, {bench} {deck:.4f} % ({relative(own, deck):+.1%})")
     assert abs(relative(own, deck)) <= GAIN_BAND
 
 
