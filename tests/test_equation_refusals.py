@@ -66,9 +66,10 @@ def test_cmfb_takes_the_smallest_positive_capacitance():
 
 def test_budget_ktc_follows_the_corner_temperature():
     # kT/C of C1 on each side, differential: sqrt(2 k T / C1). At tt C1 is 2 pF at 300.15 K,
-    # 64.4 uV. At ss_hot the MIM sits at its high corner, 114.48 / 99.97 fF a 6.92 um unit (the
-    # kit's sw_cap_mim_ca and dw, read by hand), so C1 = 2.290 pF at 398.15 K, 69.3 uV; with
-    # the typical 2 pF it would be 74.1 uV.
+    # 64.4 uV. At ss_hot the MIM sits at its high corner. The kit's unit is ca (w + dw)^2, with
+    # ca = 2.00 fF/um2 and dw = 0.15 um typical and 2.23 fF/um2 and 0.245 um high, so a 6.92 um
+    # unit is 99.97 fF typical and 114.48 fF high. C1 = 2.290 pF at 398.15 K gives 69.3 uV,
+    # where the typical 2 pF would give 74.1 uV.
     results = budget(DESIGN, SIZING, ["tt", "ss_hot"])
     for corner, temp_k, c1_f in (("tt", 300.15, 2e-12), ("ss_hot", 398.15, 2e-12 * 114.48 / 99.97)):
         expected_uv = math.sqrt(2 * BOLTZMANN * temp_k / c1_f) * 1e6
