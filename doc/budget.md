@@ -130,6 +130,21 @@ read −0.6430 % against −0.6402 %, so a deck is only comparable when run as `
 The whole test took 56 s of wall time on 6 cores (`taskset -c 0-5`) at commit 4e68ca2. The CI
 stage times below carry it in the pytest stage.
 
+## The whole CI run with the network decks
+
+`.ci/run` on a clean clone of commit 8395c50, pinned to two cores with `taskset -c 0,1`, an empty
+HOME and `CI=true`, passed in 9 minutes while the machine's other cores were idle.
+
+| stage | 8395c50 |
+|---|---|
+| install | 0 s |
+| make (tables, netlist, layout, compiled arrays and switches) | 3 min 15 s |
+| test: `make check-arrays`, pytest (759 passed, 71 expected failures, 5 min 50 s), `signoff run signoff/scia.toml`, the pending list | 6 min 31 s |
+| total | 9 min |
+
+The network test is in the pytest stage. Against the 60 minutes the run leaves 51 minutes for
+the scia benches to come.
+
 ## What this means for the scia benches
 
 The 18-device `ota` costs at most about 0.5 ms of one core per time step (at least 20,000 steps
