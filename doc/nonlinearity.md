@@ -143,10 +143,11 @@ The estimate is the one `celvo budget` prints as `nonlinearity_pct_fs`
 budget's own C1 at the corner (the MIM array follows the kit's capacitor corner: 2.29 pF at
 `ss_hot`, 1.73 pF at `ff_cold`), C3 = C1/10, a full-scale differential output of 0.5 V
 (Vdm = 0.05 V against 0.001 V for the small signal) and Vcm = 0 with every node voltage counted
-from its quiescent 0.9 V. Node 1, the shorted bottom plates, carries the square-root junction of
-one NMOS finger of S3 on each side, at the design file's finger of 3 µm and L = 0.35 µm, and the
-budget's bottom-plate capacitance as a fixed part. The summing node carries the budget's Cp
-(the ota's input and the drawn wiring). The junction's square-root charge comes from the
+from its quiescent 0.9 V. Node 1, the shorted bottom plates, carries the square-root junctions
+of two NMOS fingers on each side, the input switch's and S3's, both taken at S3's finger of 3 µm
+and L = 0.35 µm, and the budget's bottom-plate capacitance as a fixed part. The summing node
+carries one such junction for S_fb and the budget's Cp (the ota's input and the drawn wiring) as
+its fixed part. The junction's square-root charge comes from the
 tables' drain junction at 0.9 V, with a built-in potential fitted between 0.6 and 1.2 V, because
 the kit's junctions are not graded as a square root; it takes the place of Vbb + Vphi, with
 Vk = phi + 0.9 V. CPS is S3's NMOS channel with its body factor from the tables. The capacitors
