@@ -11,7 +11,7 @@ SHELL := /bin/bash
 
 PYTHON ?= python3
 # Python packages the project imports, installed by pip where this python lacks them
-PYDEPS := numpy scipy matplotlib pytest jinja2 klayout
+PYDEPS := numpy scipy sympy matplotlib pytest jinja2 klayout
 CELLS := ota
 ARRAYS := scia_caps cmfb_caps
 SWITCHES := sw_in sw_fb sw_s3

@@ -16,9 +16,6 @@ from celvo.reference.nonlinearity import Params, converged_errors
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "scia.limits.toml"
 SETTLE_TOLERANCE = 1e-3
-# band of the 1/f integral: H goes as (w Ts)^2 below fs, so the low end hardly matters, and the
-# appendix takes the source band-limited to the sampling frequency
-FLICKER_LOW_HZ = 0.01
 NOISE_MARGIN = 0.10
 BOLTZMANN = 1.380649e-23
 # S3 may add this share of the gain error that an ideal S3 would leave, at the corner
@@ -28,7 +25,7 @@ BLOCK_KEYS = ["gain", "c1_f", "rate_hz", "phase2_s", "output_swing_v", "load_f",
               "cp_extra_f", "c_out_extra_f", "c_bottom_extra_f"]
 DRAWN_KEYS = ["c1_c3_error_pct", "fb_coupling_f"]
 # the switches of the network and the capacitance each one drives
-SWITCHES = ["sw_in", "sw_s3"]
+SWITCHES = ["sw_in", "sw_fb", "sw_s3"]
 
 
 class BudgetError(ValueError):
@@ -201,20 +198,32 @@ def corner_budget(design, sizing, corner_name, table_dir=None, ota_sizing=None):
                                                    cp_f, c_bottom_f)
 
     density_v2_hz, n_f, gamma_nf = ota.input_noise_density(balance["side"])
-    load1_f = c1_f + cp_f + out_f + own_f
-    terms = noise.per_sample(temp_k, c1_f, cp_f, c3_f, density_v2_hz, amplify["gm_eff_s"],
-                             load1_f, load2_f + own_f, beta)
+    # phase 1: the network with S_fb and the input switch as resistors; S3 is off, so the bottom
+    # plate carries only the drawn part
+    sw_fb = switch_figures(design, "sw_fb", corner_name, block["vcm_v"], c1_f, table_dir)
+
+    def phase1_at(c_out_f):
+        try:
+            return noise.phase1_v2(temp_k, density_v2_hz, amplify["gm_eff_s"], c_out_f,
+                                   c3_drawn_f, cp_f, c1_f, block["c_bottom_extra_f"],
+                                   sw_fb["ron_ohm"], sw_in["ron_ohm"])
+        except noise.NoiseError as e:
+            raise BudgetError(str(e)) from None
+
+    terms = noise.per_sample(phase1_at(out_f + own_f), c1_f, c3_f, density_v2_hz,
+                             amplify["gm_eff_s"], load2_f + own_f, beta)
     # 1/f of the ota, stored in phase 1 and subtracted in phase 2, weighted by Appendix A's H
     flicker = ota.flicker_terms(balance["side"])
     ts_s = 1 / block["rate_hz"]
     residual_v2 = dcs.residual_power(lambda f: sum(s / f ** ef for s, ef in flicker), ts_s,
-                                     FLICKER_LOW_HZ, block["rate_hz"])
+                                     dcs.FLICKER_LOW_HZ, block["rate_hz"])
     terms["noise_flicker_v2"] = residual_v2 * ((c1_f + cp_f) / c1_f) ** 2
-    terms["noise_v2"] += terms["noise_flicker_v2"]
     terms["noise_s3_v2"] = noise_s3_v2
-    terms["noise_v2"] += noise_s3_v2
-    noise_uv = math.sqrt(terms["noise_v2"]) * 1e6
-    remedy = noise.for_margin(terms, limits["noise_uv"], NOISE_MARGIN, load1_f, gamma_nf)
+    del terms["noise_v2"]
+    noise_v2 = sum(terms.values())
+    noise_uv = math.sqrt(noise_v2) * 1e6
+    remedy = noise.for_margin(terms, limits["noise_uv"], NOISE_MARGIN, gamma_nf, out_f + own_f,
+                              phase1_at)
 
     out = {
         "gm1_s": amplify["gm1_s"],
@@ -247,15 +256,16 @@ def corner_budget(design, sizing, corner_name, table_dir=None, ota_sizing=None):
         "slewing_ns": timing["slewing_s"] * 1e9,
         "tau_ns": network_tau_s * 1e9,
         "noise_uv": noise_uv,
-        "noise_ktc_c1_uv": math.sqrt(terms["noise_ktc_c1_v2"]) * 1e6,
         "noise_phase1_uv": math.sqrt(terms["noise_phase1_v2"]) * 1e6,
+        "noise_sw_in_uv": math.sqrt(terms["noise_sw_in_v2"]) * 1e6,
+        "noise_sw_fb_uv": math.sqrt(terms["noise_sw_fb_v2"]) * 1e6,
         "noise_phase2_uv": math.sqrt(terms["noise_phase2_v2"]) * 1e6,
         "noise_flicker_uv": math.sqrt(terms["noise_flicker_v2"]) * 1e6,
         "noise_s3_uv": math.sqrt(noise_s3_v2) * 1e6,
         "gamma_nf": gamma_nf,
         "n_f": n_f,
-        "phase1_load_f": load1_f,
-        "phase1_load_for_margin_f": remedy["phase1_load_for_margin_f"],
+        "phase1_out_load_f": out_f + own_f,
+        "phase1_out_load_for_margin_f": remedy["phase1_out_load_for_margin_f"],
         "gamma_nf_for_margin": remedy["gamma_nf_for_margin"],
         "phase1_share_uv": remedy["phase1_share_uv"],
         "idd_a": amplify["idd_a"],

@@ -50,9 +50,9 @@ BUDGET_FIGURES = [
     "headroom_v", "beta", "c1_f", "cp_f", "c_out_f", "c_bottom_f", "phase2_load_f",
     "gain_error_static_pct", "gain_error_drawn_pct", "gain_error_pct", "gain_error_ideal_s3_pct",
     "nonlinearity_pct_fs", "ota_vt_v", "s3_ron_ohm", "s3_share_pct", "s3_w_for_settling_um", "s3_common_mode_step_mv",
-    "input_tau_ns", "settle_ns", "slewing_ns", "tau_ns", "noise_uv", "noise_ktc_c1_uv",
-    "noise_phase1_uv", "noise_phase2_uv", "noise_flicker_uv", "noise_s3_uv", "gamma_nf", "n_f", "phase1_load_f",
-    "phase1_load_for_margin_f", "gamma_nf_for_margin", "phase1_share_uv", "idd_a",
+    "input_tau_ns", "settle_ns", "slewing_ns", "tau_ns", "noise_uv", "noise_phase1_uv",
+    "noise_sw_in_uv", "noise_sw_fb_uv", "noise_phase2_uv", "noise_s3_uv", "noise_flicker_uv",
+    "gamma_nf", "n_f", "phase1_out_load_f", "phase1_out_load_for_margin_f", "gamma_nf_for_margin", "phase1_share_uv", "idd_a",
     "noise_margin_pct", "gain_error_margin_pct", "cmfb_decay", "cmfb_periods_to_1mv",
     "gain_error_tail_half_pct"]
 
@@ -93,6 +93,10 @@ def _dcs(args):
 
 def _measure_gain(args):
     measure.gain_main(args.log)
+
+
+def _measure_noise(args):
+    measure.noise_main(args.folder)
 
 
 def _excerpt(args):
@@ -222,6 +226,10 @@ def main(argv=None):
     p = kinds.add_parser("gain", help="gain error and nonlinearity of a staircase of levels")
     p.add_argument("log", nargs="?", default=None, help="run log (default $SIGNOFF_DIR/run.log)")
     p.set_defaults(run=_measure_gain)
+    p = kinds.add_parser("noise", help="noise per sample of a phase-held noise run")
+    p.add_argument("folder", nargs="?", default=None,
+                   help="run folder (default $SIGNOFF_DIR)")
+    p.set_defaults(run=_measure_noise)
 
     p = sub.add_parser("excerpt", help="print the fixed excerpt of the built tables")
     p.set_defaults(run=_excerpt)

@@ -247,12 +247,13 @@ def ss_hot_budget():
 
 
 def test_ss_hot_budget_noise_adds_in_quadrature(ss_hot_budget):
-    # sqrt(kT/C of C1 + phase 1 + phase 2 + the 1/f residue + S3 in phase 2), each in uV rms
+    # sqrt(the ota, S_fb and the input switch in phase 1 + phase 2 + S3 in phase 2 + the 1/f
+    # residue), each in uV rms
     figures = ss_hot_budget
     for name, value in figures.items():
         print(f"ss_hot {name} = {value:.6g}")
-    terms_uv = [figures[k] for k in ("noise_ktc_c1_uv", "noise_phase1_uv", "noise_phase2_uv",
-                                     "noise_flicker_uv", "noise_s3_uv")]
+    terms_uv = [figures[k] for k in ("noise_phase1_uv", "noise_sw_fb_uv", "noise_sw_in_uv",
+                                     "noise_phase2_uv", "noise_s3_uv", "noise_flicker_uv")]
 
     assert figures["noise_uv"] == pytest.approx(math.sqrt(sum(t ** 2 for t in terms_uv)),
                                                 rel=1e-9, abs=0)

@@ -1,4 +1,4 @@
-"""Noise margin solve, CMFB refusals, the budget's temperature and the tables' grid check."""
+"""Noise margin solve, phase-1 kT/C and refusals, CMFB refusals, the tables' grid check."""
 import json
 import math
 import sys
@@ -10,41 +10,55 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from celvo import tables  # noqa: E402
-from celvo.budget import budget  # noqa: E402
 from celvo.equations import noise  # noqa: E402
 from celvo.equations.cmfb import Cmfb, CmfbError  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
-DESIGN = ROOT / "designs" / "scia" / "design.toml"
-SIZING = ROOT / "designs" / "scia" / "sizing.json"
 UV2 = 1e-12
 
 
 # ---------------------------------------------------------------------------------------------
 # Margin solve of the noise budget
 
-TERMS = {"noise_ktc_c1_v2": 50 ** 2 * UV2, "noise_phase1_v2": 100 ** 2 * UV2,
-         "noise_phase2_v2": 30 ** 2 * UV2, "noise_flicker_v2": 10 ** 2 * UV2}
+TERMS = {"noise_phase1_v2": 100 ** 2 * UV2, "noise_sw_fb_v2": 40 ** 2 * UV2,
+         "noise_sw_in_v2": 30 ** 2 * UV2, "noise_phase2_v2": 30 ** 2 * UV2,
+         "noise_flicker_v2": 10 ** 2 * UV2}
+LOAD_F = 4e-12
+
+
+def phase1_as_one_over_load(terms):
+    """Phase-1 terms whose ota share goes as 1/C of the output load, the switches' fixed."""
+    def at(load_f):
+        return {"noise_phase1_v2": terms["noise_phase1_v2"] * LOAD_F / load_f,
+                "noise_sw_fb_v2": terms["noise_sw_fb_v2"], "noise_sw_in_v2": terms["noise_sw_in_v2"]}
+    return at
 
 
 def test_margin_solve_against_hand_calculation():
-    # target (0.9 * 150)^2 = 18225 uV^2; room 18225 - 2500 - 900 - 100 = 14725 uV^2, so the
-    # phase-1 term may grow by 1.4725 and the noise factor by 15625 / 10900 = 1.43349
-    out = noise.for_margin(TERMS, 150.0, 0.10, 4e-12, 3.0)
+    # target (0.9 * 150)^2 = 18225 uV^2. Room for the ota's phase-1 share: 18225 - 1600 - 900 -
+    # 900 - 100 = 14725 uV^2, which is 100^2 grown by 1.4725, so a load of 4 pF / 1.4725. Its
+    # two terms may grow together from 10900 to 18225 - 2600 = 15625 uV^2
+    out = noise.for_margin(TERMS, 150.0, 0.10, 3.0, LOAD_F, phase1_as_one_over_load(TERMS))
     assert out["phase1_share_uv"] == pytest.approx(math.sqrt(14725), rel=1e-9)
-    assert out["phase1_load_for_margin_f"] == pytest.approx(4e-12 / 1.4725, rel=1e-9)
+    assert out["phase1_out_load_for_margin_f"] == pytest.approx(LOAD_F, rel=1e-9)
     assert out["gamma_nf_for_margin"] == pytest.approx(3.0 * 15625 / 10900, rel=1e-9)
+    # 160 uV of the ota in phase 1 leave 25600 uV^2 against a room of 14725: 4 pF * 25600/14725
+    terms = dict(TERMS, noise_phase1_v2=160 ** 2 * UV2)
+    out = noise.for_margin(terms, 150.0, 0.10, 3.0, LOAD_F, phase1_as_one_over_load(terms))
+    assert out["phase1_out_load_for_margin_f"] == pytest.approx(LOAD_F * 25600 / 14725, rel=1e-6)
 
 
 def test_margin_solve_with_no_room_left():
-    # kT/C, phase 2 and 1/f alone past the target: no phase-1 load is large enough
-    terms = dict(TERMS, noise_ktc_c1_v2=18225 * UV2)
-    out = noise.for_margin(terms, 150.0, 0.10, 4e-12, 3.0)
-    assert out["phase1_load_for_margin_f"] == math.inf and out["phase1_share_uv"] == 0.0
-    # just inside: 1 uV^2 of room is left
-    terms = dict(TERMS, noise_ktc_c1_v2=(18225 - 1000 - 1) * UV2)
-    assert noise.for_margin(terms, 150.0, 0.10, 4e-12, 3.0)["phase1_share_uv"] == \
-        pytest.approx(1.0, rel=1e-6)
+    # the switches, phase 2 and 1/f alone past the target: no phase-1 load is large enough
+    terms = dict(TERMS, noise_sw_in_v2=(18225 - 1600 - 900 - 100) * UV2)
+    out = noise.for_margin(terms, 150.0, 0.10, 3.0, LOAD_F, phase1_as_one_over_load(terms))
+    assert out["phase1_out_load_for_margin_f"] == math.inf and out["phase1_share_uv"] == 0.0
+    # just inside: 1 uV^2 of room is left, which a load of 1e4 times today's reaches
+    terms = dict(TERMS, noise_sw_in_v2=(18225 - 1600 - 900 - 100 - 1) * UV2)
+    out = noise.for_margin(terms, 150.0, 0.10, 3.0, LOAD_F, phase1_as_one_over_load(terms))
+    assert out["phase1_share_uv"] == pytest.approx(1.0, rel=1e-6)
+    # 1 uV^2 needs 1e4 times the load, past the search's 1e3
+    assert out["phase1_out_load_for_margin_f"] == math.inf
 
 
 # ---------------------------------------------------------------------------------------------
@@ -62,18 +76,27 @@ def test_cmfb_takes_the_smallest_positive_capacitance():
 
 
 # ---------------------------------------------------------------------------------------------
-# The budget's temperature
+# Phase-1 noise: kT/C and refusals
 
-def test_budget_ktc_follows_the_corner_temperature():
-    # kT/C of C1 on each side, differential: sqrt(2 k T / C1). At tt C1 is 2 pF at 300.15 K,
-    # 64.4 uV. At ss_hot the MIM sits at its high corner. The kit's unit is ca (w + dw)^2, with
-    # ca = 2.00 fF/um2 and dw = 0.15 um typical and 2.23 fF/um2 and 0.245 um high, so a 6.92 um
-    # unit is 99.97 fF typical and 114.48 fF high. C1 = 2.290 pF at 398.15 K gives 69.3 uV,
-    # where the typical 2 pF would give 74.1 uV.
-    results = budget(DESIGN, SIZING, ["tt", "ss_hot"])
-    for corner, temp_k, c1_f in (("tt", 300.15, 2e-12), ("ss_hot", 398.15, 2e-12 * 114.48 / 99.97)):
-        expected_uv = math.sqrt(2 * BOLTZMANN * temp_k / c1_f) * 1e6
-        assert results[corner]["noise_ktc_c1_uv"] == pytest.approx(expected_uv, rel=2e-4)
+@pytest.mark.parametrize("temp_k", [300.15, 398.15])
+def test_phase1_switch_noise_is_ktc_behind_a_held_summing_node(temp_k):
+    # With a very fast ota and S_fb almost a short the summing node and the output stay put,
+    # so the input switch leaves kT/(C1 + Cb) on each bottom plate: with C1 = 2 pF and Cb = 0.1
+    # pF, sqrt(2 k T / 2.1 pF) differential, 62.83 uV at 300.15 K and 72.36 uV at 398.15 K
+    terms = noise.phase1_v2(temp_k, 1e-17, 1e3, 1.3e-12, 0.2e-12, 0.27e-12, 2e-12, 0.1e-12,
+                            1e-3, 2e3)
+    expected_uv = math.sqrt(2 * BOLTZMANN * temp_k / 2.1e-12) * 1e6
+    assert math.sqrt(terms["noise_sw_in_v2"]) * 1e6 == pytest.approx(expected_uv, rel=1e-3)
+
+
+@pytest.mark.parametrize("name, value", [("temp_k", 0.0), ("r_fb_ohm", -1.0),
+                                         ("c1_f", float("nan")), ("r_in_ohm", "2e3")])
+def test_phase1_noise_refuses_a_value_that_is_not_positive(name, value):
+    args = dict(temp_k=300.15, density_v2_hz=1e-17, gm_s=6e-4, c_out_f=1.3e-12, c3_f=0.2e-12,
+                cp_f=0.27e-12, c1_f=2e-12, c_bottom_f=0.1e-12, r_fb_ohm=1.9e3, r_in_ohm=0.9e3)
+    args[name] = value
+    with pytest.raises(noise.NoiseError, match=name):
+        noise.phase1_v2(**args)
 
 
 # ---------------------------------------------------------------------------------------------

@@ -1,9 +1,10 @@
-"""celvo budget against the network of scia: gain error, nonlinearity and node capacitances.
+"""celvo budget against the network of scia: gain error, nonlinearity, node capacitances, noise.
 
 The network benches run by `signoff sim signoff/network.toml` on the extracted ota, scia_caps,
 cmfb_caps and switches at the three corners of the specification. The budget's gain error must
 come within 15 % of network_gain (2 MS/s) and its static part within 15 % of network_gain_slow;
-the Appendix B estimate within 20 % of network_gain's nonlinearity.
+the Appendix B estimate within 20 % of network_gain's nonlinearity; the noise per sample, and
+each phase's part of it, within 10 % of the phase-held network_noise.
 """
 import math
 import shutil
@@ -26,12 +27,15 @@ NONLINEARITY_BAND = 0.20
 NODE_BAND = 0.05
 DRAWN_ERROR_BAND_PCT = 0.02
 COUPLING_BAND = 0.20
+NOISE_BAND = 0.10
 # bench: (corners, the figures each run must print)
 BENCHES = {
     "network_gain": (CORNERS, ["gain_error_pct", "nonlinearity_pct_fs",
                                "nonlinearity_fit_pct_fs"]),
     "network_gain_slow": (CORNERS, ["gain_error_pct", "nonlinearity_pct_fs"]),
     "network_nodes": (CORNERS, ["c_out_ff", "c_sum_ff", "c_bottom_ff"]),
+    "network_noise": (CORNERS, ["noise_uv", "noise_phase1_uv", "noise_phase2_uv",
+                                "noise_flicker_uv", "c1_ff"]),
     "ota_ac": (CORNERS, ["gain_db", "gain_edge_db", "vod_edge_v"]),
     "caps_scia": (["tt"], ["ratio_error_p_pct", "ratio_error_n_pct"]),
     "switch_ron": (["tt"], ["cab_fb_ff"]),
@@ -143,6 +147,29 @@ def test_node_capacitances_against_network_nodes(measured, predicted, corner):
         error = relative(value_f * 1e15, deck[name])
         print(f"{corner} {name}: budget {value_f * 1e15:.1f}, deck {deck[name]:.1f} ({error:+.1%})")
         assert abs(error) <= NODE_BAND, name
+
+
+def quadrature(*values):
+    return math.sqrt(sum(v ** 2 for v in values))
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_noise_against_the_phase_held_network(measured, predicted, corner):
+    deck = measured["network_noise"][corner]
+    own = predicted[corner]
+    pairs = {
+        "noise_uv": own["noise_uv"],
+        "noise_phase1_uv": quadrature(own["noise_phase1_uv"], own["noise_sw_fb_uv"],
+                                      own["noise_sw_in_uv"]),
+        "noise_phase2_uv": quadrature(own["noise_phase2_uv"], own["noise_s3_uv"]),
+        "noise_flicker_uv": own["noise_flicker_uv"],
+    }
+    for name, value_uv in pairs.items():
+        error = relative(value_uv, deck[name])
+        print(f"{corner} {name}: budget {value_uv:.2f}, network_noise {deck[name]:.2f} uV "
+              f"({error:+.1%})")
+    for name, value_uv in pairs.items():
+        assert abs(relative(value_uv, deck[name])) <= NOISE_BAND, name
 
 
 def test_drawn_figures_of_the_design_match_the_cells(measured):

@@ -7,6 +7,9 @@ from scipy import integrate
 
 # relative accuracy of every band integral
 INTEGRAL_RTOL = 1e-9
+# Low end of the band of a 1/f integral: H goes as (w Ts)^2 below fs, so the low end hardly
+# matters, and the appendix takes the source band-limited to the sampling frequency
+FLICKER_LOW_HZ = 0.01
 
 
 class DcsError(ValueError):

@@ -148,6 +148,78 @@ reads that part about 25 % lower (design review R6-1), which the next issue take
 runs. The 1/f term is the ota's 1/f density weighted by the power transfer of double correlated
 sampling (`doc/dcs.md`).
 
+### The closed form of phase 1
+
+<!-- begin: written by python3 -m celvo.equations.derive_sampled_noise -->
+
+```
+# variance of Q/C_1 per V^2/Hz of the ota's input noise e
+F_ota = (g_m*(C_1**3*C_3*R_fb*R_in*g_m + C_1**3*C_3*R_fb + C_1**3*C_L*R_fb + C_1**3*C_L*R_in +
+    C_1**3*C_b*R_in + C_1**3*C_p*R_in + C_1**2*C_3*C_L*R_fb + C_1**2*C_3*C_b*R_fb*R_in*g_m +
+    2*C_1**2*C_3*C_p*R_fb*R_in*g_m + 3*C_1**2*C_3*C_p*R_fb + C_1**2*C_L*C_b*R_in +
+    3*C_1**2*C_L*C_p*R_fb + 2*C_1**2*C_L*C_p*R_in + C_1**2*C_b**2*R_in**2*g_m +
+    2*C_1**2*C_b*C_p*R_in**2*g_m + 3*C_1**2*C_b*C_p*R_in + C_1**2*C_p**2*R_in**2*g_m +
+    2*C_1**2*C_p**2*R_in + 2*C_1*C_3*C_L*C_p*R_fb + 2*C_1*C_3*C_b*C_p*R_fb*R_in*g_m +
+    C_1*C_3*C_p**2*R_fb*R_in*g_m + 3*C_1*C_3*C_p**2*R_fb + 2*C_1*C_L*C_b*C_p*R_in +
+    3*C_1*C_L*C_p**2*R_fb + C_1*C_L*C_p**2*R_in + 2*C_1*C_b**2*C_p*R_in**2*g_m +
+    2*C_1*C_b*C_p**2*R_in**2*g_m + 3*C_1*C_b*C_p**2*R_in + C_1*C_p**3*R_in +
+    C_3*C_L*C_p**2*R_fb + C_3*C_b*C_p**2*R_fb*R_in*g_m + C_3*C_p**3*R_fb + C_L*C_b*C_p**2*R_in
+    + C_L*C_p**3*R_fb + C_b**2*C_p**2*R_in**2*g_m + C_b*C_p**3*R_in)) / (4*C_1**2*D)
+
+# variance of Q/C_1 per A^2/Hz of S_fb's noise current i_fb
+F_sw_fb = (R_fb*(C_1**2*C_3**2*R_fb*R_in**2*g_m**2 + 2*C_1**2*C_3**2*R_fb*R_in*g_m +
+    C_1**2*C_3**2*R_fb + 2*C_1**2*C_3*C_L*R_fb*R_in*g_m + 2*C_1**2*C_3*C_L*R_fb +
+    C_1**2*C_3*C_L*R_in**2*g_m + C_1**2*C_3*C_L*R_in + C_1**2*C_3*C_b*R_in**2*g_m +
+    C_1**2*C_3*C_b*R_in + C_1**2*C_3*C_p*R_in**2*g_m + C_1**2*C_3*C_p*R_in + C_1**2*C_L**2*R_fb
+    + C_1**2*C_L*C_b*R_in**2*g_m + C_1**2*C_L*C_b*R_in + C_1**2*C_L*C_p*R_in**2*g_m +
+    C_1**2*C_L*C_p*R_in + C_1*C_3**3*R_fb**2*R_in*g_m**2 + C_1*C_3**3*R_fb**2*g_m +
+    C_1*C_3**2*C_L*R_fb**2*g_m + 2*C_1*C_3**2*C_L*R_fb*R_in*g_m + 2*C_1*C_3**2*C_L*R_fb +
+    2*C_1*C_3**2*C_b*R_fb*R_in**2*g_m**2 + 2*C_1*C_3**2*C_b*R_fb*R_in*g_m +
+    2*C_1*C_3**2*C_p*R_fb*R_in*g_m + 2*C_1*C_3**2*C_p*R_fb + 2*C_1*C_3*C_L**2*R_fb +
+    C_1*C_3*C_L**2*R_in + C_1*C_3*C_L*C_b*R_fb*R_in*g_m + 2*C_1*C_3*C_L*C_b*R_in**2*g_m +
+    2*C_1*C_3*C_L*C_b*R_in + C_1*C_3*C_L*C_p*R_fb*R_in*g_m + 4*C_1*C_3*C_L*C_p*R_fb +
+    2*C_1*C_3*C_L*C_p*R_in + C_1*C_3*C_b**2*R_in**2*g_m + 2*C_1*C_3*C_b*C_p*R_in**2*g_m +
+    2*C_1*C_3*C_b*C_p*R_in + C_1*C_3*C_p**2*R_in + C_1*C_L**2*C_b*R_in + 2*C_1*C_L**2*C_p*R_fb
+    + C_1*C_L**2*C_p*R_in + C_1*C_L*C_b**2*R_in**2*g_m + 2*C_1*C_L*C_b*C_p*R_in**2*g_m +
+    2*C_1*C_L*C_b*C_p*R_in + C_1*C_L*C_p**2*R_in + C_3**3*C_L*R_fb**2*g_m +
+    C_3**3*C_b*R_fb**2*R_in*g_m**2 + C_3**3*C_p*R_fb**2*g_m + C_3**2*C_L**2*R_fb +
+    2*C_3**2*C_L*C_b*R_fb*R_in*g_m + C_3**2*C_L*C_p*R_fb**2*g_m + 2*C_3**2*C_L*C_p*R_fb +
+    C_3**2*C_b**2*R_fb*R_in**2*g_m**2 + 2*C_3**2*C_b*C_p*R_fb*R_in*g_m + C_3**2*C_p**2*R_fb +
+    C_3*C_L**2*C_b*R_in + 2*C_3*C_L**2*C_p*R_fb + C_3*C_L*C_b**2*R_in**2*g_m +
+    C_3*C_L*C_b*C_p*R_fb*R_in*g_m + 2*C_3*C_L*C_b*C_p*R_in + 2*C_3*C_L*C_p**2*R_fb +
+    C_3*C_b**2*C_p*R_in**2*g_m + C_3*C_b*C_p**2*R_in + C_L**2*C_b*C_p*R_in + C_L**2*C_p**2*R_fb
+    + C_L*C_b**2*C_p*R_in**2*g_m + C_L*C_b*C_p**2*R_in)) / (4*C_1**2*D)
+
+# variance of Q/C_1 per A^2/Hz of the input switch's noise current i_in
+F_sw_in = (C_1**2*R_in**2*(C_1*C_3*R_fb*R_in*g_m**2 + C_1*C_3*R_fb*g_m + C_1*C_L*R_fb*g_m +
+    C_1*C_L*R_in*g_m + C_1*C_b*R_in*g_m + C_1*C_p*R_in*g_m + C_3*C_L*R_fb*g_m +
+    C_3*C_b*R_fb*R_in*g_m**2 + C_3*C_p*R_fb*g_m + C_L**2 + C_L*C_b*R_in*g_m + C_L*C_p*R_fb*g_m
+    + C_b*C_p*R_in*g_m)) / (4*C_1**2*D)
+
+# the common denominator
+D = C_1**2*C_3*R_fb + C_1**2*C_L*R_fb + C_1**2*C_L*R_in + C_1**2*C_b*R_in + C_1**2*C_p*R_in +
+    2*C_1*C_3*C_L*R_fb + 2*C_1*C_3*C_p*R_fb + C_1*C_L**2*R_fb + C_1*C_L**2*R_in +
+    2*C_1*C_L*C_b*R_in + 2*C_1*C_L*C_p*R_fb + 2*C_1*C_L*C_p*R_in + 2*C_1*C_b*C_p*R_in +
+    C_1*C_p**2*R_in + C_3*C_L**2*R_fb + 2*C_3*C_L*C_p*R_fb + C_3*C_p**2*R_fb + C_L**2*C_b*R_in
+    + C_L**2*C_p*R_fb + 2*C_L*C_b*C_p*R_in + C_L*C_p**2*R_fb + C_b*C_p**2*R_in +
+    g_m**2*(C_1**2*C_3*R_fb*R_in**2 + C_1*C_3**2*R_fb**2*R_in + 2*C_1*C_3*C_b*R_fb*R_in**2 +
+    C_3**2*C_b*R_fb**2*R_in + C_3*C_b**2*R_fb*R_in**2) + g_m*(2*C_1**2*C_3*R_fb*R_in +
+    C_1**2*C_L*R_fb*R_in + C_1**2*C_L*R_in**2 + C_1**2*C_b*R_in**2 + C_1**2*C_p*R_in**2 +
+    C_1*C_3**2*R_fb**2 + C_1*C_3*C_L*R_fb**2 + 2*C_1*C_3*C_L*R_fb*R_in +
+    2*C_1*C_3*C_b*R_fb*R_in + 2*C_1*C_3*C_p*R_fb*R_in + 2*C_1*C_L*C_b*R_in**2 +
+    C_1*C_b**2*R_in**2 + 2*C_1*C_b*C_p*R_in**2 + C_3**2*C_L*R_fb**2 + C_3**2*C_p*R_fb**2 +
+    2*C_3*C_L*C_b*R_fb*R_in + C_3*C_L*C_p*R_fb**2 + 2*C_3*C_b*C_p*R_fb*R_in +
+    C_L*C_b**2*R_in**2 + C_b**2*C_p*R_in**2)
+
+# limits that sympy takes of the forms
+# the ota with ideal switches (R_in, then R_fb to 0)
+g_m*(C_1 + C_p)**2/(4*C_1**2*(C_1 + C_L + C_p))
+# 4kT/R_in of the input switch, g_m to infinity, then R_fb to 0
+T*k_B/(C_1 + C_b)
+```
+
+<!-- end: written by python3 -m celvo.equations.derive_sampled_noise -->
+
 ## Amplifier and settling
 
 | figure | tt | ss_hot | ff_cold |
