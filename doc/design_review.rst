@@ -5,8 +5,8 @@ Every finding of the reviews of celvo has a row here. DR1 to DR9 come from the r
 before the first cell, R2-1 and R2-2 from the second reading of the plan, R3-1 to R3-5 from the
 review of the ``ota`` landing, R4-1 to R4-5 from the reading of the plan as changed after it, R5-1
 to R5-4 from the review of the tool, R6-1 to R6-5 from the reading of the plan that followed,
-and R7-1 and R7-2 from the first transient of the block's network. R6-1 and R6-4 get their rows
-with the part they concern (the sizing). R8-2, the chord through the two levels nearest zero,
+and R7-1 and R7-2 from the first transient of the block's network. R6-4 gets its row with the
+part it concerns (the sizing). R8-2, the chord through the two levels nearest zero,
 is answered inside R7-2. A finding is *serious* when it would let a binding row fail or pass wrongly, or break
 the CI budget, and *ordinary* otherwise.
 
@@ -274,6 +274,30 @@ holds their whole table.
        signoff/scia.toml`` at commit 450633a: σ = 0.0543 % (P) and 0.0444 % (N), mean ± 3σ
        from −0.254 to +0.072 % and from −0.228 to +0.038 %. Open for the block under
        ``celvo:stretch:gain_error_mismatch``.
+   * - R6-1
+     - The noise budget took the switches as ideal. A reduced phase-1 network with the
+       switches' resistance read 106 to 118 µV for kT/C and the follower where the budget gave
+       143 µV at ``ss_hot``, and a phase-held ``.noise`` run of the network (commit 384fdbd)
+       read 107.1 / 117.5 / 100.2 µV without 1/f against the budget's 131.8 / 155.6 / 113.9
+       µV. So the sizing would have bought noise margin that the block had, at the cost of the
+       gain rows.
+     - serious
+     - Phase 1 of the budget is a network of three states with the ota, S_fb and the input
+       switch as white sources, the switches' Ron from ``celvo switch``, and the charge that
+       S_fb leaves on the summing node referred by C1. Its closed forms come from sympy, by the
+       Lyapunov equation solved as a linear system, and the budget evaluates them
+       (``celvo/equations/sampled_noise.py``). S3's noise in phase 2 counts too. A committed
+       phase-held deck, ``network_noise``, measures the same on the extracted cells, its 1/f
+       taken out and added once through double correlated sampling.
+     - ``tests/test_network_gain.py`` at commit 91909dc: the budget's noise against
+       ``network_noise`` −2.6 / −0.1 / −3.6 % at ``tt`` / ``ss_hot`` / ``ff_cold`` (112.7 /
+       118.9 / 107.0 against 115.7 / 119.0 / 110.9 µV), phase 1, phase 2 and 1/f each within
+       4.0 %, bar 10 %. ``tests/test_sampled_noise.py``: the closed forms against scipy's
+       ``quad`` within 1e-6, kT/(C1 + Cb) and the ideal follower in their limits.
+       ``tests/test_measure_noise.py``: the deck's measurement on a resistor and capacitor
+       stand-in reads kT/C within 0.06 %. The noise margin at ``ss_hot`` is 20.8 %, not 3.7 %.
+       The ``noise`` row stays open under ``scia:spec:noise`` until the noise bench of scia
+       runs.
    * - R6-2
      - No NMOS switch conducts at mid-rail at ``ss_hot``, and a TG's step is a near-cancellation.
        A 2.5/0.15 µm NMOS at 0.9 V reads 4.0 / 54 / 0.75 kΩ and a PMOS 30 / 10 / 139 kΩ (tt /

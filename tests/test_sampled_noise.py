@@ -1,7 +1,7 @@
 """The closed forms of phase 1's noise that sympy derives, against quad, kT/C and the follower.
 
 celvo/equations/sampled_noise.py is written by celvo/equations/derive_sampled_noise.py, which
-takes about two minutes, so these tests read what it wrote: that it is the generator's own
+takes about 90 s, so these tests read what it wrote: that it is the generator's own
 output (its digest), that its functions and its printed forms agree, that the budget's page
 prints those forms, and that the forms give what scipy's quad gives for the integral of the
 network's |H|^2 and what a hand calculation gives in the limits of a first-order network.

@@ -4,7 +4,7 @@
 
 writes `celvo/equations/sampled_noise.py` (the closed forms as Python, which celvo budget
 evaluates) and the block between the markers of the section "The closed form of phase 1" of
-doc/scia-budget.md. It takes about two minutes of one core.
+doc/scia-budget.md. It takes about 90 s of one core.
 
 One side of the network in phase 1, three states and three white sources:
 
@@ -26,6 +26,7 @@ sympy's `integrate` returned 0 for such noise integrals; solving the Lyapunov eq
 linear system in the six entries of P does not.
 """
 import hashlib
+import os
 import sys
 import textwrap
 from pathlib import Path
@@ -181,4 +182,10 @@ def main():
 
 
 if __name__ == "__main__":
+    # sympy's solve visits its terms in the order of Python's string hashes: one run took over
+    # six minutes where three fixed seeds took 86 to 91 s, so the seed is fixed for a repeatable
+    # run
+    if os.environ.get("PYTHONHASHSEED") != "0":
+        os.execve(sys.executable, [sys.executable, "-m", "celvo.equations.derive_sampled_noise"],
+                  dict(os.environ, PYTHONHASHSEED="0"))
     sys.exit(main())

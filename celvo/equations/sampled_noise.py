@@ -7,7 +7,7 @@ current), in SI units. The network and its symbols are in the generator's docstr
 Each form is NUMERATORS[name] / (4 C_1^2 DENOMINATOR), as the budget's page prints it.
 """
 
-GENERATOR_SHA256 = "d8d4da0b43c00be117bd6cc17a588b694fff7f6387d97b8182498d9335d986cc"
+GENERATOR_SHA256 = "d974a7f142c53e0dcd0660dc75828719efaaf93c7304173086a649404ca90f01"
 
 DENOMINATOR = "C_1**2*C_3*R_fb + C_1**2*C_L*R_fb + C_1**2*C_L*R_in + C_1**2*C_b*R_in + C_1**2*C_p*R_in + 2*C_1*C_3*C_L*R_fb + 2*C_1*C_3*C_p*R_fb + C_1*C_L**2*R_fb + C_1*C_L**2*R_in + 2*C_1*C_L*C_b*R_in + 2*C_1*C_L*C_p*R_fb + 2*C_1*C_L*C_p*R_in + 2*C_1*C_b*C_p*R_in + C_1*C_p**2*R_in + C_3*C_L**2*R_fb + 2*C_3*C_L*C_p*R_fb + C_3*C_p**2*R_fb + C_L**2*C_b*R_in + C_L**2*C_p*R_fb + 2*C_L*C_b*C_p*R_in + C_L*C_p**2*R_fb + C_b*C_p**2*R_in + g_m**2*(C_1**2*C_3*R_fb*R_in**2 + C_1*C_3**2*R_fb**2*R_in + 2*C_1*C_3*C_b*R_fb*R_in**2 + C_3**2*C_b*R_fb**2*R_in + C_3*C_b**2*R_fb*R_in**2) + g_m*(2*C_1**2*C_3*R_fb*R_in + C_1**2*C_L*R_fb*R_in + C_1**2*C_L*R_in**2 + C_1**2*C_b*R_in**2 + C_1**2*C_p*R_in**2 + C_1*C_3**2*R_fb**2 + C_1*C_3*C_L*R_fb**2 + 2*C_1*C_3*C_L*R_fb*R_in + 2*C_1*C_3*C_b*R_fb*R_in + 2*C_1*C_3*C_p*R_fb*R_in + 2*C_1*C_L*C_b*R_in**2 + C_1*C_b**2*R_in**2 + 2*C_1*C_b*C_p*R_in**2 + C_3**2*C_L*R_fb**2 + C_3**2*C_p*R_fb**2 + 2*C_3*C_L*C_b*R_fb*R_in + C_3*C_L*C_p*R_fb**2 + 2*C_3*C_b*C_p*R_fb*R_in + C_L*C_b**2*R_in**2 + C_b**2*C_p*R_in**2)"
 

@@ -13,10 +13,14 @@ gm/ID tables that celvo sizes from sweep each device as Magic extracts it, are b
 and read by `python3 -m celvo lookup` at any length and finger width within their grid
 (`doc/gmid.md`), and `python3 -m celvo switch` gives a switch's on-resistance, kT/C and
 turn-off step from them (`doc/switches.md`). `python3 -m celvo budget designs/scia/design.toml`
-predicts the block's figures at each corner (`doc/scia-budget.md`). The budget is held to
-transients of the block's own network before its schematic exists: the drawn ota, arrays and
+predicts the block's figures at each corner (`doc/scia-budget.md`). The budget is held to runs
+of the block's own network before its schematic exists: the drawn ota, arrays and
 switches in the benches' wiring (`signoff/network.toml`, never part of `signoff run`), whose
-staircase `python3 -m celvo measure gain` reads into a gain error and a nonlinearity.
+staircase `python3 -m celvo measure gain` reads into a gain error and a nonlinearity, and whose
+phase-held `.noise` runs `python3 -m celvo measure noise` reads into the noise per sample. The
+budget's phase-1 noise is a closed form that sympy derives
+(`python3 -m celvo.equations.derive_sampled_noise`, about 90 s, which writes
+`celvo/equations/sampled_noise.py`).
 `python3 -m celvo analyse nonlinearity` runs the gain-nonlinearity program of the reference
 design (`doc/nonlinearity.md`), and `python3 -m celvo analyse dcs` the power transfer of double
 correlated sampling (`doc/dcs.md`). celvo's own compiler draws the capacitor arrays

@@ -130,6 +130,11 @@ read −0.6430 % against −0.6402 %, so a deck is only comparable when run as `
 The whole test took 56 s of wall time on 6 cores (`taskset -c 0-5`) at commit 4e68ca2. The CI
 stage times below carry it in the pytest stage.
 
+`network_noise` (two AC points, four `.noise` runs of 160 points) took 0.74 s of one core at
+`ss_hot`, timed the same way at commit 91909dc. The closed form of phase 1 is derived outside CI
+(`python3 -m celvo.equations.derive_sampled_noise`, 87 s of one core with its fixed hash seed; one run with a random seed took over six minutes); CI only checks that
+the written module is the generator's output and holds it to `quad`, which takes about 2 s.
+
 ## The whole CI run with the network decks
 
 `.ci/run` on a clean clone of commit 8395c50, pinned to two cores with `taskset -c 0,1`, an empty

@@ -10,10 +10,12 @@ Every budget figure below is from
 
     python3 -m celvo budget designs/scia/design.toml
 
-at commit dcc8955, with the tables built by `make` on that tree. The figures of the network decks
-are from `python3 -m pytest -s tests/test_network_gain.py` at commit 4e68ca2, which runs them
-through `signoff sim signoff/network.toml` on the extracted cells; commit 4e68ca2 changed only
-the decks' `reltol` and the test's list of misses.
+at commit 91909dc, with the tables built by `make` on that tree. Commit 91909dc changed only the
+noise figures, and every other figure is that of commit dcc8955. The figures of the network
+gain decks are from `python3 -m pytest -s tests/test_network_gain.py` at commit 4e68ca2, which
+runs them through `signoff sim signoff/network.toml` on the extracted cells (commit 4e68ca2
+changed only the decks' `reltol` and the test's list of misses), and those of the noise deck
+from the same command at commit 91909dc.
 
 Three things changed the budget at commit dcc8955. The MIM capacitors follow the kit's capacitor
 corner, the amplify phase is a network with S3 and the drawn arrays in it, and S3 is sized for
@@ -110,45 +112,94 @@ network carries and the budget does not. The drawn figures of the design file, C
 
 ## Noise
 
-The noise row is the one at risk. At `ss_hot` the budget now reads 144.4 µV against the
-specification's 150 µV, a margin of 3.7 %, short of the 10 % the plan asks.
+The budget now takes phase 1 as a network with the switches in it (design review R6-1), and
+the noise row moves from the thinnest to a comfortable one. At `ss_hot` it reads 118.9 µV
+against the specification's 150 µV, a margin of 20.8 %, where the budget with ideal switches
+read 144.4 µV (3.7 %).
 
 | term, referred to the input (µV rms) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| kT/C of the two C1 in phase 1 | 64.4 | 69.3 | 61.0 |
-| ota follower noise sampled in phase 1 | 100.4 | 112.7 | 91.6 |
-| ota noise in phase 2 | 47.9 | 55.5 | 42.2 |
+| ota in phase 1, through the network | 86.7 | 85.5 | 84.8 |
+| S_fb in phase 1 | 38.7 | 37.6 | 39.5 |
+| input switch in phase 1 | 34.9 | 45.2 | 28.0 |
+| ota in phase 2 | 47.9 | 55.5 | 42.2 |
 | S3 in phase 2 | 8.4 | 13.5 | 5.5 |
 | ota 1/f after double correlated sampling | 9.8 | 10.2 | 9.6 |
-| total | 129.2 | **144.4** | 118.4 |
-| margin to 150 µV | 13.9 % | **3.7 %** | 21.1 % |
+| total | 112.7 | **118.9** | 107.0 |
+| margin to 150 µV | 24.9 % | **20.8 %** | 28.7 % |
+| the same with ideal switches (commit dcc8955) | 129.2 | 144.4 | 118.4 |
 
-At commit c0d52cd the total at `ss_hot` was 155.8 µV. The larger C1 of the capacitor corner
-lowers kT/C and the referred follower noise, and the phase-1 load now counts 0.10 pF of drawn
-wiring at each output, which lowers the follower noise further, while the summing node's drawn
-part fell from 0.12 to 0.07 pF. S3 adds 13.5 µV at `ss_hot`: its
-4kT/Ron current between the bottom plates, taken through the phase-2 network at each half's
-bottom plate by the Lyapunov equation of the four-state model.
+In phase 1 the ota follows with S_fb between its output and the summing node, and the input
+switch holds C1's bottom plate at the input. When S_fb opens it leaves on each summing node the
+charge Q = C1 (Vs − Vb) + C3 (Vs − Vo) + Cp·Vs, which phase 2 refers to the input as Q/C1. The
+network has three states (output, summing node, bottom plate) and three white sources: the
+ota's input noise, and the thermal noise currents 4kT/Ron of S_fb and of the input switch
+(Ron from `celvo switch` at 0.9 V, 4.6 and 2.2 kΩ at `ss_hot`). The kT/C of the two C1 is
+the switches' share, no longer a term of its own. The switches' resistance narrows the band in
+which the follower's noise reaches the charge, so the ota's share falls from 112.7 to 85.5 µV
+at `ss_hot`, and the switches' two shares, 58.8 µV together, stay under the 69.3 µV that kT/C
+of C1 would be, because the ota holds the summing node only within its own band. Phase 2 and
+S3 are as before (section "Gain error"), and the 1/f term is the ota's 1/f density weighted by
+the power transfer of double correlated sampling (`doc/dcs.md`).
 
-The phase-1 term dominates. The ota's input noise is that of the pair times n_f = 1 +
-(gm3 + gm9)/gm1 = 2.63 at `ss_hot`, and the tables' thermal densities put the product γ·n_f
-at 3.80, because the kit's channel noise is about twice 4kT·gm at these lengths
-(`doc/gmid.md`). The follower stores 2kT·γ·n_f/C_L1 on the summing nodes with a phase-1 load
-C_L1 of 3.93 pF a side at `ss_hot`, and the charge redistribution of phase 2 refers it to the
-input by (C1 + Cp)/C1. To reach 10 % margin at `ss_hot` either change alone is enough:
+To reach 10 % margin at `ss_hot`, the noise factor γ·n_f of the ota may grow from 3.80 to 5.30
+(`gamma_nf_for_margin`), and the phase-1 load needs no change (`phase1_out_load_for_margin_f`
+is today's 1.37 pF). So the sizing no longer needs the phase-1 load of option (a) or the
+larger gm1 of option (b) for noise, and the margin goes to the gain rows.
 
-| change | today | needed for 10 % margin |
-|---|---|---|
-| phase-1 load C_L1 per side | 3.93 pF | 4.87 pF |
-| noise factor γ·n_f | 3.80 | 3.21 |
+### The phase-held network
 
-The budget still takes the switches as ideal in phase 1; a phase-held run of the network
-reads that part about 25 % lower (design review R6-1), which the next issue takes up. The
-`noise` row stays on the open list with the predicted 144.4 µV until the block's noise bench
-runs. The 1/f term is the ota's 1/f density weighted by the power transfer of double correlated
-sampling (`doc/dcs.md`).
+`network_noise`, typed out by `designs/scia/benches/network_gain.py noise`, holds the network of
+`network_gain` (the extracted ota, `scia_caps`, the switches as transistors with their dummies,
+`cmfb_caps` as the sense capacitors, 1 pF loads, the benches' common-mode loop) with the clocks
+in phase 1 and then in phase 2, and runs `.noise` from 1 kHz to 100 GHz in each. In phase 1,
+S_fb's B side reaches the summing node through a 0 V source, and a copy of its current charges
+1 pF, so the differential voltage on that 1 pF is Q over 1 pF. An AC point at 100 kHz reads Q
+per volt of differential input, which is C1 (2.03 pF at `tt`), and the noise of Q over C1 is
+phase 1's. In phase 2 the output noise over the gain of 10 is phase 2's. Each `.noise` writes
+its integrated noise device by device to a file, and `celvo measure noise` takes every device's
+1/f share out of both phases, fits the 1/f density of phase 1 over 10 kHz to 1 MHz (two
+decades) and adds it once through the transfer of double correlated sampling at 2 MS/s. Nodes
+without a DC path in a held phase get 1 GΩ without noise: each output to its summing node, each
+bottom plate to Vcm and each 1 pF.
+
+`tests/cases/noise/ktc_standin.sp` runs the same measurement on resistors and capacitors and
+reads sqrt(2kT/C1) = 64.37 µV and sqrt(2kT/C2)/10 = 12.87 µV, the hand figures, within 0.06 %
+(`tests/test_measure_noise.py`). Starting at 100 Hz, ending at 1 THz and with 40 points a
+decade, the `ss_hot` deck moved from 118.995 to 119.081 µV.
+
+| µV rms at the input | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| `network_noise`, phase 1 | 104.26 | 103.87 | 101.71 |
+| budget, phase 1 (ota, S_fb, input switch) | 101.17 (−3.0 %) | 103.75 (−0.1 %) | 97.67 (−4.0 %) |
+| `network_noise`, phase 2 | 49.10 | 57.13 | 43.20 |
+| budget, phase 2 (ota, S3) | 48.63 (−1.0 %) | 57.10 (−0.0 %) | 42.57 (−1.5 %) |
+| `network_noise`, 1/f | 9.86 | 10.40 | 9.65 |
+| budget, 1/f | 9.75 (−1.1 %) | 10.21 (−1.9 %) | 9.56 (−1.0 %) |
+| `network_noise`, total | 115.66 | 119.00 | 110.92 |
+| budget, total | 112.67 (−2.6 %) | 118.87 (−0.1 %) | 106.98 (−3.6 %) |
+
+`tests/test_network_gain.py` holds the total and each part within 10 % at the three corners
+(run: `python3 -m pytest -s tests/test_network_gain.py` at commit 91909dc). The deck's 1/f
+comes from the extracted devices and the budget's from the tables, and they agree within 2 %.
+The review's run of commit 384fdbd read 107.1 / 117.5 / 100.2 µV without 1/f on the ota,
+switch sizes and Cp of that commit; today's deck reads 115.2 / 118.5 / 110.5 µV without it.
 
 ### The closed form of phase 1
+
+`python3 -m celvo.equations.derive_sampled_noise` derives the three shares of phase 1 with sympy
+and writes them as `celvo/equations/sampled_noise.py`, which the budget evaluates, and as the
+block below. One side of the network is M·dx/dt = −G·x + B·w with x = (Vo, Vs, Vb) and w the
+three sources. For one source of column b, P solves M·P·Gᵀ + G·P·Mᵀ = b·bᵀ, the Lyapunov
+equation A·P + P·Aᵀ + B·Bᵀ = 0 with A = −M⁻¹G multiplied through by M, as a linear system in the
+six entries of P; then F = c·P·cᵀ/2 with Q/C1 = c·x is the variance per unit of one-sided
+density. At the review of the changed plan sympy's `integrate` returned 0 on such an integral,
+and the linear system does not. The derivation takes about 90 s of one core with Python's hash
+seed fixed; with a random seed one run took over six minutes. `tests/test_sampled_noise.py`
+holds each form to scipy's `quad` of the network's |H|² within 1e-6 at three sets of values, the
+input switch's share to kT/(C1 + Cb) behind a held summing node, and the ota's share with ideal
+switches to the follower's S·g_m/(4·C) referred by ((C1 + Cp)/C1)², and checks that the page and
+the module are the generator's output.
 
 <!-- begin: written by python3 -m celvo.equations.derive_sampled_noise -->
 
