@@ -150,6 +150,10 @@ HOME and `CI=true`, passed in 9 minutes while the machine's other cores were idl
 The network test is in the pytest stage. Against the 60 minutes the run leaves 51 minutes for
 the scia benches to come.
 
+With the noise deck, its measure and the closed-form tests, `.ci/run` on a clean clone of commit
+70d7c16, pinned the same way, passed in 9 minutes: install 2 s, make 3 min 20 s, test 6 min 2 s
+(pytest 812 passed, 71 expected failures, 5 min 22 s).
+
 ## What this means for the scia benches
 
 The 18-device `ota` costs at most about 0.5 ms of one core per time step (at least 20,000 steps
