@@ -5,10 +5,10 @@ Every finding of the reviews of celvo has a row here. DR1 to DR9 come from the r
 before the first cell, R2-1 and R2-2 from the second reading of the plan, R3-1 to R3-5 from the
 review of the ``ota`` landing, R4-1 to R4-5 from the reading of the plan as changed after it, R5-1
 to R5-4 from the review of the tool, R6-1 to R6-5 from the reading of the plan that followed,
-and R7-1 and R7-2 from the first transient of the block's network. R6-4 gets its row with the
-part it concerns (the sizing). R8-2, the chord through the two levels nearest zero,
-is answered inside R7-2. A finding is *serious* when it would let a binding row fail or pass wrongly, or break
-the CI budget, and *ordinary* otherwise.
+R7-1 and R7-2 from the first transient of the block's network, and R8-2 from the review of the
+plan as changed after it. R6-4 gets its row with the part it concerns (the sizing). A finding
+is *serious* when it would let a binding row fail or pass wrongly, or break the CI budget, and
+*ordinary* otherwise.
 
 The last column names what shows the fix and what it showed. A row whose part is not built yet
 says so and names its entry in ``signoff/pending``. Runs named "crossings" are
@@ -354,7 +354,7 @@ holds their whole table.
        gain error against ``network_gain`` −0.6 / −4.8 / −1.2 % at ``tt`` / ``ss_hot`` /
        ``ff_cold`` (−0.4518 against −0.4544 %, −0.6096 against −0.6402 %, −0.4463 against
        −0.4515 %) and its static part against ``network_gain_slow`` −0.4 / −4.8 / −1.2 %, bar
-       15 %; node capacitances within 1.4 %, bar 5 %. ``s3_w_for_settling_um`` = 9 at
+       15 %. Node capacitances within 1.4 %, bar 5 %. ``s3_w_for_settling_um`` = 9 at
        ``ss_hot`` and the next narrower width misses. The block's own ``gain`` bench decides
        the row, open under ``scia:spec:gain_error``.
    * - R7-2
@@ -365,7 +365,7 @@ holds their whole table.
      - serious
      - ``nonlinearity_pct_fs`` is the reference design's (gain error at full scale less that at
        small signal), with the small-signal line from a least-squares cubic over the seven
-       levels; ``nonlinearity_fit_pct_fs``, the worst distance from the best-fit line, is
+       levels. ``nonlinearity_fit_pct_fs``, the worst distance from the best-fit line, is
        printed beside it and gates nothing (``celvo measure gain``).
      - ``tests/test_measure.py``: on y = 10x − c·x³ the two read c and 2c/9, and 1 mV of output
        offset changes neither. ``tests/test_network_gain.py`` at commit 4e68ca2: the Appendix
@@ -375,3 +375,15 @@ holds their whole table.
        0.00588 %, and the settling at 2 MS/s adds 0.0009 % FS. The budget's estimate on the
        tables' ota misses at ``tt`` and ``ff_cold`` (−29.2 and −68.3 %), listed. Open under
        ``scia:spec:nonlinearity`` until the ``gain`` bench of scia runs.
+   * - R8-2
+     - A chord through the two levels nearest zero read the reference design's nonlinearity 11 %
+       low. For y = 10x − c·x³ on the seven levels x = k/3 the tangent reads c, the chord
+       0.889c and the best-fit line 0.222c, so a block at 0.055 % of full scale would pass the
+       0.05 % row.
+     - serious
+     - The small-signal line comes from a least-squares cubic over the seven levels
+       (``celvo measure gain``), which reads c exactly for a pure cubic.
+     - ``tests/test_measure.py``: the stand-in reads c and 2c/9 (0.222c), and 1 mV of output
+       offset changes neither. ``network_gain`` at ``ss_hot`` (commit 4e68ca2) reads 0.04117 %
+       of full scale by the cubic fit. Closed for the measurement, and the row waits for the
+       ``gain`` bench of scia under ``scia:spec:nonlinearity``.

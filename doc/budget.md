@@ -122,7 +122,7 @@ cores.
 
 The 1e-6 runs at 0.5 ns and the 0.05 ns run at `tt` were made with up to three other ngspice
 runs on other cores. At `reltol` 1e-5 the small nonlinearity of `tt` moved by 6 % with the
-step, because the levels are read to a few µV; at 1e-6 it moves by 0.2 % and costs no more
+step, because the levels are read to a few µV. At 1e-6 it moves by 0.2 % and costs no more
 time, so the decks keep 0.5 ns at 1e-6 (commit 4e68ca2). The gain error moves by less than
 0.0001 points either way. Run the same way without `signoff`'s `.spiceinit`, the `ss_hot` deck
 read −0.6430 % against −0.6402 %, so a deck is only comparable when run as `signoff` runs it.
@@ -132,7 +132,8 @@ stage times below carry it in the pytest stage.
 
 `network_noise` (two AC points, four `.noise` runs of 160 points) took 0.74 s of one core at
 `ss_hot`, timed the same way at commit 91909dc. The closed form of phase 1 is derived outside CI
-(`python3 -m celvo.equations.derive_sampled_noise`, 87 s of one core with its fixed hash seed; one run with a random seed took over six minutes); CI only checks that
+(`python3 -m celvo.equations.derive_sampled_noise`, 87 s of one core with its fixed hash seed,
+where one run with a random seed took over six minutes). CI only checks that
 the written module is the generator's output and holds it to `quad`, which takes about 2 s.
 
 ## The whole CI run with the network decks
@@ -152,7 +153,9 @@ the scia benches to come.
 
 With the noise deck, its measure and the closed-form tests, `.ci/run` on a clean clone of commit
 70d7c16, pinned the same way, passed in 9 minutes: install 2 s, make 3 min 20 s, test 6 min 2 s
-(pytest 812 passed, 71 expected failures, 5 min 22 s).
+(pytest 812 passed, 71 expected failures, 5 min 22 s). The plan's total (section 6 of the
+architecture, about 48 minutes on 2 cores with everything built) gives pytest with the network
+decks 8 minutes of wall time, and it takes 5 min 22 s.
 
 ## What this means for the scia benches
 

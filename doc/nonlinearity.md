@@ -127,7 +127,7 @@ a + g·x + b·x² + c·x³ through the seven outputs gives the small-signal line
 | name | definition | gates |
 |---|---|---|
 | `nonlinearity_pct_fs` | the largest distance of a level from the small-signal line a + g·x, in % of the full-scale output of 0.5 V | the row |
-| `nonlinearity_fit_pct_fs` | the largest distance of a level from the least-squares line through the seven levels, in % of 0.5 V | nothing; printed beside it |
+| `nonlinearity_fit_pct_fs` | the largest distance of a level from the least-squares line through the seven levels, in % of 0.5 V | nothing, printed beside it |
 | `gain_error_pct` | the slope of that least-squares line against C1/C3 = 10, in % | the `gain_error` row |
 
 For a pure cubic y = 10x − c·x³ over x = −1 to 1 the first reads c and the second 2c/9, 4.5 times
@@ -149,7 +149,7 @@ and L = 0.35 µm, and the budget's bottom-plate capacitance as a fixed part. The
 carries one such junction for S_fb and the budget's Cp (the ota's input and the drawn wiring) as
 its fixed part. The junction's square-root charge comes from the
 tables' drain junction at 0.9 V, with a built-in potential fitted between 0.6 and 1.2 V, because
-the kit's junctions are not graded as a square root; it takes the place of Vbb + Vphi, with
+the kit's junctions are not graded as a square root. It takes the place of Vbb + Vphi, with
 Vk = phi + 0.9 V. CPS is S3's NMOS channel with its body factor from the tables. The capacitors
 match to 0.1 % (E1 = E2) and the junctions exactly (E3 = E4 = 0).
 

@@ -183,7 +183,7 @@ decade, the `ss_hot` deck moved from 118.995 to 119.081 µV.
 (run: `python3 -m pytest -s tests/test_network_gain.py` at commit 91909dc). The deck's 1/f
 comes from the extracted devices and the budget's from the tables, and they agree within 2 %.
 The review's run of commit 384fdbd read 107.1 / 117.5 / 100.2 µV without 1/f on the ota,
-switch sizes and Cp of that commit; today's deck reads 115.2 / 118.5 / 110.5 µV without it.
+switch sizes and Cp of that commit. Today's deck reads 115.2 / 118.5 / 110.5 µV without it.
 
 ### The closed form of phase 1
 
@@ -192,10 +192,10 @@ and writes them as `celvo/equations/sampled_noise.py`, which the budget evaluate
 block below. One side of the network is M·dx/dt = −G·x + B·w with x = (Vo, Vs, Vb) and w the
 three sources. For one source of column b, P solves M·P·Gᵀ + G·P·Mᵀ = b·bᵀ, the Lyapunov
 equation A·P + P·Aᵀ + B·Bᵀ = 0 with A = −M⁻¹G multiplied through by M, as a linear system in the
-six entries of P; then F = c·P·cᵀ/2 with Q/C1 = c·x is the variance per unit of one-sided
+six entries of P. Then F = c·P·cᵀ/2 with Q/C1 = c·x is the variance per unit of one-sided
 density. At the review of the changed plan sympy's `integrate` returned 0 on such an integral,
 and the linear system does not. The derivation takes about 90 s of one core with Python's hash
-seed fixed; with a random seed one run took over six minutes. `tests/test_sampled_noise.py`
+seed fixed, and with a random seed one run took over six minutes. `tests/test_sampled_noise.py`
 holds each form to scipy's `quad` of the network's |H|² within 1e-6 at three sets of values, the
 input switch's share to kT/(C1 + Cb) behind a held summing node, and the ota's share with ideal
 switches to the follower's S·g_m/(4·C) referred by ((C1 + Cp)/C1)², and checks that the page and
@@ -317,7 +317,7 @@ when the gain bench exists.
 Each kind of figure of the ota is held to a committed bench on the ota's schematic by
 `tests/test_budget.py` and `tests/test_ota_noise.py`, the netlist stripped of the symbols' nrd
 and nrs as the tables sweep each device (run: `python3 -m pytest -s` on those two files at
-commit c0d52cd, before the network model; the ota's equations have not changed since).
+commit c0d52cd, before the network model. The ota's equations have not changed since).
 
 | figure | tt | ss_hot | ff_cold | bar |
 |---|---|---|---|---|
