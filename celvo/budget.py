@@ -219,7 +219,6 @@ def corner_budget(design, sizing, corner_name, table_dir=None, ota_sizing=None):
                                      dcs.FLICKER_LOW_HZ, block["rate_hz"])
     terms["noise_flicker_v2"] = residual_v2 * ((c1_f + cp_f) / c1_f) ** 2
     terms["noise_s3_v2"] = noise_s3_v2
-    del terms["noise_v2"]
     noise_v2 = sum(terms.values())
     noise_uv = math.sqrt(noise_v2) * 1e6
     remedy = noise.for_margin(terms, limits["noise_uv"], NOISE_MARGIN, gamma_nf, out_f + own_f,

@@ -64,11 +64,10 @@ def closed_loop_v2(density_v2_hz, gm_s, load_f, beta):
 
 
 def per_sample(phase1, c1_f, c3_f, density_v2_hz, gm_s, phase2_load_f, beta):
-    """Input-referred terms in V^2 and their sum: PHASE1 (from phase1_v2) and phase 2."""
+    """Input-referred terms in V^2: PHASE1 (from phase1_v2) and phase 2."""
     terms = dict(phase1)
     terms["noise_phase2_v2"] = (closed_loop_v2(density_v2_hz, gm_s, phase2_load_f, beta)
                                 / (c1_f / c3_f) ** 2)
-    terms["noise_v2"] = sum(terms.values())
     return terms
 
 
