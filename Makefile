@@ -5,6 +5,7 @@
 #   make crossings  the benches of every cell, extracted, at the crossings of the specification's ranges
 #   make compiler     the compiled cells (capacitor arrays and switches) into build/compiler/
 #   make check-arrays the symmetry check of every compiled array (part of make test)
+#   make size     celvo size: designs/scia/sizing.json and doc/scia-sizing.md from the design file
 # Needs $PDK_ROOT with sky130A, and on PATH: xschem, magic, netgen, ngspice, signoff, python3.
 SHELL := /bin/bash
 .DELETE_ON_ERROR:
@@ -28,7 +29,7 @@ TABLES := build/gmid/built
 COMPILED := $(ARRAYS:%=build/compiler/%.gds) $(SWITCHES:%=build/compiler/%.gds)
 COMPILER_SOURCES := $(wildcard celvo/compiler/*.py celvo/compiler/templates/*.j2)
 
-.PHONY: all tables netlists layouts compiler check-arrays tools test pytest python-deps signoff \
+.PHONY: all tables netlists layouts compiler check-arrays size tools test pytest python-deps signoff \
 	pending explore crossings clean
 
 all: tables netlists layouts compiler
@@ -77,6 +78,12 @@ $(SWITCHES:%=build/compiler/%.gds): build/compiler/%.gds: $(COMPILER_SOURCES) $(
 	@mkdir -p build/compiler
 	$(PYTHON) -m celvo compile switch $(DESIGN) $* --out build/compiler
 
+# The sizing (committed, generated): run after a change of the design file, then `make` rebuilds
+# the tables and the views that follow sizing.json. A missed margin with an out_of_reach reason
+# in the design file is printed and does not stop it; one without a reason does (exit 1).
+size: tables
+	$(PYTHON) -m celvo size $(DESIGN)
+
 # Units, centroids and the dummy ring of every compiled array, read back from its GDS
 check-arrays: compiler
 	@for a in $(ARRAYS); do \
@@ -95,7 +102,7 @@ pending:
 
 # pip's cache is off because HOME may be empty
 python-deps:
-	@$(PYTHON) -c "import numpy, scipy, matplotlib, pytest, jinja2, klayout.db" 2>/dev/null \
+	@$(PYTHON) -c "import numpy, scipy, sympy, matplotlib, pytest, jinja2, klayout.db" 2>/dev/null \
 	  || $(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir $(PYDEPS) \
 	  || { echo "make: pip could not install $(PYDEPS)"; exit 1; }
 

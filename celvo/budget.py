@@ -22,7 +22,7 @@ BOLTZMANN = 1.380649e-23
 S3_SHARE = 0.05
 S3_FINGERS_MAX = 8
 BLOCK_KEYS = ["gain", "c1_f", "rate_hz", "phase2_s", "output_swing_v", "load_f", "vcm_v",
-              "cp_extra_f", "c_out_extra_f", "c_bottom_extra_f"]
+              "vin_cm_v", "cp_extra_f", "c_out_extra_f", "c_bottom_extra_f"]
 DRAWN_KEYS = ["c1_c3_error_pct", "fb_coupling_f"]
 # the switches of the network and the capacitance each one drives
 SWITCHES = ["sw_in", "sw_fb", "sw_s3"]
@@ -165,7 +165,8 @@ def corner_budget(design, sizing, corner_name, table_dir=None, ota_sizing=None):
     def gain_error_for(s3, ron_scale=1.0):
         return 100 * (drawn * phase2(s3, ron_scale).output(linear_phase_s) - 1)
 
-    s3 = switch_figures(design, "sw_s3", corner_name, block["vcm_v"], c1_f, table_dir)
+    # S3 and the input switches sit at the input common mode, S_fb at the ota's
+    s3 = switch_figures(design, "sw_s3", corner_name, block["vin_cm_v"], c1_f, table_dir)
     network = phase2(s3)
     c_bottom_f = network.c_bottom_f
     gain_error_static = 100 * (drawn * network.static() - 1)
@@ -178,7 +179,7 @@ def corner_budget(design, sizing, corner_name, table_dir=None, ota_sizing=None):
     for w_um, nf in s3_candidates(design):
         trial = dict(design["switches"]["sw_s3"], w_um=w_um, nf=nf)
         figures = switch_figures({"switches": {"sw_s3": trial}}, "sw_s3", corner_name,
-                                 block["vcm_v"], c1_f, table_dir)
+                                 block["vin_cm_v"], c1_f, table_dir)
         share = 1 - gain_error_for(figures, 1e-3) / gain_error_for(figures)
         if share <= S3_SHARE:
             s3_width_um = w_um
@@ -188,7 +189,7 @@ def corner_budget(design, sizing, corner_name, table_dir=None, ota_sizing=None):
     s3_out_v2 = 4 * network.output_noise_v2(2, 4 * BOLTZMANN * temp_k / s3["ron_ohm"])
     noise_s3_v2 = s3_out_v2 / block["gain"] ** 2
     # phase 1: the input switch charges C1 from the source while the ota holds the top plate
-    sw_in = switch_figures(design, "sw_in", corner_name, block["vcm_v"], c1_f, table_dir)
+    sw_in = switch_figures(design, "sw_in", corner_name, block["vin_cm_v"], c1_f, table_dir)
     input_tau_s = sw_in["ron_ohm"] * (c1_f + c_bottom_f)
     # S3's channel charge lands on both bottom plates alike, half on each
     s3_common_mode_step_v = s3["q_channel_c"] / 2 / (c1_f + c_bottom_f)
@@ -210,7 +211,10 @@ def corner_budget(design, sizing, corner_name, table_dir=None, ota_sizing=None):
         except noise.NoiseError as e:
             raise BudgetError(str(e)) from None
 
-    terms = noise.per_sample(phase1_at(out_f + own_f), c1_f, c3_f, density_v2_hz,
+    # a capacitor on each output switched in during phase 1 only (option (a) of the noise
+    # decision, doc/scia-sizing.md); none is drawn, so it is 0 unless a study sets it
+    phase1_load_f = block.get("phase1_load_f", 0.0)
+    terms = noise.per_sample(phase1_at(out_f + own_f + phase1_load_f), c1_f, c3_f, density_v2_hz,
                              amplify["gm_eff_s"], load2_f + own_f, beta)
     # 1/f of the ota, stored in phase 1 and subtracted in phase 2, weighted by Appendix A's H
     flicker = ota.flicker_terms(balance["side"])
@@ -310,7 +314,8 @@ def nonlinearity_estimate(design, corner_name, open_loop, vt_v, c1_f, cp_f, c_bo
     high = _junction_pf(nmos, corner_name, s3["l_um"], wf_um, 1.2)
     ratio2 = (low / high) ** 2
     phi_v = (1.2 - ratio2 * 0.6) / (ratio2 - 1)
-    vcm_v = block["vcm_v"]
+    # the shorted bottom plates sit at the input common mode
+    vcm_v = block["vin_cm_v"]
     cpv0 = 2 * _junction_pf(nmos, corner_name, s3["l_um"], wf_um, vcm_v) * math.sqrt(phi_v + vcm_v)
     table = tables.cached_table(nmos, corner_name)
     channel = table.small_signal(s3["l_um"], s3["w_um"], s3["nf"], 0.0, vcm_v,

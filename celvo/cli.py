@@ -4,6 +4,7 @@ import sys
 
 from celvo import budget as block_budget
 from celvo import measure, report, spice, tables
+from celvo import size as block_size
 from celvo.check import array as array_check
 from celvo.compiler import caparray
 from celvo.compiler import switch as switch_compiler
@@ -65,6 +66,22 @@ def _budget(args):
         for name in BUDGET_FIGURES:
             if name in figures:
                 print(f"{name} = {figures[name]:.6g}")
+
+
+def _size(args):
+    from pathlib import Path
+    result = block_size.size(args.design, log=lambda text: print(f"# {text}", file=sys.stderr),
+                             studies=not args.no_report)
+    unexplained = block_size.print_figures(result)
+    # the best sizing is written whatever the margins, so a miss never stops the build
+    Path(args.sizing).write_text(block_size.dumps(result["document"]))
+    if not args.no_report:
+        Path(args.report).write_text(block_size.report(result))
+    if unexplained:
+        print("celvo: margins missed with no out_of_reach reason in the design file: "
+              + "; ".join(unexplained), file=sys.stderr)
+        return 1
+    return 0
 
 
 NONLINEARITY_PARAMS = {"c1": "c1", "c3": "c3", "e1": "e1_pct", "e2": "e2_pct", "e3": "e3_pct",
@@ -188,6 +205,14 @@ def main(argv=None):
     p.add_argument("--corner")
     p.set_defaults(run=_budget)
 
+    p = sub.add_parser("size", help="size the ota and the switches; write sizing.json and the report")
+    p.add_argument("design")
+    p.add_argument("--sizing", default=str(block_budget.ROOT / "designs" / "scia" / "sizing.json"))
+    p.add_argument("--report", default=str(block_budget.ROOT / "doc" / "scia-sizing.md"))
+    p.add_argument("--no-report", action="store_true",
+                   help="write sizing.json only, without the report and its studies")
+    p.set_defaults(run=_size)
+
     p = sub.add_parser("analyse", help="reference analyses of the block")
     analyses = p.add_subparsers(dest="analysis", required=True, parser_class=_Parser)
     p = analyses.add_parser("nonlinearity", help="gain nonlinearity, the dissertation's program")
@@ -244,7 +269,7 @@ def main(argv=None):
     except (tables.TableError, spice.SpiceError, report.ReportError,
             switch_equations.SwitchError, block_budget.BudgetError,
             nonlinearity.NonlinearityError, dcs.DcsError, caparray.CompileError,
-            array_check.CheckError, measure.MeasureError) as e:
+            array_check.CheckError, measure.MeasureError, block_size.SizeError) as e:
         print(f"celvo: {e}", file=sys.stderr)
         return 2
     except SystemExit as e:

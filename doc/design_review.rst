@@ -5,15 +5,17 @@ Every finding of the reviews of celvo has a row here. DR1 to DR9 come from the r
 before the first cell, R2-1 and R2-2 from the second reading of the plan, R3-1 to R3-5 from the
 review of the ``ota`` landing, R4-1 to R4-5 from the reading of the plan as changed after it, R5-1
 to R5-4 from the review of the tool, R6-1 to R6-5 from the reading of the plan that followed,
-R7-1 and R7-2 from the first transient of the block's network, and R8-2 from the review of the
-plan as changed after it. R6-4 gets its row with the part it concerns (the sizing). A finding
+R7-1 and R7-2 from the first transient of the block's network, and R8-2 and R8-3 from the review
+of the plan as changed after it. R6-4 has its row since the part it concerns, the sizing, is
+built. A finding
 is *serious* when it would let a binding row fail or pass wrongly, or break the CI budget, and
 *ordinary* otherwise.
 
 The last column names what shows the fix and what it showed. A row whose part is not built yet
 says so and names its entry in ``signoff/pending``. Runs named "crossings" are
-``make crossings`` at commit 4084e84 and the extracted ``ota``; the datasheet ``doc/ota.md``
-holds their whole table.
+``make crossings`` at commit 4084e84 and the extracted ``ota`` of the paper sizing; their whole
+table is in ``doc/ota.md`` as of that commit, and the crossings have not been run on the sizes of
+``celvo size``.
 
 .. list-table::
    :header-rows: 1
@@ -328,6 +330,24 @@ holds their whole table.
        neighbour fails with C3P 4.41 µm and C1P 0.441 µm off the centre. With via3 over capm
        joined to met3, or with the grid gap narrowed, the tests failed, so they see both
        mistakes. Closed.
+   * - R6-4
+     - Option (b) of the noise decision failed the gain row as written. 2.34 pF more a side with
+       gm1 × 1.66 gave τ 55 ns and −1.5 % gain error at ``ss_hot``, and keeping τ needed gm1 ×
+       3.1, about 0.6 mA, for about 138 µV.
+     - serious
+     - The sizing report weighs the three ways through the budget, (b) and (c) re-sized by the
+       procedure itself, so the tail carries what the settling then needs with the wider pair's
+       Cp and the lower β counted. No way is taken while the sized block holds the 10 % noise
+       margin, so no capacitor is added.
+     - ``python3 -m celvo size designs/scia/design.toml`` at commit PENDING, ``ss_hot``
+       (``doc/scia-sizing.md``): the sizing reads 112.3 µV. (a), 2.34 pF in phase 1 only:
+       108.3 µV at no cost to phase 2. (b), the same in both phases: gm1 0.679 → 1.792 mS
+       (× 2.64), ota and IBIAS 208 → 414 µA, the ota's phase margin at 1.2 pF 68.4 → 40.4°,
+       96.5 µV, −0.482 % gain error. (c), sinks at gm/ID 8 and sources at 9: n_f 2.46 → 2.08,
+       107.5 µV, −0.510 % gain error, over the 0.5 % target. The phase-held network of the
+       sized cells reads 107.6 / 110.8 / 103.8 µV at ``tt`` / ``ss_hot`` / ``ff_cold``
+       (``tests/test_network_gain.py``, same commit). The block's noise row stays open under
+       ``scia:spec:noise`` until the noise bench of scia runs.
    * - R6-5
      - The CMFB array could not be common-centroid with one-unit capacitors. Cr = 0.05 pF a
        side is one 50 fF unit, and CRP and CRN cannot both sit at the centre.
@@ -348,8 +368,9 @@ holds their whole table.
      - Phase 2 is a four-state network in the budget: output, summing node, C1's bottom plate
        with S3's Ron/2 a side, and the folding pole. S_fb's A-to-B capacitance adds to C3, the
        drawn C1/C3 is a static factor, the MIM capacitors follow the capacitor corner and the
-       node capacitances come from ``network_nodes``. S3 is sized for that settling: 9 µm
-       halves in three fingers, the narrowest grid width that adds at most 5 % at ``ss_hot``.
+       node capacitances come from ``network_nodes``. S3 is sized for that settling: the
+       narrowest grid width that adds at most 5 % at ``ss_hot``, 9 µm halves in three fingers
+       with the paper ota, 5 µm in one finger (3.90 %) with the ota of ``celvo size``.
      - ``tests/test_network_gain.py`` at commit 4e68ca2 on the extracted cells: the budget's
        gain error against ``network_gain`` −0.6 / −4.8 / −1.2 % at ``tt`` / ``ss_hot`` /
        ``ff_cold`` (−0.4518 against −0.4544 %, −0.6096 against −0.6402 %, −0.4463 against
@@ -387,3 +408,20 @@ holds their whole table.
        offset changes neither. ``network_gain`` at ``ss_hot`` (commit 4e68ca2) reads 0.04117 %
        of full scale by the cubic fit. Closed for the measurement, and the row waits for the
        ``gain`` bench of scia under ``scia:spec:nonlinearity``.
+   * - R8-3
+     - ``celvo size`` refusing a missed margin would stop ``make`` and every later step. At
+       ``ss_hot`` the nonlinearity estimate was 0.037 % against the 0.025 % target, and S3 at
+       20 µm halves still left −0.47 % gain error before layout.
+     - serious
+     - The command always writes its best sizing and report and prints each margin's
+       shortfall. It exits 2 on a missing or garbled input and 1 only on a missed margin that
+       has no ``[size.out_of_reach]`` reason in the design file. A miss with a reason is
+       printed in the report and stands as a ``celvo:`` row in ``signoff/pending``. ``make
+       size`` runs it; ``make`` itself does not, since the tables follow ``sizing.json``.
+     - ``tests/test_size.py``: the committed design file gives the committed ``sizing.json``
+       and report again; a 50 µV noise target without a reason exits 1 naming the figure and
+       still writes the sizing; with a reason it exits 0 and the report prints the shortfall;
+       a missing, a garbled and an off-grid design file exit 2; each margin just past its
+       target is short. The committed sizing meets every margin at the three corners
+       (``doc/scia-sizing.md``, commit PENDING), so ``signoff/pending`` carries no ``celvo:``
+       row for it. Closed.

@@ -40,18 +40,24 @@ BENCHES = {
     "caps_scia": (["tt"], ["ratio_error_p_pct", "ratio_error_n_pct"]),
     "switch_ron": (["tt"], ["cab_fb_ff"]),
 }
-# The budget's own estimate takes the ota's gain at the swing edge from the tables, which read
-# the compression there 0.6 dB short at ff_cold against the extracted ota_ac (0.32 against
-# 0.90 dB) and low at tt, so its nonlinearity misses there.
+# The budget's own estimate is the static Appendix B model on the tables' ota. At ff_cold the
+# tables read the ota's compression at the swing edge 0.27 dB short of the extracted ota_ac (0.24
+# against 0.52 dB), so the estimate is 56 % low. At tt and ss_hot the tables' compression matches
+# ota_ac's within 0.02 dB, and the estimate misses as the static model does below. Figures of
+# commit PENDING: the sizes of sizing.json, VCM 0.8 V, reltol 1e-6, maximum step 0.1 ns.
 BUDGET_NONLINEARITY_MISSES = {
-    "tt": "the tables' gain at the swing edge: the estimate reads 0.0048 against 0.0067 % FS",
-    "ff_cold": "the tables' gain at the swing edge: the estimate reads 0.0022 against 0.0069 % FS",
+    "tt": "static model: the estimate reads 0.00281 against the deck's 0.00377 % FS and the "
+          "slow clock's 0.00359",
+    "ss_hot": "static model: the estimate reads 0.01467 against the deck's 0.01892 % FS and the "
+              "slow clock's 0.01554",
+    "ff_cold": "the tables' gain at the swing edge: the estimate reads 0.00132 against 0.00302 % FS",
 }
-# Appendix B is a static model. At tt it reads 0.00530 % FS, 10 % under the slow clock's static
-# 0.00588, but the 2 MS/s deck adds 0.0009 % FS of settling that grows with the level, so the
-# estimate sits 21 % under the deck's 0.00675 (commit dcc8955, reltol 1e-6).
+# Appendix B is a static model on the extracted ota's gain. At tt it reads 0.00298 % FS against
+# the deck's 0.00377 (-20.9 %), 17 % under the slow clock's static 0.00359 as well. At ss_hot it
+# reads 0.01515 against 0.01892 (-19.96 %, inside the bar by 0.04 points): the slow clock
+# reads 0.01554, so most of the gap is the settling at 2 MS/s.
 APPENDIX_B_MISSES = {
-    "tt": "static model: 0.00530 against the deck's 0.00675 % FS, of which 0.0009 is settling",
+    "tt": "static model: 0.00298 against the deck's 0.00377 % FS and the slow clock's 0.00359",
 }
 
 

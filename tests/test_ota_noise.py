@@ -6,6 +6,7 @@ import json
 import math
 import shutil
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -18,6 +19,7 @@ from celvo.equations import noise  # noqa: E402
 from celvo.equations.ota import Ota  # noqa: E402
 
 DECK = ROOT / "designs" / "scia" / "benches" / "ota_noise.sp"
+DESIGN = ROOT / "designs" / "scia" / "design.toml"
 SIZING = json.loads((ROOT / "designs" / "scia" / "sizing.json").read_text())
 CORNERS = ["tt", "ss_hot", "ff_cold"]
 LOADS_F = {"noise_12_uv": 1.2e-12, "noise_35_uv": 3.5e-12}
@@ -48,7 +50,9 @@ def bench(tmp_path_factory, ota_netlist_extracted):
 
 
 def predicted_uv(corner_name, load_f):
-    ota = Ota(SIZING["ota"], corner_name)
+    # the bench runs at the design's output common mode
+    vcm_v = tomllib.loads(DESIGN.read_text())["block"]["vcm_v"]
+    ota = Ota(SIZING["ota"], corner_name, vcm_v)
     fig = ota.figures(load_f)
     density_v2_hz = ota.input_noise_density(fig["side"])[0]
     return math.sqrt(noise.follower_v2(density_v2_hz, fig["gm_eff_s"], fig["c_out_f"])) * 1e6

@@ -187,9 +187,11 @@ class Ota:
         # the CMFB cancels the common-mode part, so the two halves act in harmonic mean
         gain_edge = gm1 * 2 * r_high * r_low / (r_high + r_low)
         n = side.nodes
-        margins = {k: v["margin_v"] for s in (side, high, low) for k, v in s.devices.items()}
+        margins = least_margins((side, high, low))
         worst = check_headroom(margins, self.corner.name)
-        # the pair steers the smaller of the tail and the source current into the load
+        # the differential output slews at (I_tail/2 + min(I_tail/2, I_branch))/C: the side whose
+        # pair device takes the whole tail gives at most its branch current, the other side half
+        # the tail; that sum is the smaller of the tail and the source current
         slew_v_s = min(n["i_tail_a"], n["i_m3_a"]) / c_out_f
         return {
             "gm1_s": gm1,
@@ -242,6 +244,15 @@ class Ota:
 
     def _noise(self, name, side):
         return self._lookup(name, side)["sid_a2_hz"]
+
+
+def least_margins(sides):
+    """{device: its least VDS over VDSAT} over the operating points SIDES."""
+    out = {}
+    for side in sides:
+        for name, figures in side.devices.items():
+            out[name] = min(out.get(name, math.inf), figures["margin_v"])
+    return out
 
 
 def check_headroom(margins, corner_name):

@@ -8,7 +8,7 @@
 *  - outputs: ideal voltage sources VOUTP = cm + vod/2, VOUTN = cm - vod/2, so the bench's
 *    1.2 pF loads do not change the response;
 *  - common mode: cm = 0.9 + 1*(0.9 - v(VCMFB)) (VCMFB up -> output common mode down), which the
-*    bench's proportional-integral loop settles at cm = 0.9 V, v(VCMFB) = 0.9 V.
+*    bench's proportional-integral loop settles at the bench's vcm: cm = 0.8 V, v(VCMFB) = 1.0 V.
 * Figures (formulas and exact numbers in tests/test_benches.py; the small-signal gain seen by the
 * ota_ac deck is T = A/(1 + A*H), H = 1/(1 + j*2*pi*f*1e9 s) its slow DC feedback path):
 *  ota_two_pole: A0 = 5000 (73.98 dB), f1 = 16 kHz (A0*f1 = 80 MHz), f2 = 160 MHz.

@@ -1,8 +1,11 @@
 ota_ac: open-loop differential AC response of the ota, CMFB loop closed in the bench
 * Prints gain_db (differential DC gain), gbw_mhz (unity-gain frequency of the differential
-* gain) and pm_deg (phase margin there), with 1.2 pF on each output and 0.9 V input common mode;
-* then gain_edge_db, the DC gain with the outputs held at the edge of their swing (0.9 V +-0.25 V,
+* gain) and pm_deg (phase margin there), with 1.2 pF on each output and 0.8 V input common mode;
+* then gain_edge_db, the DC gain with the outputs held at the edge of their swing (0.8 V +-0.25 V,
 * differential 0.5 V, printed as vod_edge_v).
+* The ota works at scia's VCM of 0.8 V (designs/scia/design.toml, [block] vcm_v). S_fb closes
+* each output onto its summing node and the CMFB holds the outputs at VCM, so the inputs sit
+* there too.
 * Bench-side elements (not part of the cell):
 *  - a DC feedback path, outputs to inputs through a low-pass at 0.16 nHz, that holds the
 *    differential output at vset (0, then 0.5 V); at the AC points (1 Hz and up) it is open;
@@ -11,7 +14,7 @@ ota_ac: open-loop differential AC response of the ota, CMFB loop closed in the b
 * The phase margin is taken against the phase at the lowest frequency, so it reads the same
 * whichever output pair sense the cell has.
 .param vdd = 1.8
-.param vcm = 0.9
+.param vcm = 0.8
 .param ibias = 20u
 .param cl = 1.2p
 .param vset = 0
@@ -37,6 +40,11 @@ Bcme cme 0 v = (v(outp) + v(outn))/2 - {vcm}
 Gcmi 0 cmi cme 0 1u
 Ccmi cmi 0 1p
 Bcm vcmfb 0 v = max(0, min({vdd}, v(cmi) + v(cme)))
+
+* a start for the operating point at the set output: at vcm 0.8 V and vset 0.5 V the schematic
+* at tt otherwise failed gmin and source stepping and landed, through the transient fallback, on
+* a point with devices out of saturation (gain_edge_db -28 dB)
+.nodeset v(outp)={vcm+vset/2} v(outn)={vcm-vset/2}
 
 .control
 ac dec 40 1 10G

@@ -2,8 +2,9 @@ ota_noise: integrated output noise of the ota as a unity-gain follower, 1.2 pF a
 * VINP = VOUTN + vs and VINN = VOUTP, so vid = vs - vod and vod follows vs.
 * noise_12_uv and noise_35_uv are the rms differential output noise from 1 kHz to 20 GHz
 * with cl on each output. ngspice's onoise_total is already in volts rms.
+* The ota works at scia's VCM of 0.8 V (designs/scia/design.toml, [block] vcm_v), as in ota_ac.
 .param vdd = 1.8
-.param vcm = 0.9
+.param vcm = 0.8
 .param ibias = 20u
 .param cl = 1.2p
 

@@ -8,8 +8,9 @@ ota_settle: 0.1 % settling of the ota as a unity-gain follower, 0.25 V step per 
 * window reads a settle_ns near the window length (380 ns), above the 240 ns bar.
 * Bench-side common-mode loop: a proportional-integral controller from the output common mode to
 * VCMFB, as in ota_ac.
+* The ota works at scia's VCM of 0.8 V (designs/scia/design.toml, [block] vcm_v), as in ota_ac.
 .param vdd = 1.8
-.param vcm = 0.9
+.param vcm = 0.8
 .param ibias = 20u
 .param cl = 1.2p
 .param vstep = 0.5

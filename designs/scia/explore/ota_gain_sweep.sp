@@ -4,8 +4,9 @@ ota_gain_sweep: open-loop DC gain of the ota across the output swing
 * nodeset at their intended values, because between 0.125 V and 0.375 V the operating point can
 * otherwise land on a wrong solution with the outputs near the rails (vod_v_N shows where it
 * landed). Prints gain_db_N and vod_v_N for N = 0 to 4.
+* The ota works at scia's VCM of 0.8 V (designs/scia/design.toml, [block] vcm_v), as in ota_ac.
 .param vdd = 1.8
-.param vcm = 0.9
+.param vcm = 0.8
 .param ibias = 20u
 .param cl = 1.2p
 .param vset = 0

@@ -4,8 +4,9 @@ ota_xnode: folding-node admittance of the ota at its unity-gain frequency
 * off and drives 1 A into the folding node x1 and out of x2. Half the differential voltage is
 * the impedance of one side, so g_x1_us and c_x1_ff are the conductance and capacitance that set
 * the non-dominant pole p2_mhz.
+* The ota works at scia's VCM of 0.8 V (designs/scia/design.toml, [block] vcm_v), as in ota_ac.
 .param vdd = 1.8
-.param vcm = 0.9
+.param vcm = 0.8
 .param ibias = 20u
 .param cl = 1.2p
 .param vset = 0

@@ -10,8 +10,8 @@ C {devices/iopin.sym} -1640 -560 0 1 {name=p1 lab=VDD}
 C {devices/iopin.sym} -1640 0 0 1 {name=p2 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} -460 -480 0 0 {name=M3
 L=1
-W=144
-nf=12
+W=140
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -24,7 +24,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} -460 -360 0 0 {name=M5
 L=0.6
-W=60
+W=70
 nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -37,9 +37,9 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} -460 -240 0 0 {name=M7
-L=1
-W=32
-nf=8
+L=2
+W=60
+nf=15
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -51,9 +51,9 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} -460 -120 0 0 {name=M9
-L=2
-W=32
-nf=8
+L=4
+W=64
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -65,7 +65,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -180 -260 0 0 {name=M1
-L=1
+L=0.5
 W=40
 nf=8
 mult=1
@@ -117,8 +117,8 @@ N -160 -230 -160 -180 {lab=tail}
 N -160 -180 0 -180 {lab=tail}
 C {sky130_fd_pr/pfet_01v8.sym} 460 -480 0 1 {name=M4
 L=1
-W=144
-nf=12
+W=140
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -131,7 +131,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 460 -360 0 1 {name=M6
 L=0.6
-W=60
+W=70
 nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -144,9 +144,9 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 460 -240 0 1 {name=M8
-L=1
-W=32
-nf=8
+L=2
+W=60
+nf=15
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -158,9 +158,9 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 460 -120 0 1 {name=M10
-L=2
-W=32
-nf=8
+L=4
+W=64
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -172,7 +172,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 180 -260 0 1 {name=M2
-L=1
+L=0.5
 W=40
 nf=8
 mult=1
@@ -224,8 +224,8 @@ N 160 -230 160 -180 {lab=tail}
 N 160 -180 0 -180 {lab=tail}
 C {sky130_fd_pr/nfet_01v8.sym} -20 -100 0 0 {name=MTAIL
 L=1
-W=20
-nf=8
+W=54
+nf=18
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -245,8 +245,8 @@ N 0 -100 80 -100 {lab=VSS}
 C {devices/lab_pin.sym} 80 -100 0 1 {name=l31 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} -1560 -120 0 0 {name=MB1
 L=1
-W=5
-nf=2
+W=12
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -269,8 +269,8 @@ N -1540 -120 -1460 -120 {lab=VSS}
 C {devices/lab_pin.sym} -1460 -120 0 1 {name=l33 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} -1300 -120 0 0 {name=MB2
 L=1
-W=5
-nf=2
+W=12
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -283,8 +283,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} -1300 -480 0 0 {name=MB3
 L=1
-W=48
-nf=4
+W=42
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -313,8 +313,8 @@ N -1320 -120 -1340 -120 {lab=IBIAS}
 C {devices/lab_pin.sym} -1340 -120 0 0 {name=l37 sig_type=std_logic lab=IBIAS}
 C {sky130_fd_pr/nfet_01v8.sym} -1040 -120 0 0 {name=MB4
 L=1
-W=5
-nf=2
+W=12
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -326,9 +326,9 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} -1040 -480 0 0 {name=MB5
-L=0.5
-W=2.5
-nf=1
+L=4
+W=24
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -356,9 +356,9 @@ C {devices/lab_pin.sym} -990 -300 0 1 {name=l40 sig_type=std_logic lab=vbpc}
 N -1060 -120 -1080 -120 {lab=IBIAS}
 C {devices/lab_pin.sym} -1080 -120 0 0 {name=l41 sig_type=std_logic lab=IBIAS}
 C {sky130_fd_pr/nfet_01v8.sym} -780 -120 0 0 {name=MB7
-L=1
-W=1
-nf=1
+L=2
+W=3
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -371,8 +371,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} -780 -480 0 0 {name=MB6
 L=1
-W=48
-nf=4
+W=42
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -403,4 +403,4 @@ T {ota: fully differential folded-cascode OTA (sky130A, 1.8 V devices)} -1640 -7
 T {bias branch} -1560 -640 0 0 0.4 0.4 {}
 T {core: input pair M1/M2, tail MTAIL, PMOS sources M3/M4, PMOS cascodes M5/M6,
 NMOS cascodes M7/M8, CMFB sinks M9/M10} -480 -660 0 0 0.3 0.3 {}
-T {W is the total width of all fingers; placeholder sizes W=4 L=0.5 nf=2 (sizing.json not written yet)} -1640 60 0 0 0.3 0.3 {}
+T {W is the total width of all fingers; sizes as in designs/scia/sizing.json, written by celvo size} -1640 60 0 0 0.3 0.3 {}

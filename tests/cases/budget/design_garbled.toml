@@ -7,7 +7,8 @@ rate_hz = 2.0e6
 phase2_s = 240e-9           # amplify phase, the settling window
 output_swing_v = 0.5        # differential peak
 load_f = 1.0e-12            # on each output
-vcm_v = 0.9                 # input and output common mode
+vcm_v = 0.9                 # output common mode
+vin_cm_v = 0.9              # input common mode
 # Parasitics of the drawn cells on each node, per side, for a differential signal: the summing
 # node besides the ota's gate, the output besides the load, the sense capacitor and the ota's
 # drains, and C1's bottom plate besides S3's channel. The tables add the devices' own. Taken from

@@ -8,7 +8,10 @@ after the reference design of *High Precision Analog Circuits Using MOS VLSI Tec
 
 So far the cell `ota` stands: a fully differential folded cascode with its CMFB control on a pin,
 drawn as an xschem schematic and a Magic layout built from `designs/scia/sizing.json`, and signed
-off after extraction at the specification's three corners. Its datasheet is `doc/ota.md`. The
+off after extraction at the specification's three corners. Its datasheet is `doc/ota.md`.
+`python3 -m celvo size designs/scia/design.toml` (or `make size`) sizes it, and the widths of the
+switches, by the gm/ID method from the design file's targets, and writes `sizing.json` and the
+sizing report `doc/scia-sizing.md` with every predicted figure and margin at the three corners. The
 gm/ID tables that celvo sizes from sweep each device as Magic extracts it, are built by `make`
 and read by `python3 -m celvo lookup` at any length and finger width within their grid
 (`doc/gmid.md`), and `python3 -m celvo switch` gives a switch's on-resistance, kT/C and
@@ -39,11 +42,14 @@ on PATH.
     make          # gm/ID tables (ngspice), netlists (xschem), layouts (Magic), compiled cells
     make test     # make, the array check, pytest, `signoff run signoff/scia.toml`, signoff/pending
 
-`make` installs numpy, scipy, matplotlib, pytest, jinja2 and klayout with pip when this python3
+`make` installs numpy, scipy, sympy, matplotlib, pytest, jinja2 and klayout with pip when this python3
 lacks them, and
 `.ci/run` calls `make test` after the same install. A missing tool or kit file stops `make` with a message that names it.
 
-Two more targets are for design work and never run in CI. `make explore` runs the ota's
+Three more targets are for design work and never run in CI. `make size` runs `celvo size` after
+a change of the design file; `make` then rebuilds the tables and the views that follow
+`sizing.json`, and `tests/test_size.py` holds the committed `sizing.json` and report to a fresh
+run. `make explore` runs the ota's
 schematic-level decks at the three corners and writes their tables to `build/explore/`.
 `make crossings` runs the benches of the ota, the arrays and the switches, extracted, at the
 crossings of the specification's ranges (`signoff/crossings.toml`). `make check-arrays`, which `make test` also runs, is the symmetry
@@ -66,7 +72,7 @@ own rows, `signoff/arrays.inc.toml`, the same for the two capacitor arrays, and
 
 | folder | contents |
 |---|---|
-| `designs/scia/` | `sizing.json`, the ota sizing page, `xschem/`, `mag/` (Magic Tcl), `benches/`, `explore/` |
+| `designs/scia/` | `design.toml` (the design file), `sizing.json` (written by `celvo size`), the ota sizing page, `xschem/`, `mag/` (Magic Tcl), `benches/`, `explore/` |
 | `signoff/` | sign-off configurations, the locked specification, `pending` |
 | `celvo/` | the tool (Python 3.11) |
 | `tests/` | pytest, with the inputs the project writes in `tests/cases/` |

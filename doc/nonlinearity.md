@@ -143,15 +143,18 @@ The estimate is the one `celvo budget` prints as `nonlinearity_pct_fs`
 budget's own C1 at the corner (the MIM array follows the kit's capacitor corner: 2.29 pF at
 `ss_hot`, 1.73 pF at `ff_cold`), C3 = C1/10, a full-scale differential output of 0.5 V
 (Vdm = 0.05 V against 0.001 V for the small signal) and Vcm = 0 with every node voltage counted
-from its quiescent 0.9 V. Node 1, the shorted bottom plates, carries the square-root junctions
-of two NMOS fingers on each side, the input switch's and S3's, both taken at S3's finger of 3 µm
+from its quiescent point. Node 1, the shorted bottom plates, carries the square-root junctions
+of two NMOS fingers on each side, the input switch's and S3's, both taken at S3's finger of 5 µm
 and L = 0.35 µm, and the budget's bottom-plate capacitance as a fixed part. The summing node
 carries one such junction for S_fb and the budget's Cp (the ota's input and the drawn wiring) as
-its fixed part. The junction's square-root charge comes from the
-tables' drain junction at 0.9 V, with a built-in potential fitted between 0.6 and 1.2 V, because
-the kit's junctions are not graded as a square root. It takes the place of Vbb + Vphi, with
-Vk = phi + 0.9 V. CPS is S3's NMOS channel with its body factor from the tables. The capacitors
-match to 0.1 % (E1 = E2) and the junctions exactly (E3 = E4 = 0).
+its fixed part. The junction's square-root charge comes from the tables' drain junction at the
+input common mode of 0.9 V (`vin_cm_v`), where the shorted bottom plates sit, with a built-in
+potential fitted between 0.6 and 1.2 V, because the kit's junctions are not graded as a square
+root. It takes the place of Vbb + Vphi, with Vk = phi + 0.9 V. The summing node sits at the
+output common mode of 0.8 V (`vcm_v`), but the model has one Vk, so S_fb's junction is taken at
+0.9 V as well. That costs nothing we can see, because the junctions give under 1e-5 % FS (below).
+CPS is S3's NMOS channel with its body factor from the tables. The capacitors match to 0.1 %
+(E1 = E2) and the junctions exactly (E3 = E4 = 0).
 
 The ota enters as a tanh of Av0 and Vt, whose incremental gain is Av0 (1 − (Vo/Vt)²), fitted to
 two set points: the gain at balance and at a differential output of 0.5 V. The budget takes both
@@ -159,54 +162,68 @@ from the tables. The second estimate takes them from the `ota_ac` bench on the e
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Vt from the tables (V) | 1.844 | 0.882 | 2.644 |
-| estimate on the tables' ota (`celvo budget`, % FS) | 0.00477 | 0.03329 | 0.00219 |
-| `ota_ac` gain at balance (dB) | 75.82 | 73.24 | 76.39 |
-| `ota_ac` gain at 0.5 V (dB) | 75.13 | 69.77 | 75.48 |
-| Vt from `ota_ac` (V) | 1.809 | 0.871 | 1.590 |
+| Vt from the tables (V) | 2.185 | 1.163 | 3.019 |
+| estimate on the tables' ota (`celvo budget`, % FS) | 0.00281 | 0.01467 | 0.00132 |
+| `ota_ac` gain at balance (dB) | 77.33 | 74.60 | 78.24 |
+| `ota_ac` gain at 0.5 V (dB) | 76.86 | 72.84 | 77.72 |
+| Vt from `ota_ac` (V) | 2.168 | 1.167 | 2.082 |
 | C1 (fF) | 2000.0 | 2290.3 | 1732.5 |
-| Cp, summing node (fF) | 274.8 | 268.7 | 282.0 |
-| C1 bottom plate (fF) | 124.3 | 122.8 | 125.3 |
-| gain error of the model (%) | −0.1773 | −0.2432 | −0.1672 |
-| estimate on `ota_ac`'s ota (% FS) | 0.00530 | 0.03628 | 0.00666 |
-| the same with a linear ota (% FS) | 0.0000034 | 0.0000046 | 0.0000029 |
+| Cp, summing node (fF) | 208.6 | 205.7 | 212.2 |
+| C1 bottom plate (fF) | 143.5 | 142.7 | 144.1 |
+| gain error of the model (%) | −0.1447 | −0.2034 | −0.1295 |
+| estimate on `ota_ac`'s ota (% FS) | 0.00298 | 0.01515 | 0.00296 |
+| the same with a linear ota (% FS) | 0.0000042 | 0.0000060 | 0.0000034 |
 
 Nearly all of the nonlinearity is the ota's gain falling toward the edge of the swing. With a
-linear ota the junctions give under 1e-5 % FS, and S3 at one finger of 2.5 µm leaves the
-`ss_hot` estimate at 0.03628 % as well. Vt is a differential voltage. At `ss_hot` it falls to
-0.87 V, because the cascode M6 of the high output nears the edge of saturation
-(`designs/scia/ota-sizing.md`). The tables read the ota's compression at the swing edge 0.6 dB
-short at `ff_cold` (0.32 against 0.91 dB), so there the budget's own estimate is a third of the
-other.
+linear ota the junctions give under 1e-5 % FS, and S3 at one finger of 2.5 µm in place of 5 µm
+moves the `ss_hot` estimate from 0.01515 to 0.01514 %. Vt is a differential voltage. At
+`ss_hot` it falls to 1.17 V, where the ota loses 1.76 dB between balance and the swing edge
+against 0.47 dB at `tt`. The tables read that compression within 0.02 dB of `ota_ac` at `tt`
+and `ss_hot`, but 0.27 dB short at `ff_cold` (0.24 against 0.52 dB), so there the budget's own
+estimate is under half of the other.
 
-Run: `python3 doc/nonlinearity/scia_estimate.py` at commit 4e68ca2 after `make`, which runs
-`signoff sim signoff/network.toml ota_ac` on the extracted ota.
+Run: `python3 doc/nonlinearity/scia_estimate.py` at commit PENDING after `make -j8 all`, which
+runs `signoff sim signoff/network.toml ota_ac` on the extracted ota (the sizes of
+`designs/scia/sizing.json` from `celvo size`, see *scia sizing report* in `doc/scia-sizing.md`,
+and `ota_ac` at an input common mode of 0.8 V). The node capacitances are those of the design
+file's extras of 100 fF at the summing node and 130 fF at the bottom plate.
 
 ## Against the network of scia
 
 The network decks `network_gain` (2 MS/s) and `network_gain_slow` (a four times slower clock,
 the static part) run the drawn ota, `scia_caps`, the switches and the CMFB's sense capacitors in
-the benches' wiring (*scia budget*, section "The network of the block"). Their figures, from
-`python3 -m pytest -s tests/test_network_gain.py` at commit 4e68ca2 (`reltol` 1e-6, maximum step
-0.5 ns):
+the benches' wiring (*scia budget*, section "The network of the block"), with the outputs at
+the output common mode of 0.8 V and the input at 0.9 V. Their figures are from `python3 -m
+pytest -q -s tests/test_network_gain.py` at commit PENDING after `make -j8 all` (the sizes of
+`designs/scia/sizing.json`, `reltol` 1e-6, maximum step 0.1 ns), and the estimates are those of
+the table above.
 
 | % of 0.5 V | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| `nonlinearity_pct_fs`, 2 MS/s | 0.00675 | 0.04117 | 0.00691 |
-| `nonlinearity_pct_fs`, slow clock | 0.00588 | 0.03769 | 0.00685 |
-| `nonlinearity_fit_pct_fs`, 2 MS/s | 0.00166 | 0.00987 | 0.00166 |
-| estimate on `ota_ac`'s ota, against 2 MS/s | −21.4 % | −11.9 % | −3.6 % |
-| estimate on the tables' ota, against 2 MS/s | −29.2 % | −19.1 % | −68.3 % |
+| `nonlinearity_pct_fs`, 2 MS/s | 0.00377 | 0.01892 | 0.00302 |
+| `nonlinearity_pct_fs`, slow clock | 0.00359 | 0.01554 | 0.00323 |
+| `nonlinearity_fit_pct_fs`, 2 MS/s | 0.00101 | 0.00455 | 0.00078 |
+| estimate on `ota_ac`'s ota (% FS) | 0.00298 | 0.01515 | 0.00296 |
+| the same, against 2 MS/s | −20.9 % | −20.0 % | −1.8 % |
+| the same, against the slow clock | −17.1 % | −2.5 % | −8.4 % |
+| estimate on the tables' ota (`celvo budget`, % FS) | 0.00281 | 0.01467 | 0.00132 |
+| the same, against 2 MS/s | −25.3 % | −22.5 % | −56.1 % |
 
-The estimate on the extracted ota lies within 20 % of the deck at `ss_hot` and `ff_cold`, the
-bar of the test. At `tt` it misses: it is a static model and lies 10 % under the slow clock's
-0.00588 %, but at 2 MS/s the settling adds 0.0009 % FS that grows with the level, and the deck
-reads 0.00675 %. The budget's own estimate misses at `tt` and `ff_cold` through the tables' gain
-at the swing edge. The three misses are listed in `tests/test_network_gain.py`. At `ss_hot`, the
-corner that binds the row, both estimates are low, by 12 and 19 %, and the deck's 0.0412 %
-leaves 18 % of the specification's 0.05 %.
+Both estimates are static models. At `ss_hot`, the corner that binds the row, the estimate on
+the extracted ota lies 2.5 % under the slow clock, but at 2 MS/s the settling adds 0.0034 % FS
+that grows with the level. It reads 20.0 % under the deck (19.96 % before rounding), just inside
+the test's bar of 20 %. At `tt` it misses the bar at 20.9 % under the deck and lies 17 % under
+the slow clock as well. At `ff_cold` it lies 1.8 % under the deck. The budget's own estimate
+misses at all three corners, at `tt` and `ss_hot` for the same reason and at `ff_cold` through
+the tables' gain at the swing edge. The four misses are listed in `tests/test_network_gain.py`.
+The deck's 0.0189 % at `ss_hot` leaves 62 % of the specification's 0.05 %.
 
-At `reltol` 1e-5 the deck read the `tt` figure 5 % low (0.00642 % with a maximum step of 0.5 ns,
-0.00674 and 0.00682 % with 0.2 and 0.05 ns), which put the `tt` estimate inside the bar. At 1e-6
-it reads 0.00675 and 0.00676 % with 0.5 and 0.1 ns, in the same 8 s of one core a corner, and
-the decks keep 1e-6.
+The decks take a maximum step of 0.1 ns. On these sizes a step of 0.5 ns read the `tt` figure
+3.4 % low, while 0.1 and 0.05 ns agree within 0.3 % (the run folders of the test, the `tran`
+line changed and run by `ngspice -b run.sp` on one thread). The gain error moved by under
+0.002 points at every corner.
+
+On the ota of commit dcc8955, at `reltol` 1e-5 the deck read the `tt` figure 5 % low (0.00642 %
+with a maximum step of 0.5 ns, 0.00674 and 0.00682 % with 0.2 and 0.05 ns), which put the `tt`
+estimate inside the bar. At 1e-6 it read 0.00675 and 0.00676 % with 0.5 and 0.1 ns, in the same
+8 s of one core a corner, and the decks keep 1e-6.

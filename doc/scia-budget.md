@@ -1,21 +1,24 @@
 # scia budget
 
-This is the budget of the proving block `scia` with today's `ota` sizes, predicted from the
-equations of `celvo/equations/` on the gm/ID tables. The block amplifies by C1/C3 = 10 with
-C1 = 2 pF at 2 MS/s. In phase 1 the ota sits in unity gain and stores its offset and noise on
-the summing nodes, and in phase 2 it settles the amplified step within 240 ns while S3 joins the
-two C1 bottom plates. The design file is `designs/scia/design.toml`.
+This is the budget of the proving block `scia` with the sizes of `celvo size`
+(`designs/scia/sizing.json`, see *scia sizing report* in `doc/scia-sizing.md` for how they were
+found), predicted from the equations of `celvo/equations/` on the gm/ID tables. The block
+amplifies by C1/C3 = 10 with C1 = 2 pF at 2 MS/s. In phase 1 the ota sits in unity gain and
+stores its offset and noise on the summing nodes, and in phase 2 it settles the amplified step
+within 240 ns while S3 joins the two C1 bottom plates. The design file is `designs/scia/design.toml`.
 
 Every budget figure below is from
 
     python3 -m celvo budget designs/scia/design.toml
 
-at commit 91909dc, with the tables built by `make` on that tree. Commit 91909dc changed only the
-noise figures, and every other figure is that of commit dcc8955. The figures of the network
-gain decks are from `python3 -m pytest -s tests/test_network_gain.py` at commit 4e68ca2, which
-runs them through `signoff sim signoff/network.toml` on the extracted cells (commit 4e68ca2
-changed only the decks' `reltol` and the test's list of misses), and those of the noise deck
-from the same command at commit 91909dc.
+at commit PENDING, with the tables built by `make -j8 all` on that tree, unless a figure names
+another run. The design file has the output common mode at 0.8 V, the input's at 0.9 V, and S3
+of 5 µm in one finger.
+
+The tables that set the network against the budget take both columns from `python3 -m pytest -q
+-s tests/test_network_gain.py` at commit PENDING after `make -j8 all`, which runs the decks
+through `signoff sim signoff/network.toml` on the extracted cells at `tt`, `ss_hot` and
+`ff_cold` and prints the budget's figure beside each.
 
 Three things changed the budget at commit dcc8955. The MIM capacitors follow the kit's capacitor
 corner, the amplify phase is a network with S3 and the drawn arrays in it, and S3 is sized for
@@ -32,52 +35,60 @@ ground of the differential signal, in series with C1 inside the loop. S_fb's cap
 to B when open (0.287 fF) adds to C3, and the drawn C1/C3 of `scia_caps` (−0.095 % at `tt`)
 is a static factor of its own. The folding pole stands for the loop's excess phase, at
 GBW / tan(90° − phase margin). The node capacitances besides the devices' own come from
-`network_nodes` (below): 0.07 pF at the summing node, 0.10 pF at the output and 0.10 pF at C1's
+`network_nodes` (below): 0.10 pF at the summing node, 0.12 pF at the output and 0.13 pF at C1's
 bottom plate, a side.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | C1 at the corner (pF) | 2.000 | 2.290 | 1.732 |
 | drawn part: C1/C3 of the array and S_fb's coupling (%) | −0.238 | −0.220 | −0.260 |
-| static gain error, drawn part included (%) | −0.425 | −0.470 | −0.440 |
-| gain error with an ideal S3 (%) | −0.449 | −0.581 | −0.446 |
-| gain error at the end of phase 2 (%) | −0.452 | **−0.610** | −0.446 |
-| S3's share of the gain error | 0.7 % | 4.65 % | 0.09 % |
-| S3 Ron at 0.9 V (Ω) | 493 | 1194 | 226 |
-| margin to ±1 % (percentage points) | 0.55 | 0.39 | 0.55 |
+| static gain error, drawn part included (%) | −0.395 | −0.432 | −0.403 |
+| gain error with an ideal S3 (%) | −0.397 | −0.456 | −0.403 |
+| gain error at the end of phase 2 (%) | −0.399 | **−0.474** | −0.403 |
+| S3's share of the gain error | 0.28 % | 3.90 % | 0.02 % |
+| S3 Ron at 0.9 V (Ω) | 844 | 2051 | 385 |
+| margin to ±1 % (percentage points) | 0.60 | 0.53 | 0.60 |
 
 Against the network of the drawn cells:
 
 | gain error (%) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| `network_gain`, 2 MS/s | −0.4544 | −0.6402 | −0.4515 |
-| `celvo budget` `gain_error_pct` | −0.4518 (−0.6 %) | −0.6096 (−4.8 %) | −0.4463 (−1.2 %) |
-| `network_gain_slow`, a clock four times slower | −0.4264 | −0.4933 | −0.4455 |
-| `celvo budget` `gain_error_static_pct` | −0.4247 (−0.4 %) | −0.4696 (−4.8 %) | −0.4403 (−1.2 %) |
+| `network_gain`, 2 MS/s | −0.3975 | −0.4801 | −0.4092 |
+| `celvo budget` `gain_error_pct` | −0.3985 (+0.2 %) | −0.4743 (−1.2 %) | −0.4035 (−1.4 %) |
+| `network_gain_slow`, a clock four times slower | −0.3941 | −0.4387 | −0.4088 |
+| `celvo budget` `gain_error_static_pct` | −0.3946 (+0.1 %) | −0.4321 (−1.5 %) | −0.4029 (−1.4 %) |
 
-`tests/test_network_gain.py` holds both within 15 % at the three corners. The budget still reads
-a little hopeful at `ss_hot`, by 0.031 points at 2 MS/s and 0.024 points on the slow clock, so
-most of what it misses is static. At `ss_hot` the block has 0.36 points left to the specification's ±1 %
-before the clock generator's edges and the layout of the whole block.
+`tests/test_network_gain.py` holds both within 15 % at the three corners, and they agree within
+1.5 %. The budget reads a little hopeful at `ss_hot` and `ff_cold`, by 0.006 to 0.007 points on
+either clock. At `ss_hot` the network leaves 0.52 points to the specification's ±1 % before
+the clock generator's edges and the layout of the whole block.
 
 ### S3 sized for settling
 
-`celvo budget` prints `s3_w_for_settling_um`, the narrowest width of the tables' grid at which S3
-adds at most 5 % to the gain error that an ideal S3 would leave at the corner. The grid widths at
-S3's L = 0.35 µm are the finger widths common to both halves (1.25, 2.5, 3 and 5 µm) times one to
-eight fingers, the fewest fingers for a width. At `ss_hot` that is 9 µm (three fingers of 3 µm),
-and the design file draws it. At `tt` 2.5 µm would do and at `ff_cold` 1.25 µm.
+`celvo budget` prints `s3_w_for_settling_um`, the narrowest width of the tables' grid at which
+S3's share of the gain error at the corner (`s3_share_pct`, 1 − the gain error with an ideal S3
+over the gain error) is at most 5 %. The grid widths at S3's L = 0.35 µm are the finger widths
+common to both halves (1.25, 2.5, 3 and 5 µm) times one to eight fingers, the fewest fingers
+for a width. `celvo size` takes the width at `ss_hot` with the ota it sizes and writes it to
+`sizing.json` (*scia sizing report*, section *Procedure*). On today's ota that is 5 µm in one
+finger, where S3's share is 3.90 %, and the design file draws it. At `tt` and `ff_cold` 1.25 µm
+would do. The 9 µm in three fingers of commit dcc8955 was sized on the ota of that commit.
 
-| S3 halves at `ss_hot` | 2.5 µm | 5 µm | 9 µm (drawn) | 10 µm | 20 µm | ideal |
-|---|---|---|---|---|---|---|
-| gain error (%) | −0.710 | −0.633 | −0.610 | −0.605 | −0.593 | −0.581 |
-| S3's noise in phase 2, referred to the input (µV) | 24.3 | 17.3 | 13.5 | 12.5 | 9.0 | 0 |
+| S3 halves at `ss_hot` | 2.5 µm | 3.75 µm | 5 µm (drawn) | 9 µm | 10 µm | 20 µm | ideal |
+|---|---|---|---|---|---|---|---|
+| gain error (%) | −0.507 | −0.487 | −0.474 | −0.465 | −0.464 | −0.460 | −0.456 |
+| S3's share of the gain error | 10.0 % | 6.3 % | 3.9 % | 2.1 % | 1.8 % | 0.8 % | 0 |
+| S3's noise in phase 2, referred to the input (µV) | 26.5 | 22.7 | 19.0 | 14.8 | 13.8 | 9.9 | 0 |
 
-The wider S3 costs little elsewhere. Its thermal noise in phase 2 falls with its Ron, its
-channel charge puts a common-mode step of 3.2 to 4.7 mV on the bottom plates when it opens,
-and its gate area is 3.6 times that at 2.5 µm, which the clock generator's phase-2 driver must
-drive. The network with S3 at 2.5 µm (the tree of commit dcc8955 with S3 set back, `reltol`
-1e-5) read −0.466 / −0.756 / −0.453 % at 2 MS/s.
+Run: `python3 -m celvo budget DESIGN --corner ss_hot` at commit PENDING, where DESIGN is a copy of
+`designs/scia/design.toml` with `w_um` and `nf` of `[switches.sw_s3]` changed (3.75 µm is three
+fingers of 1.25 µm, 9 µm three of 3 µm, 10 and 20 µm two and four of 5 µm).
+
+A wider S3 buys little. From 5 to 20 µm the gain error improves by 0.015 points and the noise per
+sample by 1.2 µV (112.3 to 111.2 µV), while the common-mode step that its channel charge puts on
+the bottom plates when it opens grows from 1.7 to 6.5 mV, and the clock generator's phase-2
+driver must drive four times the gate area. At 5 µm the step is 1.9, 1.7 and 2.5 mV at `tt`,
+`ss_hot` and `ff_cold` (`s3_common_mode_step_mv`).
 
 ### The network of the block
 
@@ -85,67 +96,83 @@ Three committed decks run the block's network before its schematic exists, on th
 `ota`, `scia_caps`, `cmfb_caps` and switches (`signoff/network.toml`, run by
 `tests/test_network_gain.py` and never part of `signoff run`):
 
-- `network_gain` and `network_gain_slow`, typed out by `designs/scia/benches/network_gain.py`:
-  the ota, `scia_caps`, two `sw_in`, two `sw_fb` with their dummies driven by the opposite phase,
-  `sw_s3`, `cmfb_caps` as the CMFB's sense capacitors (its refresh capacitors held at Vcm), 1 pF
-  on each output, the benches' common-mode loop and ideal non-overlapping clocks. After two
-  periods at zero input a staircase of seven levels, vid = k/3 · 50 mV, climbs one level a
-  period, and each output is read where phase 2 ends. `celvo measure gain` fits the levels. The
-  clock period is 500 ns (2 MS/s, phase 2 of 240 ns) and 2000 ns for the slow deck.
+- `network_gain` and `network_gain_slow`: the ota, `scia_caps`, two `sw_in`, two `sw_fb` with
+  their dummies driven by the opposite phase, `sw_s3`, `cmfb_caps` as the CMFB's sense
+  capacitors (its refresh capacitors held at Vcm), 1 pF on each output, the benches'
+  common-mode loop and ideal non-overlapping clocks. After two periods at zero input a staircase
+  of seven levels, vid = k/3 · 50 mV, climbs one level a period, and each output is read where
+  phase 2 ends. `celvo measure gain` fits the levels. The clock period is 500 ns (2 MS/s, phase 2
+  of 240 ns) and 2000 ns for the slow deck. The maximum time step is 0.1 ns, because 0.5 ns read
+  the nonlinearity at `tt` 3.4 % low (*Gain nonlinearity*, section "Against the network of
+  scia").
 - `network_nodes`: an AC point at 1 MHz with the clocks held in phase 2 and every other node
   held by a source, which reads the capacitance of the output, the summing node and C1's bottom
-  plate to a differential drive.
+  plate to a differential drive. VCMFB is a source at 0.643 V, where the held outputs take no
+  current at `tt`.
+
+`designs/scia/benches/network_gain.py` types out all of them, and the noise deck below, with the
+two common modes of the design file. The output common mode Vcm (`vcm_v`, 0.8 V) is where the
+CMFB's reference and the benches' loop hold the outputs, and where S_fb sets the summing nodes
+in phase 1, so the ota's inputs sit there too. The input common mode (`vin_cm_v`, 0.9 V) is
+that of the input sources, so C1's bottom plates are charged to it and S3 joins them there. The
+budget takes S_fb and the ota at Vcm and the input switch, S3 and the bottom plates' junctions
+at the input common mode, so both sides bias each cell alike.
 
 | node, per side (fF) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| output, deck | 1539.3 | 1608.1 | 1477.4 |
-| output, budget (load, sense capacitor, drawn, ota, C3) | 1531.9 (−0.5 %) | 1599.0 (−0.6 %) | 1471.2 (−0.4 %) |
-| summing node, deck | 2506.9 | 2820.2 | 2218.7 |
-| summing node, budget | 2475.1 (−1.3 %) | 2788.3 (−1.1 %) | 2188.1 (−1.4 %) |
-| C1 bottom plate, deck | 2153.3 | 2440.9 | 1880.4 |
-| C1 bottom plate, budget | 2124.3 (−1.3 %) | 2413.1 (−1.1 %) | 1857.8 (−1.2 %) |
+| output, deck | 1566.8 | 1638.1 | 1503.1 |
+| output, budget (load, sense capacitor, drawn, ota, C3) | 1569.5 (+0.2 %) | 1638.3 (+0.0 %) | 1507.2 (+0.3 %) |
+| summing node, deck | 2406.8 | 2723.3 | 2114.7 |
+| summing node, budget | 2408.9 (+0.1 %) | 2725.3 (+0.1 %) | 2118.2 (+0.2 %) |
+| C1 bottom plate, deck | 2144.5 | 2435.9 | 1875.1 |
+| C1 bottom plate, budget | 2143.5 (−0.0 %) | 2433.0 (−0.1 %) | 1876.6 (+0.1 %) |
 
-The test holds each within 5 %. `cmfb_caps` also couples OUTP to OUTN by 14 fF, which the
-network carries and the budget does not. The drawn figures of the design file, C1/C3 of
-`caps_scia` and S_fb's coupling of `switch_ron`, are held to fresh runs of those benches at
-`tt` by the same test.
+The test holds each within 5 %. The design file's extra capacitances (120 fF at the output,
+100 fF at the summing node and 130 fF at the bottom plate) are where the budget met this deck at
+`tt` on the cells of `celvo size`, about 117, 98 and 131 fF, rounded to 10 fF. So every node now
+agrees within 0.3 % at the three corners. `cmfb_caps` also couples OUTP to OUTN by 14 fF, which
+the network carries and the budget does not. The drawn figures of the design file, C1/C3 of
+`caps_scia` and S_fb's coupling of `switch_ron`, are held to fresh runs of those benches at `tt`
+by the same test.
 
 ## Noise
 
 The budget now takes phase 1 as a network with the switches in it (design review R6-1), and
-the noise row moves from the thinnest to a comfortable one. At `ss_hot` it reads 118.9 µV
-against the specification's 150 µV, a margin of 20.8 %, where the budget with ideal switches
-read 144.4 µV (3.7 %).
+the noise row moves from the thinnest to a comfortable one. At `ss_hot` it reads 112.3 µV
+against the specification's 150 µV, a margin of 25.1 %, where the budget of commit dcc8955, with
+ideal switches and the ota of that commit, read 144.4 µV (3.7 %).
 
 | term, referred to the input (µV rms) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| ota in phase 1, through the network | 86.7 | 85.5 | 84.8 |
-| S_fb in phase 1 | 38.7 | 37.6 | 39.5 |
-| input switch in phase 1 | 34.9 | 45.2 | 28.0 |
-| ota in phase 2 | 47.9 | 55.5 | 42.2 |
-| S3 in phase 2 | 8.4 | 13.5 | 5.5 |
-| ota 1/f after double correlated sampling | 9.8 | 10.2 | 9.6 |
-| total | 112.7 | **118.9** | 107.0 |
-| margin to 150 µV | 24.9 % | **20.8 %** | 28.7 % |
-| the same with ideal switches (commit dcc8955) | 129.2 | 144.4 | 118.4 |
+| ota in phase 1, through the network | 78.5 | 76.8 | 77.8 |
+| S_fb in phase 1 | 37.4 | 36.3 | 38.5 |
+| input switch in phase 1 | 38.0 | 48.2 | 30.4 |
+| ota in phase 2 | 44.7 | 51.9 | 39.5 |
+| S3 in phase 2 | 12.1 | 19.0 | 7.9 |
+| ota 1/f after double correlated sampling | 5.4 | 5.9 | 5.2 |
+| total | 105.7 | **112.3** | 100.5 |
+| margin to 150 µV | 29.5 % | **25.1 %** | 33.0 % |
+| total with ideal switches, ota of commit dcc8955 | 129.2 | 144.4 | 118.4 |
 
 In phase 1 the ota follows with S_fb between its output and the summing node, and the input
 switch holds C1's bottom plate at the input. When S_fb opens it leaves on each summing node the
 charge Q = C1 (Vs − Vb) + C3 (Vs − Vo) + Cp·Vs, which phase 2 refers to the input as Q/C1. The
 network has three states (output, summing node, bottom plate) and three white sources: the
 ota's input noise, and the thermal noise currents 4kT/Ron of S_fb and of the input switch
-(Ron from `celvo switch` at 0.9 V, 4.6 and 2.2 kΩ at `ss_hot`). The kT/C of the two C1 is
-the switches' share, no longer a term of its own. The switches' resistance narrows the band in
-which the follower's noise reaches the charge, so the ota's share falls from 112.7 to 85.5 µV
-at `ss_hot`, and the switches' two shares, 58.8 µV together, stay under the 69.3 µV that kT/C
-of C1 would be, because the ota holds the summing node only within its own band. Phase 2 and
-S3 are as before (section "Gain error"), and the 1/f term is the ota's 1/f density weighted by
-the power transfer of double correlated sampling (`doc/dcs.md`).
+(Ron from `celvo switch`, S_fb at the output common mode of 0.8 V and the input switch at the
+input's 0.9 V, 3.4 and 2.2 kΩ at `ss_hot`). The kT/C of the two C1 is the switches' share, no
+longer a term of its own. The switches' resistance narrows the band in which the follower's
+noise reaches the charge, so the ota's share at `ss_hot` falls from 105.5 µV (the same budget
+with both Ron taken to zero) to 76.8 µV. The switches' two shares, 60.3 µV together, stay under
+the 69.3 µV that kT/C of C1 would be, because the ota holds the summing node only within its own
+band. Phase 2 and S3 are as before (section "Gain error"), and the 1/f term is the ota's 1/f
+density weighted by the power transfer of double correlated sampling (`doc/dcs.md`).
 
-To reach 10 % margin at `ss_hot`, the noise factor γ·n_f of the ota may grow from 3.80 to 5.30
+To reach 10 % margin at `ss_hot`, the noise factor γ·n_f of the ota may grow from 3.46 to 5.72
 (`gamma_nf_for_margin`), and the phase-1 load needs no change (`phase1_out_load_for_margin_f`
-is today's 1.37 pF). So the sizing no longer needs the phase-1 load of option (a) or the
-larger gm1 of option (b) for noise, and the margin goes to the gain rows.
+is today's 1.41 pF). So the sizing needs neither the phase-1 load of option (a) nor the larger
+gm1 of option (b) for noise (*scia sizing report*, section *The noise decision*), and the margin
+goes to the gain rows.
 
 ### The phase-held network
 
@@ -161,29 +188,30 @@ its integrated noise device by device to a file, and `celvo measure noise` takes
 1/f share out of both phases, fits the 1/f density of phase 1 over 10 kHz to 1 MHz (two
 decades) and adds it once through the transfer of double correlated sampling at 2 MS/s. Nodes
 without a DC path in a held phase get 1 GΩ without noise: each output to its summing node, each
-bottom plate to Vcm and each 1 pF.
+bottom plate to the input common mode and each 1 pF.
 
 `tests/cases/noise/ktc_standin.sp` runs the same measurement on resistors and capacitors and
 reads sqrt(2kT/C1) = 64.37 µV and sqrt(2kT/C2)/10 = 12.87 µV, the hand figures, within 0.06 %
-(`tests/test_measure_noise.py`). Starting at 100 Hz, ending at 1 THz and with 40 points a
-decade, the `ss_hot` deck moved from 118.995 to 119.081 µV.
+(`tests/test_measure_noise.py`). On the tree of commit 91909dc, starting at 100 Hz, ending at
+1 THz and with 40 points a decade moved the `ss_hot` deck from 118.995 to 119.081 µV.
 
 | µV rms at the input | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| `network_noise`, phase 1 | 104.26 | 103.87 | 101.71 |
-| budget, phase 1 (ota, S_fb, input switch) | 101.17 (−3.0 %) | 103.75 (−0.1 %) | 97.67 (−4.0 %) |
-| `network_noise`, phase 2 | 49.10 | 57.13 | 43.20 |
-| budget, phase 2 (ota, S3) | 48.63 (−1.0 %) | 57.10 (−0.0 %) | 42.57 (−1.5 %) |
-| `network_noise`, 1/f | 9.86 | 10.40 | 9.65 |
-| budget, 1/f | 9.75 (−1.1 %) | 10.21 (−1.9 %) | 9.56 (−1.0 %) |
-| `network_noise`, total | 115.66 | 119.00 | 110.92 |
-| budget, total | 112.67 (−2.6 %) | 118.87 (−0.1 %) | 106.98 (−3.6 %) |
+| `network_noise`, phase 1 | 97.03 | 96.48 | 95.43 |
+| budget, phase 1 (ota, S_fb, input switch) | 94.89 (−2.2 %) | 97.63 (+1.2 %) | 91.93 (−3.7 %) |
+| `network_noise`, phase 2 | 46.19 | 54.18 | 40.46 |
+| budget, phase 2 (ota, S3) | 46.31 (+0.3 %) | 55.25 (+2.0 %) | 40.28 (−0.5 %) |
+| `network_noise`, 1/f | 5.24 | 5.80 | 5.02 |
+| budget, 1/f | 5.36 (+2.2 %) | 5.90 (+1.8 %) | 5.18 (+3.1 %) |
+| `network_noise`, total | 107.59 | 110.81 | 103.77 |
+| budget, total | 105.72 (−1.7 %) | 112.33 (+1.4 %) | 100.50 (−3.2 %) |
 
 `tests/test_network_gain.py` holds the total and each part within 10 % at the three corners
-(run: `python3 -m pytest -s tests/test_network_gain.py` at commit 91909dc). The deck's 1/f
-comes from the extracted devices and the budget's from the tables, and they agree within 2 %.
-The review's run of commit 384fdbd read 107.1 / 117.5 / 100.2 µV without 1/f on the ota,
-switch sizes and Cp of that commit. Today's deck reads 115.2 / 118.5 / 110.5 µV without it.
+(the run named at the top of this page). The deck's 1/f comes from the extracted devices and
+the budget's from the tables, and they agree within 3.1 %. Without 1/f the deck reads 107.46 /
+110.66 / 103.65 µV. The review's run of commit 384fdbd read 107.1 / 117.5 / 100.2 µV on the
+ota, switch sizes and Cp of that commit, and the deck of commit 91909dc 115.2 / 118.5 /
+110.5 µV.
 
 ### The closed form of phase 1
 
@@ -275,24 +303,25 @@ T*k_B/(C_1 + C_b)
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| gm1 (µS) | 663.0 | 556.4 | 764.0 |
-| open-loop gain (dB) | 76.39 | 73.71 | 76.87 |
-| gain at vod = 0.5 V (dB) | 75.72 | 70.34 | 76.55 |
-| phase-2 load (pF) | 1.48 | 1.55 | 1.43 |
-| GBW with that load (MHz) | 66.7 | 53.6 | 79.7 |
-| folding-node pole (MHz) | 320.3 | 278.4 | 366.4 |
-| phase margin at that load (°) | 72.3 | 73.7 | 71.3 |
-| slew rate, differential (V/µs) | 37.6 | 36.2 | 39.0 |
-| least saturation margin (V, M3) | 0.104 | 0.119 | 0.088 |
-| feedback factor β | 0.0808 | 0.0821 | 0.0792 |
-| slowest time constant of the phase-2 network (ns) | 29.1 | 36.3 | 24.6 |
-| 0.1 % settling of a 0.5 V step (ns) | 202.0 | 252.1 | 170.8 |
-| input switch Ron·(C1 + bottom plate) in phase 1 (ns) | 1.9 | 5.2 | 0.8 |
-| supply current, IBIAS included (µA) | 193.1 | 193.1 | 193.5 |
+| gm1 (µS) | 821.5 | 679.1 | 940.9 |
+| open-loop gain (dB) | 77.68 | 74.93 | 78.61 |
+| gain at vod = 0.5 V (dB) | 77.22 | 73.16 | 78.37 |
+| phase-2 load (pF) | 1.50 | 1.56 | 1.45 |
+| GBW with that load (MHz) | 81.3 | 64.2 | 97.0 |
+| folding-node pole (MHz) | 357.1 | 304.6 | 423.3 |
+| phase margin at that load (°) | 71.6 | 73.1 | 71.2 |
+| slew rate, differential (V/µs) | 41.3 | 39.8 | 43.0 |
+| least saturation margin, balance and both swing edges (V) | 0.114 (MTAIL) | 0.101 (MTAIL) | 0.110 (M9) |
+| feedback factor β | 0.0830 | 0.0840 | 0.0818 |
+| slowest time constant of the phase-2 network (ns) | 23.6 | 30.7 | 19.7 |
+| 0.1 % settling of a 0.5 V step (ns) | 164.0 | 213.5 | 136.9 |
+| input switch Ron·(C1 + bottom plate) in phase 1 (ns) | 1.9 | 5.3 | 0.8 |
+| supply current, IBIAS included (µA) | 207.5 | 207.7 | 208.2 |
 
 The loop never slews in phase 2, because its time constant times the slew rate exceeds the
-0.5 V step. At `ss_hot` the network needs 252 ns to settle to 0.1 % and phase 2 has 240 ns, so
-the residue is part of the gain error above, which counts what is left at the end of the phase.
+0.5 V step. At `ss_hot` the network settles to 0.1 % in 213.5 ns of the 240 ns phase, inside the
+90 % that the sizing asks for. The gain error above counts what is left at the end of the phase
+all the same.
 
 The CMFB error falls by Cs/(Cs + Cr) = 0.8 a period, so 31 periods take a 0.9 V start to 1 mV,
 which the power-up rows judge after 40.
@@ -300,15 +329,15 @@ which the power-up rows judge after 40.
 ## Nonlinearity
 
 The budget's `nonlinearity_pct_fs` is the Appendix B model of the reference design on the
-tables' ota: 0.0048 / 0.0333 / 0.0022 % FS at `tt` / `ss_hot` / `ff_cold`. The network decks
-read 0.0067 / 0.0412 / 0.0069 % FS at 2 MS/s. *Gain nonlinearity* (sections "Estimate for
-scia" and "Against the network of scia") gives both definitions, the estimate on the extracted
-ota's gain and the three listed misses.
+tables' ota: 0.0028 / 0.0147 / 0.0013 % FS at `tt` / `ss_hot` / `ff_cold`. The network decks
+read 0.0038 / 0.0189 / 0.0030 % FS at 2 MS/s, so the budget is 22.5 to 56.1 % low at every
+corner. *Gain nonlinearity* (sections "Estimate for scia" and "Against the network of scia")
+gives both definitions, the estimate on the extracted ota's gain and the listed misses.
 
 ## The tail fault
 
-The planted fault `tail_half_width` halves the ota's tail (4 of its 8 fingers). The budget
-then predicts a gain error of −2.96 % at `ss_hot`, against −0.61 % with the full tail, so the
+The planted fault `tail_half_width` halves the ota's tail (9 of its 18 fingers). The budget
+then predicts a gain error of −1.96 % at `ss_hot`, against −0.47 % with the full tail, so the
 `gain_error` row should catch it with room. The simulated figure comes with the fault's entry,
 when the gain bench exists.
 
@@ -316,8 +345,11 @@ when the gain bench exists.
 
 Each kind of figure of the ota is held to a committed bench on the ota's schematic by
 `tests/test_budget.py` and `tests/test_ota_noise.py`, the netlist stripped of the symbols' nrd
-and nrs as the tables sweep each device (run: `python3 -m pytest -s` on those two files at
-commit c0d52cd, before the network model. The ota's equations have not changed since).
+and nrs as the tables sweep each device. The table is of the ota of commit c0d52cd (run:
+`python3 -m pytest -s` on those two files at that commit, before the network model), and the
+ota's equations have not changed since. On the sizes of `celvo size`, `tests/test_budget.py`
+lists one miss, the follower's settling at `ss_hot`, which the equations read 22.8 % short
+(20.6 against 26.8 ns, *ota*, section *Known limits*).
 
 | figure | tt | ss_hot | ff_cold | bar |
 |---|---|---|---|---|
@@ -333,4 +365,5 @@ The gain error, its static part and the node capacitances are held to the networ
 The four-state model's settling is held to its closed form for a single pole and its noise
 integral to scipy's `quad` within 0.1 % by `tests/test_amplify_phase.py`. The CMFB decay of 0.8
 a period matches an ideal-capacitor transient of the refresh to six digits, and so does a second
-pair with a decay of 0.5. The equations read the ota's follower noise 4 to 8 % low.
+pair with a decay of 0.5. In the run of the table the equations read the ota's follower noise
+4 to 8 % low.

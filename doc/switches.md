@@ -3,14 +3,17 @@
 Every switch of `scia` is a low-threshold transmission gate (TG), an `nfet_01v8_lvt` and a
 `pfet_01v8_lvt` at L = 0.35 µm, the least length of the PMOS. The input switches have halves of
 5 µm (2 × 2.5 µm), the feedback and reset switches S_fb halves of 2.5 µm (2 × 1.25 µm) and the
-shorting switch S3 halves of 2.5 µm (one finger). All of them work near mid-rail, and there a
+shorting switch S3 halves of 5 µm in one finger. All of them work near mid-rail, and there a
 standard-threshold TG stops conducting when the supply is low and the die is cold. The compiled
 cells and their extracted figures are in `doc/switch-cells.md`.
 
-Since commit dcc8955 the design file draws S3 with halves of 9 µm in three fingers of 3 µm.
-`celvo budget` sizes it for the settling of the amplify phase, because its on-resistance sits in
-series with C1 inside the loop (see *scia budget*). The study was made before that, so the S3
-size above and the S3 rows of its tables are for halves of 2.5 µm.
+S3's on-resistance sits in series with C1 inside the loop of the amplify phase, so `celvo size`
+sets its width together with the ota it sizes. It takes the narrowest width of the grid at which
+S3 adds at most 5 % to the gain error at `ss_hot`, which with that ota is 5 µm, 3.90 % (see
+*scia sizing report*, sections *Procedure* and *Predicted figures*). Commit dcc8955 widened S3
+from one finger of 2.5 µm to halves of 9 µm in three fingers of 3 µm, and the sizing of commit
+PENDING narrowed it to 5 µm in one finger. The study below was made before either, so the S3
+rows of its tables are for halves of 2.5 µm.
 
 ## Cold corners at the low supply
 
