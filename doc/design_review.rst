@@ -339,7 +339,7 @@ table is in ``doc/ota.md`` as of that commit, and the crossings have not been ru
        procedure itself, so the tail carries what the settling then needs with the wider pair's
        Cp and the lower β counted. No way is taken while the sized block holds the 10 % noise
        margin, so no capacitor is added.
-     - ``python3 -m celvo size designs/scia/design.toml`` at commit PENDING, ``ss_hot``
+     - ``python3 -m celvo size designs/scia/design.toml`` at commit 9635937, ``ss_hot``
        (``doc/scia-sizing.md``): the sizing reads 112.3 µV. (a), 2.34 pF in phase 1 only:
        108.3 µV at no cost to phase 2. (b), the same in both phases: gm1 0.679 → 1.792 mS
        (× 2.64), ota and IBIAS 208 → 414 µA, the ota's phase margin at 1.2 pF 68.4 → 40.4°,
@@ -423,5 +423,5 @@ table is in ``doc/ota.md`` as of that commit, and the crossings have not been ru
        still writes the sizing; with a reason it exits 0 and the report prints the shortfall;
        a missing, a garbled and an off-grid design file exit 2; each margin just past its
        target is short. The committed sizing meets every margin at the three corners
-       (``doc/scia-sizing.md``, commit PENDING), so ``signoff/pending`` carries no ``celvo:``
+       (``doc/scia-sizing.md``, commit 9635937), so ``signoff/pending`` carries no ``celvo:``
        row for it. Closed.

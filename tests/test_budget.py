@@ -151,7 +151,7 @@ def test_phase_margin_against_ota_ac(runs, predicted, corner_name):
 # cascode is cut off slews at I_branch/C and its folding node must recover, which the single
 # slew rate leaves out. The amplify phase of scia does not slew (celvo budget, slewing_ns 0).
 SETTLE_MISSES = {"ss_hot": "the slewing model leaves out the cut-off cascode's recovery "
-                           "(-22.8 % at commit PENDING)"}
+                           "(-22.8 % at commit 9635937)"}
 
 
 @pytest.mark.parametrize("corner_name", [

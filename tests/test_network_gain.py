@@ -44,7 +44,7 @@ BENCHES = {
 # tables read the ota's compression at the swing edge 0.27 dB short of the extracted ota_ac (0.24
 # against 0.52 dB), so the estimate is 56 % low. At tt and ss_hot the tables' compression matches
 # ota_ac's within 0.02 dB, and the estimate misses as the static model does below. Figures of
-# commit PENDING: the sizes of sizing.json, VCM 0.8 V, reltol 1e-6, maximum step 0.1 ns.
+# commit 9635937: the sizes of sizing.json, VCM 0.8 V, reltol 1e-6, maximum step 0.1 ns.
 BUDGET_NONLINEARITY_MISSES = {
     "tt": "static model: the estimate reads 0.00281 against the deck's 0.00377 % FS and the "
           "slow clock's 0.00359",

@@ -123,12 +123,22 @@ cores.
 The 1e-6 runs at 0.5 ns and the 0.05 ns run at `tt` were made with up to three other ngspice
 runs on other cores. At `reltol` 1e-5 the small nonlinearity of `tt` moved by 6 % with the
 step, because the levels are read to a few µV. At 1e-6 it moves by 0.2 % and costs no more
-time, so the decks keep 0.5 ns at 1e-6 (commit 4e68ca2). The gain error moves by less than
-0.0001 points either way. Run the same way without `signoff`'s `.spiceinit`, the `ss_hot` deck
+time, so the decks kept 0.5 ns at 1e-6 (commit 4e68ca2). The gain error moves by less than
+0.0001 points either way. On the sizes of `celvo size` the `tt` figure read 0.00364 % FS at
+0.5 ns against 0.00377 and 0.00376 at 0.1 and 0.05 ns, 3.4 % low, so since commit 9635937 the
+decks take 0.1 ns, about three times the time of one core (the 26.6 s against 8.6 s above). The
+whole `tests/test_network_gain.py` then took 273 s of wall time at commit 9635937, with `make
+crossings` and other tests running on the machine's other cores. Run the same way without `signoff`'s `.spiceinit`, the `ss_hot` deck
 read −0.6430 % against −0.6402 %, so a deck is only comparable when run as `signoff` runs it.
 
 The whole test took 56 s of wall time on 6 cores (`taskset -c 0-5`) at commit 4e68ca2. The CI
 stage times below carry it in the pytest stage.
+
+`python3 -m celvo size designs/scia/design.toml` takes 68 s of wall time (about 80 s of CPU)
+at commit 9635937: the procedure about 15 s, the budget at three corners 8 s, and the report's
+studies the rest, two of which size the block again. `tests/test_size.py` runs it once whole and
+four times at one corner without the report; it took 154 s of wall time on an otherwise idle
+machine.
 
 `network_noise` (two AC points, four `.noise` runs of 160 points) took 0.74 s of one core at
 `ss_hot`, timed the same way at commit 91909dc. The closed form of phase 1 is derived outside CI

@@ -182,7 +182,7 @@ against 0.47 dB at `tt`. The tables read that compression within 0.02 dB of `ota
 and `ss_hot`, but 0.27 dB short at `ff_cold` (0.24 against 0.52 dB), so there the budget's own
 estimate is under half of the other.
 
-Run: `python3 doc/nonlinearity/scia_estimate.py` at commit PENDING after `make -j8 all`, which
+Run: `python3 doc/nonlinearity/scia_estimate.py` at commit 9635937 after `make -j8 all`, which
 runs `signoff sim signoff/network.toml ota_ac` on the extracted ota (the sizes of
 `designs/scia/sizing.json` from `celvo size`, see *scia sizing report* in `doc/scia-sizing.md`,
 and `ota_ac` at an input common mode of 0.8 V). The node capacitances are those of the design
@@ -194,7 +194,7 @@ The network decks `network_gain` (2 MS/s) and `network_gain_slow` (a four times 
 the static part) run the drawn ota, `scia_caps`, the switches and the CMFB's sense capacitors in
 the benches' wiring (*scia budget*, section "The network of the block"), with the outputs at
 the output common mode of 0.8 V and the input at 0.9 V. Their figures are from `python3 -m
-pytest -q -s tests/test_network_gain.py` at commit PENDING after `make -j8 all` (the sizes of
+pytest -q -s tests/test_network_gain.py` at commit 9635937 after `make -j8 all` (the sizes of
 `designs/scia/sizing.json`, `reltol` 1e-6, maximum step 0.1 ns), and the estimates are those of
 the table above.
 

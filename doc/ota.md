@@ -67,7 +67,7 @@ the extracted layout (Magic, parasitics "c"). The bars and their reasons are in
 | 0.1 % settling as a follower, 0.5 V step | `ota_settle_ns` (stretch) | ≤ 240 ns | 20.61 | 28.39 | 19.53 |
 | follower noise, 3.5 pF a side, 1 kHz to 20 GHz | `ota_noise_uv` (stretch) | ≤ 100 µV | 92.92 | **109.98** | 79.92 |
 
-Run: `signoff run signoff/scia.toml` at commit PENDING, which ends SIGNOFF OPEN with only the
+Run: `signoff run signoff/scia.toml` at commit 9635937, which ends SIGNOFF OPEN with only the
 block's own rows open. With 1.2 pF a side the noise bench reads 170.8, 200.3 and 147.2 µV. The
 corners are the specification's: `tt` (1.80 V, 27 °C), `ss_hot` (1.62 V, 125 °C, res and cap
 high) and `ff_cold` (1.98 V, −40 °C, res and cap low).
@@ -77,7 +77,7 @@ Every binding row holds at the three corners. The closest to its bar is the phas
 at `ss_hot`. That is the common mode's doing. With the outputs at 0.8 V ± 0.25 V the PMOS stack
 of the high output keeps its spare at `ss_hot`, and the same extracted cell with the benches at
 0.9 V read 68.12 dB there (`signoff run signoff/scia.toml`, `ss_hot`, benches at `vcm = 0.9`,
-sizes of commit PENDING). The move to 0.8 V also slowed the follower's settling at `ss_hot`
+sizes of commit 9635937). The move to 0.8 V also slowed the follower's settling at `ss_hot`
 from 22.91 ns to 28.39 ns in that pair of runs, which is still far inside its bar.
 
 The noise row misses its stretch bar by 10 % at `ss_hot`. That bar is the phase-1 share of the
@@ -122,7 +122,7 @@ where they hurt together. The bars are those of the table above.
 | `ota_settle_ns` (ns), stretch | ≤ 240 | 20.61 | 21.83 | 27.52 | 28.39 | 19.53 | 28.43 | 27.46 | 22.49 | 20.92 |
 | `ota_noise_uv` (µV), stretch | ≤ 100 | 92.92 | 79.38 | **109.1** | **110.0** | 79.92 | **108.9** | **110.2** | 78.33 | 79.79 |
 
-Run: `make crossings` at commit PENDING (`signoff run signoff/crossings.toml --only spec`, the
+Run: `make crossings` at commit 9635937 (`signoff run signoff/crossings.toml --only spec`, the
 table from `build/crossings.md`).
 
 Every row that is not a stretch holds at every crossing. The thinnest is the phase margin,
@@ -141,7 +141,7 @@ everywhere, but `ota_noise_uv` misses at the four hot crossings, by up to 10.2 %
 | extracted wiring capacitance, all nets | 632.6 fF |
 | DRC (KLayout deck and Magic's full rules), LVS (Magic and Netgen), extraction | pass |
 
-Run: `signoff run signoff/scia.toml` at commit PENDING (figures `ota.area_um2` and
+Run: `signoff run signoff/scia.toml` at commit 9635937 (figures `ota.area_um2` and
 `ota.wiring_fF`). The previous sizes took 4673.6 µm² (25.7 µm × 181.9 µm) with 482 fF of wiring
 (the same command at commit 4084e84), so the cell is 76 % larger.
 
@@ -175,7 +175,7 @@ Outputs at balance, gm/ID as gm over id, margin as |vds| − |vdsat|:
 The smallest margin at balance is MTAIL's +0.101 V at `ss_hot`, the least headroom that the sizing
 report predicts. With the outputs at the swing edge the least margins are MTAIL's +0.101 V at
 `ss_hot` and M9's +0.111 V at `ff_cold`. These are schematic operating points (`make explore`,
-table `ota_op`, commit PENDING), not extracted runs. The edge columns at `tt` are off the set point
+table `ota_op`, commit 9635937), not extracted runs. The edge columns at `tt` are off the set point
 (see Traps).
 
 ## Known limits
@@ -190,7 +190,7 @@ table `ota_op`, commit PENDING), not extracted runs. The edge columns at `tt` ar
   at the four hot crossings (108.9 to 110.2 µV).
 - **Settling equations.** As `tests/test_budget.py` evaluates it, celvo's follower settling
   gives 20.64 ns at `ss_hot` against 26.75 ns from `ota_settle` on the schematic, outside the
-  20 % that the test allows (`python3 -m pytest tests/test_budget.py`, commit PENDING). At `tt`
+  20 % that the test allows (`python3 -m pytest tests/test_budget.py`, commit 9635937). At `tt`
   the two agree (18.40 against 17.65 ns). Why the bench settles more slowly at 0.8 V than at
   0.9 V has not been analysed.
 - **Layout.** The cell is one column with every net on a metal-3 trunk along it, so the trunks
@@ -223,5 +223,5 @@ The tables `ota_op`, `ota_xnode`, `ota_gain_sweep`, `ota_ac` and `ota_settle` co
 sign-off's corner headers and `.spiceinit` and writes `build/explore/BENCH.md`. The schematic's
 noise comes from `signoff sim signoff/explore.toml ota_noise --schematic`. Extracted figures,
 area and wiring come from `signoff run signoff/scia.toml`, and the crossings from
-`make crossings`. Every run was made at commit PENDING with the sizes of `doc/scia-sizing.md`,
+`make crossings`. Every run was made at commit 9635937 with the sizes of `doc/scia-sizing.md`,
 at the three corners above or, for `make crossings`, at the nine crossings.

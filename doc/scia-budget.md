@@ -11,12 +11,12 @@ Every budget figure below is from
 
     python3 -m celvo budget designs/scia/design.toml
 
-at commit PENDING, with the tables built by `make -j8 all` on that tree, unless a figure names
+at commit 9635937, with the tables built by `make -j8 all` on that tree, unless a figure names
 another run. The design file has the output common mode at 0.8 V, the input's at 0.9 V, and S3
 of 5 µm in one finger.
 
 The tables that set the network against the budget take both columns from `python3 -m pytest -q
--s tests/test_network_gain.py` at commit PENDING after `make -j8 all`, which runs the decks
+-s tests/test_network_gain.py` at commit 9635937 after `make -j8 all`, which runs the decks
 through `signoff sim signoff/network.toml` on the extracted cells at `tt`, `ss_hot` and
 `ff_cold` and prints the budget's figure beside each.
 
@@ -80,7 +80,7 @@ would do. The 9 µm in three fingers of commit dcc8955 was sized on the ota of t
 | S3's share of the gain error | 10.0 % | 6.3 % | 3.9 % | 2.1 % | 1.8 % | 0.8 % | 0 |
 | S3's noise in phase 2, referred to the input (µV) | 26.5 | 22.7 | 19.0 | 14.8 | 13.8 | 9.9 | 0 |
 
-Run: `python3 -m celvo budget DESIGN --corner ss_hot` at commit PENDING, where DESIGN is a copy of
+Run: `python3 -m celvo budget DESIGN --corner ss_hot` at commit 9635937, where DESIGN is a copy of
 `designs/scia/design.toml` with `w_um` and `nf` of `[switches.sw_s3]` changed (3.75 µm is three
 fingers of 1.25 µm, 9 µm three of 3 µm, 10 and 20 µm two and four of 5 µm).
 

@@ -33,10 +33,10 @@ sizing report*, sections *Procedure* and *Predicted figures*). At `ss_hot` the p
 error that S3's resistance adds may be at most 5 % of the whole, and with the ota of that sizing
 5 µm is the narrowest width of the grid that holds it (3.75 µm reads 6.3 %, *scia budget*,
 section "S3 sized for settling"). There `celvo budget designs/scia/design.toml --corner ss_hot`
-reads 3.90 % (`s3_share_pct`) at commit PENDING. Commit dcc8955 widened S3 from one finger of
-2.5 µm to three of 3 µm, and the sizing of commit PENDING narrowed it to one finger of 5 µm. The
+reads 3.90 % (`s3_share_pct`) at commit 9635937. Commit dcc8955 widened S3 from one finger of
+2.5 µm to three of 3 µm, and the sizing of commit 9635937 narrowed it to one finger of 5 µm. The
 row of `sw_s3` above is what `python3 -m celvo compile switch designs/scia/design.toml sw_s3`
-prints at commit PENDING. S_fb has short fingers because the capacitance from its A to its B
+prints at commit 9635937. S_fb has short fingers because the capacitance from its A to its B
 adds to C3 in phase 2 (see below).
 
 | sw_in | sw_fb | sw_s3 |
@@ -45,7 +45,7 @@ adds to C3 in phase 2 (see below).
 
 The pictures are drawn by `klayout -zz -r doc/switch-cells/render.py -rd cells=sw_in,sw_fb,sw_s3`
 from the GDS of commit 6ffce87. That of `sw_s3` was drawn again with `-rd cells=sw_s3` from the
-GDS of commit PENDING.
+GDS of commit 9635937.
 
 ## Ports
 
@@ -65,7 +65,7 @@ each side of an A strip (0.525 fF for `sw_in`'s fingers of 2.5 µm against 0.286
 
 ## Extracted figures
 
-Each figure comes from `signoff run signoff/scia.toml` at commit PENDING, on the netlists that
+Each figure comes from `signoff run signoff/scia.toml` at commit 9635937, on the netlists that
 Magic extracts from the compiled cells, at the three corners of the specification. The bench
 `switch_step` opens each switch onto 2 pF at Vin = 0.9 V with edges of 0.2 ns, the edge that the
 clock generator is to give these gates. `switch_ron` sweeps each switch's Ron over the input
@@ -122,7 +122,7 @@ and the ota output hold it in `scia`, the step moves by under 0.003 mV and the r
 within 0.0023 mV. With edges of 2 ns the residual grows to 0.0092 mV at `ss_hot` on `sw_in`. A
 slower edge lets part of the charge flow to the source, which the W/2 rule does not see, so the
 rule holds best with fast edges. The row `sw_in_residual_step` holds the residual within ±0.1 mV, a
-twentieth of the offset row, and reads −0.0024 mV at its worst (`ff_cold`, commit PENDING).
+twentieth of the offset row, and reads −0.0024 mV at its worst (`ff_cold`, commit 9635937).
 
 ## A to B
 
@@ -133,7 +133,7 @@ is 1 % of gain. The drawn C1/C3 of `scia_caps` reads −0.116 % at its worst cor
 fingers of 2.5 µm, as `sw_in` is drawn, it would read 0.525 fF, which is why S_fb takes 1.25 µm
 fingers. With standard devices at L = 0.15 µm and met1 on two mcons at each strip's end, the
 5 µm S_fb of commit eeabe28 read 0.78 fF. `sw_in` reads 0.525 fF and `sw_s3`, with its one
-finger of 5 µm, 0.624 fF at `tt` and 0.619 fF at `ss_hot` (`switch_ron` at commit PENDING).
+finger of 5 µm, 0.624 fF at `tt` and 0.619 fF at `ss_hot` (`switch_ron` at commit 9635937).
 Neither touches a summing node.
 
 ## Leakage
@@ -153,7 +153,7 @@ Run: `signoff sim signoff/scia.toml switch_ron` at commit f4088bf, on the extrac
 
 ## At the crossings
 
-`make crossings` (`signoff run signoff/crossings.toml --only spec`) at commit PENDING runs the
+`make crossings` (`signoff run signoff/crossings.toml --only spec`) at commit 9635937 runs the
 switch rows on the extracted cells at the crossings of the specification's ranges, the cold
 low-supply ones among them. Every row holds at every crossing.
 

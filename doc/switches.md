@@ -12,7 +12,7 @@ sets its width together with the ota it sizes. It takes the narrowest width of t
 S3 adds at most 5 % to the gain error at `ss_hot`, which with that ota is 5 µm, 3.90 % (see
 *scia sizing report*, sections *Procedure* and *Predicted figures*). Commit dcc8955 widened S3
 from one finger of 2.5 µm to halves of 9 µm in three fingers of 3 µm, and the sizing of commit
-PENDING narrowed it to 5 µm in one finger. The study below was made before either, so the S3
+9635937 narrowed it to 5 µm in one finger. The study below was made before either, so the S3
 rows of its tables are for halves of 2.5 µm.
 
 ## Cold corners at the low supply
