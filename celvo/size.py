@@ -635,13 +635,13 @@ def report(result):
       "file, from the design file `designs/scia/design.toml` (its `[size]` section holds the "
       "targets and the role choices with their reasons) and the gm/ID tables that `make` builds. "
       "The same run writes `designs/scia/sizing.json`. The figures are the budget's "
-      "(`celvo budget`), not simulations; the network decks and the benches that check them are "
+      "(`celvo budget`), not simulations. The network decks and the benches that check them are "
       "named in `doc/scia-budget.md` and `doc/ota.md`.")
     w("")
     w("## Procedure")
     w("")
     w(f"The sizing corner is `{sc}`. Each role's length, finger width and gm/ID come from the "
-      "design file; the tables give one finger's current at that gm/ID, and the mirrors copy "
+      "design file. The tables give one finger's current at that gm/ID, and the mirrors copy "
       f"IBIAS = {size_section['ibias_a'] * 1e6:g} uA by finger counts. The tail starts at the gm1 "
       "that the settling asks for on paper and grows two fingers at a time until the amplify "
       "phase (the budget's network, with S3 and the folding pole) settles inside "
@@ -653,17 +653,18 @@ def report(result):
       "start of phase 2 at every corner. The cascode diodes split each stack's spare voltage at "
       "its swing edge. The switches take the narrowest grid width that meets their rule.")
     w("")
-    w(f"- First tail: {notes['first_tail_fingers']} fingers; final {notes['tail_fingers']} "
-      f"fingers, {notes['i_tail_a'] * 1e6:.1f} uA nominal.")
+    w(f"- The tail starts at {notes['first_tail_fingers']} fingers and ends at "
+      f"{notes['tail_fingers']}, {notes['i_tail_a'] * 1e6:.1f} uA nominal.")
     w(f"- Cascode branch: {notes['i_branch_a'] * 1e6:.2f} uA nominal against "
       f"{notes['branch_need_a'] * 1e6:.2f} uA asked (the worst corner, with the spare).")
     w(f"- PMOS stack at the high edge: {notes['spare_top_v']:.3f} V spare, VSD3 set to "
       f"{notes['vsd3_target_v']:.3f} V (MB5 lands {notes['mb5_miss_v'] * 1e3:.1f} mV off). "
       f"NMOS stack at the low edge: {notes['spare_bottom_v']:.3f} V spare, VDS9 set to "
       f"{notes['vds9_target_v']:.3f} V (MB7 lands {notes['mb7_miss_v'] * 1e3:.1f} mV off).")
-    w(f"- Input switch: Ron*C = {notes['input_tau_s'] * 1e9:.2f} ns against "
-      f"{size_section['input_tau_max_s'] * 1e9:.2f} ns; S_fb: {notes['fb_tau_s'] * 1e9:.2f} ns "
-      f"against {size_section['fb_tau_max_s'] * 1e9:.2f} ns (at `{sc}`).")
+    w(f"- Input switch at `{sc}`: Ron*C = {notes['input_tau_s'] * 1e9:.2f} ns against "
+      f"{size_section['input_tau_max_s'] * 1e9:.2f} ns.")
+    w(f"- S_fb at `{sc}`: Ron*C = {notes['fb_tau_s'] * 1e9:.2f} ns against "
+      f"{size_section['fb_tau_max_s'] * 1e9:.2f} ns.")
     w("")
     w("## Devices")
     w("")
@@ -725,8 +726,8 @@ def report(result):
     w("")
     w("## The noise decision")
     w("")
-    w(f"The three ways of the plan's section 6 at `{sc}`, each through the budget: (a) and (b) "
-      f"with {NOISE_OPTION_LOAD_F * 1e12:.2f} pF a side (design review R6-4); (b) and (c) "
+    w(f"The three ways of the plan's section 6 at `{sc}`, each through the budget. (a) and (b) "
+      f"add {NOISE_OPTION_LOAD_F * 1e12:.2f} pF a side (design review R6-4). (b) and (c) are "
       "re-sized by this procedure, so the tail carries what the settling then needs.")
     w("")
     w("| way | noise (uV) | ota in phase 1 (uV) | n_f | gm1 (mS) | gain error (%) | settle (ns) | ota and IBIAS (uA) | ota PM (deg) | MTAIL W (um) |")

@@ -13,9 +13,9 @@ is *serious* when it would let a binding row fail or pass wrongly, or break the 
 
 The last column names what shows the fix and what it showed. A row whose part is not built yet
 says so and names its entry in ``signoff/pending``. Runs named "crossings" are
-``make crossings`` at commit 4084e84 and the extracted ``ota`` of the paper sizing; their whole
-table is in ``doc/ota.md`` as of that commit, and the crossings have not been run on the sizes of
-``celvo size``.
+``make crossings`` at commit 4084e84 and the extracted ``ota`` of the paper sizing, whose whole
+table is in ``doc/ota.md`` as of that commit, unless a row names commit 9635937, the ``ota`` of
+``celvo size``, whose table ``doc/ota.md`` holds now.
 
 .. list-table::
    :header-rows: 1
@@ -134,8 +134,9 @@ table is in ``doc/ota.md`` as of that commit, and the crossings have not been ru
        −6.2 / −8.0 % at 1.2 pF (tt / ss_hot / ff_cold), inside 20 %, tables of commit c0d52cd.
        The extracted bench reads 93.8 / 111.0 / 80.6 µV at 3.5 pF. ``celvo budget`` gives
        155.8 µV at ``ss_hot`` at commit c0d52cd (−3.9 % margin, the 1/f term included) and asks
-       for C_L1 = 5.92 pF a side or γ·n_f = 2.57 for 10 % margin. Open until the sizing
-       acts on it, pending as ``scia:spec:noise`` and ``celvo:size``.
+       for C_L1 = 5.92 pF a side or γ·n_f = 2.57 for 10 % margin. ``celvo size`` acts on it at
+       commit 9635937, with 112.3 µV at ``ss_hot`` (R6-4). Open under ``scia:spec:noise``
+       until the noise bench of scia runs.
    * - R3-2
      - Margins are thin at the crossings. The phase margin reads 62.3° at ss, −40 °C, 1.62 V and
        the gain 72.5 dB at ff, 125 °C, 1.62 V.
@@ -145,7 +146,11 @@ table is in ``doc/ota.md`` as of that commit, and the crossings have not been ru
      - Crossings: every binding own row met at every corner. Least phase margin 62.35° at
        ``ss_cold``, least gain 72.49 dB at ``ff_hot_low``, least GBW 64.13 MHz at
        ``ss_hot_passives_low``. The stretch row ``ota_gain_edge_db`` misses at the four hot
-       low-supply corners (69.58–69.88 dB) as it does at ``ss_hot``.
+       low-supply corners (69.58–69.88 dB) as it does at ``ss_hot``. The ``ota`` of
+       ``celvo size`` at commit 9635937: every binding own row met at every crossing, least
+       phase margin 60.23° at ``sf_cold_low``, least gain 74.31 dB at ``ff_hot_low``, least
+       GBW 76.24 MHz at ``ss_hot_passives_low``, and ``ota_gain_edge_db`` met everywhere
+       (72.55 dB least). The phase margin is the thin row, for the redraw of the next issue.
    * - R3-3
      - ``settling_5msps``, ``psrr`` and ``area`` have no bench or layout, yet the open list named
        none of them.
@@ -417,11 +422,12 @@ table is in ``doc/ota.md`` as of that commit, and the crossings have not been ru
        shortfall. It exits 2 on a missing or garbled input and 1 only on a missed margin that
        has no ``[size.out_of_reach]`` reason in the design file. A miss with a reason is
        printed in the report and stands as a ``celvo:`` row in ``signoff/pending``. ``make
-       size`` runs it; ``make`` itself does not, since the tables follow ``sizing.json``.
-     - ``tests/test_size.py``: the committed design file gives the committed ``sizing.json``
-       and report again; a 50 µV noise target without a reason exits 1 naming the figure and
-       still writes the sizing; with a reason it exits 0 and the report prints the shortfall;
-       a missing, a garbled and an off-grid design file exit 2; each margin just past its
-       target is short. The committed sizing meets every margin at the three corners
+       size`` runs it. ``make`` itself does not, since the tables follow ``sizing.json``.
+     - ``tests/test_size.py``. The committed design file gives the committed ``sizing.json``
+       and report again. A 50 µV noise target without a reason exits 1, names the figure and
+       still writes the sizing. With a reason it exits 0, and the report prints the shortfall.
+       A search that runs out of steps writes its last sizing and exits 1 on the settling. A
+       missing, a garbled and an off-grid design file exit 2. Each margin just past its target
+       is short. The committed sizing meets every margin at the three corners
        (``doc/scia-sizing.md``, commit 9635937), so ``signoff/pending`` carries no ``celvo:``
        row for it. Closed.

@@ -2,16 +2,17 @@
 
 # scia sizing report
 
-Every figure on this page is printed by `python3 -m celvo size designs/scia/design.toml` at the commit that carries this file, from the design file `designs/scia/design.toml` (its `[size]` section holds the targets and the role choices with their reasons) and the gm/ID tables that `make` builds. The same run writes `designs/scia/sizing.json`. The figures are the budget's (`celvo budget`), not simulations; the network decks and the benches that check them are named in `doc/scia-budget.md` and `doc/ota.md`.
+Every figure on this page is printed by `python3 -m celvo size designs/scia/design.toml` at the commit that carries this file, from the design file `designs/scia/design.toml` (its `[size]` section holds the targets and the role choices with their reasons) and the gm/ID tables that `make` builds. The same run writes `designs/scia/sizing.json`. The figures are the budget's (`celvo budget`), not simulations. The network decks and the benches that check them are named in `doc/scia-budget.md` and `doc/ota.md`.
 
 ## Procedure
 
-The sizing corner is `ss_hot`. Each role's length, finger width and gm/ID come from the design file; the tables give one finger's current at that gm/ID, and the mirrors copy IBIAS = 20 uA by finger counts. The tail starts at the gm1 that the settling asks for on paper and grows two fingers at a time until the amplify phase (the budget's network, with S3 and the folding pole) settles inside 90 % of the phase and the settling's part of the gain error is at most 10 % of the gain-error target. The sources grow until each cascode branch carries 105 % of the current the pair asks of it at the start of phase 2 at every corner. The cascode diodes split each stack's spare voltage at its swing edge. The switches take the narrowest grid width that meets their rule.
+The sizing corner is `ss_hot`. Each role's length, finger width and gm/ID come from the design file. The tables give one finger's current at that gm/ID, and the mirrors copy IBIAS = 20 uA by finger counts. The tail starts at the gm1 that the settling asks for on paper and grows two fingers at a time until the amplify phase (the budget's network, with S3 and the folding pole) settles inside 90 % of the phase and the settling's part of the gain error is at most 10 % of the gain-error target. The sources grow until each cascode branch carries 105 % of the current the pair asks of it at the start of phase 2 at every corner. The cascode diodes split each stack's spare voltage at its swing edge. The switches take the narrowest grid width that meets their rule.
 
-- First tail: 14 fingers; final 18 fingers, 90.0 uA nominal.
+- The tail starts at 14 fingers and ends at 18, 90.0 uA nominal.
 - Cascode branch: 21.67 uA nominal against 20.20 uA asked (the worst corner, with the spare).
 - PMOS stack at the high edge: 0.324 V spare, VSD3 set to 0.304 V (MB5 lands 0.4 mV off). NMOS stack at the low edge: 0.303 V spare, VDS9 set to 0.290 V (MB7 lands 1.5 mV off).
-- Input switch: Ron*C = 5.24 ns against 5.66 ns; S_fb: 8.16 ns against 23.50 ns (at `ss_hot`).
+- Input switch at `ss_hot`: Ron*C = 5.24 ns against 5.66 ns.
+- S_fb at `ss_hot`: Ron*C = 8.16 ns against 23.50 ns.
 
 ## Devices
 
@@ -105,7 +106,7 @@ The same sizes at `ss_hot` with the output common mode moved (the bias diodes st
 
 ## The noise decision
 
-The three ways of the plan's section 6 at `ss_hot`, each through the budget: (a) and (b) with 2.34 pF a side (design review R6-4); (b) and (c) re-sized by this procedure, so the tail carries what the settling then needs.
+The three ways of the plan's section 6 at `ss_hot`, each through the budget. (a) and (b) add 2.34 pF a side (design review R6-4). (b) and (c) are re-sized by this procedure, so the tail carries what the settling then needs.
 
 | way | noise (uV) | ota in phase 1 (uV) | n_f | gm1 (mS) | gain error (%) | settle (ns) | ota and IBIAS (uA) | ota PM (deg) | MTAIL W (um) |
 |---|---|---|---|---|---|---|---|---|---|
