@@ -167,6 +167,26 @@ With the noise deck, its measure and the closed-form tests, `.ci/run` on a clean
 architecture, about 48 minutes on 2 cores with everything built) gives pytest with the network
 decks 8 minutes of wall time, and it takes 5 min 22 s.
 
+## The whole CI run with the sizing
+
+`.ci/run` on a clean clone of commit 336a667, pinned to two cores with `taskset -c 0,1`, an empty
+HOME and `CI=true`, passed in 18 minutes while the machine's other cores were idle.
+
+| stage | 336a667 |
+|---|---|
+| install | 2 s |
+| make (tables, netlist, layout, compiled arrays and switches) | 3 min 11 s |
+| test: `make check-arrays`, pytest (852 passed, 73 expected failures, 14 min 25 s), `signoff run signoff/scia.toml` (43 s), the pending list | 15 min 11 s |
+| total | 18 min |
+
+The pytest stage grew by 9 minutes. The network decks at a maximum step of 0.1 ns take about
+three times their old time, `tests/test_size.py` runs `celvo size` five times, and the larger
+extracted `ota` slows every bench that holds it. The plan gives pytest 8 minutes of wall time,
+so the stage is 6.4 minutes over, and with the plan's other stages (about 48 minutes in all)
+the whole run would come to about 54 minutes with everything built. The first trims are the
+slow network deck (18 µs at 0.1 ns, whose gain error moves by under 0.002 points at 0.5 ns) and
+the report's studies in the refusal tests.
+
 ## What this means for the scia benches
 
 The 18-device `ota` costs at most about 0.5 ms of one core per time step (at least 20,000 steps
