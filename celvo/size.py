@@ -710,6 +710,12 @@ def report(result):
               f"{_short(m['name'], m['target'])}, short by {_short(m['name'], m['shortfall'])}. "
               + (f"Out of reach: {reason}" if reason else "No out_of_reach reason: the command fails."))
     w("")
+    if result["studies"] is None:
+        w("## Studies")
+        w("")
+        w("The output common mode and the noise decision were not studied in this run.")
+        w("")
+        return "\n".join(out)
     w("## Output common mode")
     w("")
     w(f"The same sizes at `{sc}` with the output common mode moved (the bias diodes stay as "

@@ -425,7 +425,8 @@ table is in ``doc/ota.md`` as of that commit, unless a row names commit 9635937,
        size`` runs it. ``make`` itself does not, since the tables follow ``sizing.json``.
      - ``tests/test_size.py``. The committed design file gives the committed ``sizing.json``
        and report again. A 50 µV noise target without a reason exits 1, names the figure and
-       still writes the sizing. With a reason it exits 0, and the report prints the shortfall.
+       still writes the sizing. With a reason no miss is left unexplained, so the command would
+       exit 0, and the report prints the shortfall.
        A search that runs out of steps writes its last sizing and exits 1 on the settling. A
        missing, a garbled and an off-grid design file exit 2. Each margin just past its target
        is short. The committed sizing meets every margin at the three corners

@@ -132,12 +132,16 @@ def test_unreachable_noise_target_without_reason_is_refused_with_its_figure(tmp_
 
 
 def test_unreachable_noise_target_with_reason_writes_the_sizing_and_the_shortfall(tmp_path):
-    r, sizing, report = celvo_size(design_with("noise_50_reason.toml", tmp_path), tmp_path)
-    assert r.returncode == 0, r.stdout[-1000:] + r.stderr[-1000:]
-    assert "unexplained_misses = 0" in r.stdout and "missed_margins = 1" in r.stdout
-    assert sizing.is_file()
-    text = report.read_text()
+    # the command's own steps without the report's studies, which size the block twice more
+    result = block_size.size(design_with("noise_50_reason.toml", tmp_path), studies=False)
+    assert block_size.print_figures(result) == []
+    missed = [m for m in result["margins"] if m["shortfall"] > 0]
+    assert [(m["name"], m["corner"]) for m in missed] == [("noise_uv", "ss_hot")]
+    assert missed[0]["shortfall"] == pytest.approx(missed[0]["value"] - 50.0)
+    text = block_size.report(result)
     assert "`noise_uv` at `ss_hot`" in text and "Out of reach: the kT/C" in text
+    assert "were not studied in this run" in text
+    assert json.loads(block_size.dumps(result["document"]))["ota"]["devices"]
 
 
 # ---------------------------------------------------------------------------------------------

@@ -136,9 +136,9 @@ stage times below carry it in the pytest stage.
 
 `python3 -m celvo size designs/scia/design.toml` takes 68 s of wall time (about 80 s of CPU)
 at commit 9635937: the procedure about 15 s, the budget at three corners 8 s, and the report's
-studies the rest, two of which size the block again. `tests/test_size.py` runs it once whole and
-four times at one corner without the report; it took 154 s of wall time on an otherwise idle
-machine.
+studies the rest, two of which size the block again. `tests/test_size.py` runs it once whole,
+three times at one corner without the studies, and took 118 s of wall time on an otherwise idle
+machine (154 s before the refusal cases left the studies out).
 
 `network_noise` (two AC points, four `.noise` runs of 160 points) took 0.74 s of one core at
 `ss_hot`, timed the same way at commit 91909dc. The closed form of phase 1 is derived outside CI
@@ -183,9 +183,11 @@ The pytest stage grew by 9 minutes. The network decks at a maximum step of 0.1 n
 three times their old time, `tests/test_size.py` runs `celvo size` five times, and the larger
 extracted `ota` slows every bench that holds it. The plan gives pytest 8 minutes of wall time,
 so the stage is 6.4 minutes over, and with the plan's other stages (about 48 minutes in all)
-the whole run would come to about 54 minutes with everything built. The first trims are the
-slow network deck (18 µs at 0.1 ns, whose gain error moves by under 0.002 points at 0.5 ns) and
-the report's studies in the refusal tests.
+the whole run would come to about 54 minutes with everything built. `pytest --durations` on two
+cores (`taskset -c 0,1`, commit 1ffa4eb) puts 396 s in the network decks' fixture and 143 s in
+`tests/test_size.py`. The refusal cases now leave the report's studies out, which saves about
+40 s. The slow network deck keeps 0.1 ns, since its nonlinearity is the static figure that the
+Appendix B comparison leans on, and at 0.5 ns it read 6 % lower at `tt`.
 
 ## What this means for the scia benches
 
