@@ -19,8 +19,8 @@ section 4.4.1, for the folded cascode; the sizing corner is the one of least gm 
    voltage of each stack at its swing edge (high edge for the PMOS stack, low edge for the NMOS
    stack) at the sizing corner is split between the two devices of the stack by the design
    file's share, and each diode takes the grid length whose gate voltage at IBIAS lands nearest.
-5. The switches: S3 the least grid width that adds at most 5 % to the gain error at the sizing
-   corner; the input switch and S_fb the least grid widths whose time constants in phase 1 meet
+5. The switches: S3 the least grid width whose part of the gain error at the sizing corner is
+   at most 5 %; the input switch and S_fb the least grid widths whose time constants in phase 1 meet
    the design file's bounds.
 6. `celvo budget` at every corner of the design file, and each margin against its target.
 
@@ -31,8 +31,6 @@ import copy
 import itertools
 import json
 import math
-import tomllib
-from pathlib import Path
 
 from scipy.optimize import brentq
 
@@ -40,9 +38,8 @@ from celvo import budget as block_budget
 from celvo import spice, tables
 from celvo.equations import settling
 from celvo.equations.ota import Ota, OtaError
-from celvo.equations.switch import HALVES, SwitchError, switch
+from celvo.equations.switch import SwitchError, switch
 
-ROOT = Path(__file__).resolve().parents[1]
 COMMAND = "python3 -m celvo size designs/scia/design.toml"
 ROLES = ["pair", "tail", "sources", "pcascodes", "ncascodes", "sinks"]
 ROLE_KEYS = ["device", "l_um", "wf_um", "gm_id"]
@@ -50,8 +47,8 @@ DIODE_KEYS = ["device"]
 TARGET_KEYS = ["noise_max_uv", "gain_error_max_pct", "nonlinearity_max_pct_fs", "settle_spare",
                "ota_gain_min_db", "ota_gbw_min_hz", "ota_pm_min_deg", "ota_load_f",
                "idd_max_a", "idd_others_a", "headroom_min_v"]
-SIZE_KEYS = ["corner", "ibias_a", "slew_spare", "settling_error_share", "source_share", "sink_share", "iterations",
-             "input_tau_max_s", "fb_tau_max_s"]
+SIZE_KEYS = ["corner", "ibias_a", "slew_spare", "settling_error_share", "source_share",
+             "sink_share", "iterations", "input_tau_max_s", "fb_tau_max_s"]
 # bias points at which a role's current density is read (the operating point is solved after)
 VDS_DENSITY_V = 0.45
 # drain-source voltage of a cascode when its gate voltage is solved
@@ -114,6 +111,9 @@ def read_targets(design, path="design file"):
     if not isinstance(reasons, dict) or not all(isinstance(v, str) and v.strip()
                                                 for v in reasons.values()):
         raise SizeError(f"{path}: size.out_of_reach must map margin names to reasons")
+    unknown = sorted(set(reasons) - {name for name, _, _, _ in MARGINS})
+    if unknown:
+        raise SizeError(f"{path}: size.out_of_reach names no margin: {', '.join(unknown)}")
     return size
 
 
@@ -141,20 +141,22 @@ def _even(x):
 
 
 def diode_for(role, corner_name, id_a, vgs_target_v, table_dir=None):
-    """Length (of the base grid) and fingers of a diode whose VGS at ID_A is nearest the target."""
+    """(miss, L, finger width, fingers, VGS) of the grid's diode whose VGS at ID_A lands nearest
+    the target; of two equally near, the first in the grid's order."""
     table = tables.cached_table(role["device"], corner_name, table_dir)
-    best = None
     grid = tables.BASE_GRID[role["device"]]
-    for l_um, wf_um, nf in itertools.product(grid["l_um"], grid["wf_um"], range(1, DIODE_FINGERS + 1)):
-            def excess(v):
-                return table.current(l_um, nf * wf_um, nf, v, 0.0, v) - id_a
-            top = float(tables.VGS[-1])
-            if excess(top) < 0:
-                continue
-            vgs = brentq(excess, 0.0, top, xtol=1e-7)
-            miss = abs(vgs - vgs_target_v)
-            if best is None or miss < best[0] - 1e-9:
-                best = (miss, l_um, wf_um, nf, vgs)
+    top = float(tables.VGS[-1])
+    best = None
+    for l_um, wf_um, nf in itertools.product(grid["l_um"], grid["wf_um"],
+                                             range(1, DIODE_FINGERS + 1)):
+        def excess(v):
+            return table.current(l_um, nf * wf_um, nf, v, 0.0, v) - id_a
+        if excess(top) < 0:
+            continue
+        vgs = brentq(excess, 0.0, top, xtol=1e-7)
+        miss = abs(vgs - vgs_target_v)
+        if best is None or miss < best[0] - 1e-9:
+            best = (miss, l_um, wf_um, nf, vgs)
     if best is None:
         raise SizeError(f"no {role['device']} diode of the grid carries {id_a * 1e6:.3g} uA")
     return best

@@ -428,7 +428,8 @@ table is in ``doc/ota.md`` as of that commit, unless a row names commit 9635937,
        still writes the sizing. With a reason no miss is left unexplained, so the command would
        exit 0, and the report prints the shortfall.
        A search that runs out of steps writes its last sizing and exits 1 on the settling. A
-       missing, a garbled and an off-grid design file exit 2. Each margin just past its target
+       missing, a garbled and an off-grid design file exit 2, and so does a reason filed under
+       a name that is no margin. Each margin just past its target
        is short. The committed sizing meets every margin at the three corners
        (``doc/scia-sizing.md``, commit 9635937), so ``signoff/pending`` carries no ``celvo:``
        row for it. Closed.

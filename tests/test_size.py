@@ -320,3 +320,8 @@ def test_cascode_diodes_land_the_drain_voltages_the_report_names():
     side = Ota(json.loads(SIZING.read_text())["ota"], corner, design["block"]["vcm_v"]).solve()
     assert spice.corner(corner).vdd_v - side.nodes["x1"] == pytest.approx(vsd3, abs=0.02)
     assert side.nodes["y1"] == pytest.approx(vds9, abs=0.02)
+
+
+def test_reason_under_no_margin_name_is_refused(tmp_path):
+    r, _, _ = celvo_size(design_with("unknown_margin.toml", tmp_path), tmp_path, "--no-report")
+    assert r.returncode == 2 and "size.out_of_reach names no margin: noise" in r.stderr
