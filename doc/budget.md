@@ -189,6 +189,12 @@ cores (`taskset -c 0,1`, commit 1ffa4eb) puts 396 s in the network decks' fixtur
 40 s. The slow network deck keeps 0.1 ns, since its nonlinearity is the static figure that the
 Appendix B comparison leans on, and at 0.5 ns it read 6 % lower at `tt`.
 
+The run of commit 841f3ea, the issue's last code, passed the same way in 19 minutes: install 1 s,
+make 3 min 21 s, pytest 15 min 30 s (853 passed, 73 expected failures), the test stage 16 min
+19 s. A second `.ci/run` of commit 5b72373 ran at the same time on two other cores
+(`taskset -c 0,1` and `2,3`) and took 19 minutes too, so both shared the machine's memory and
+read about a minute slower than the run of commit 336a667 alone.
+
 ## What this means for the scia benches
 
 The 18-device `ota` costs at most about 0.5 ms of one core per time step (at least 20,000 steps
