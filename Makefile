@@ -6,13 +6,17 @@
 #   make compiler     the compiled cells (capacitor arrays and switches) into build/compiler/
 #   make check-arrays the symmetry check of every compiled array (part of make test)
 #   make size     celvo size: designs/scia/sizing.json and doc/scia-sizing.md from the design file
+#   make bench    time of celvo budget and celvo size against the root-finding path
 # Needs $PDK_ROOT with sky130A, and on PATH: xschem, magic, netgen, ngspice, signoff, python3.
 SHELL := /bin/bash
 .DELETE_ON_ERROR:
 
 PYTHON ?= python3
 # Python packages the project imports, installed by pip where this python lacks them
-PYDEPS := numpy scipy sympy matplotlib pytest jinja2 klayout
+PYDEPS := numpy scipy sympy matplotlib pytest pytest-xdist jinja2 klayout
+# pytest workers, one a core this process may use; each test module runs whole in one worker
+JOBS ?= $(shell nproc)
+PYTEST_FLAGS := -q -n $(JOBS) --dist loadscope --no-loadscope-reorder
 CELLS := ota
 ARRAYS := scia_caps cmfb_caps
 SWITCHES := sw_in sw_fb sw_s3
@@ -30,7 +34,7 @@ COMPILED := $(ARRAYS:%=build/compiler/%.gds) $(SWITCHES:%=build/compiler/%.gds)
 COMPILER_SOURCES := $(wildcard celvo/compiler/*.py celvo/compiler/templates/*.j2)
 
 .PHONY: all tables netlists layouts compiler check-arrays size tools test pytest python-deps signoff \
-	pending explore crossings clean
+	pending explore crossings bench clean
 
 all: tables netlists layouts compiler
 
@@ -84,6 +88,9 @@ $(SWITCHES:%=build/compiler/%.gds): build/compiler/%.gds: $(COMPILER_SOURCES) $(
 size: tables
 	$(PYTHON) -m celvo size $(DESIGN)
 
+bench: tables
+	$(PYTHON) bench/speed.py
+
 # Units, centroids and the dummy ring of every compiled array, read back from its GDS
 check-arrays: compiler
 	@for a in $(ARRAYS); do \
@@ -91,7 +98,7 @@ check-arrays: compiler
 	  $(PYTHON) -m celvo check array build/compiler/$$a.gds $(DESIGN) $$a || exit 1; done
 
 pytest: all python-deps
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest $(PYTEST_FLAGS) tests
 
 signoff: all
 	signoff run signoff/scia.toml
@@ -102,13 +109,14 @@ pending:
 
 # pip's cache is off because HOME may be empty
 python-deps:
-	@$(PYTHON) -c "import numpy, scipy, sympy, matplotlib, pytest, jinja2, klayout.db" 2>/dev/null \
+	@$(PYTHON) -c "import numpy, scipy, sympy, matplotlib, pytest, xdist, jinja2, klayout.db" \
+	  2>/dev/null \
 	  || $(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir $(PYDEPS) \
 	  || { echo "make: pip could not install $(PYDEPS)"; exit 1; }
 
 test: all python-deps
 	@$(MAKE) --no-print-directory check-arrays
-	@start=$$(date +%s); $(PYTHON) -m pytest -q tests; rc=$$?; \
+	@start=$$(date +%s); $(PYTHON) -m pytest $(PYTEST_FLAGS) tests; rc=$$?; \
 	  echo "stage pytest: $$(( ($$(date +%s) - start) / 60 )) min $$(( ($$(date +%s) - start) % 60 )) s"; \
 	  test $$rc -eq 0 || { echo "make: pytest failed"; exit 1; }
 	@start=$$(date +%s); signoff run signoff/scia.toml; rc=$$?; \

@@ -32,8 +32,6 @@ import itertools
 import json
 import math
 
-from scipy.optimize import brentq
-
 from celvo import budget as block_budget
 from celvo import spice, tables
 from celvo.equations import settling
@@ -149,11 +147,9 @@ def diode_for(role, corner_name, id_a, vgs_target_v, table_dir=None):
     best = None
     for l_um, wf_um, nf in itertools.product(grid["l_um"], grid["wf_um"],
                                              range(1, DIODE_FINGERS + 1)):
-        def excess(v):
-            return table.current(l_um, nf * wf_um, nf, v, 0.0, v) - id_a
-        if excess(top) < 0:
+        if table.current(l_um, nf * wf_um, nf, top, 0.0, top) < id_a:
             continue
-        vgs = brentq(excess, 0.0, top, xtol=1e-7)
+        vgs = table.vgs_for_current(l_um, nf * wf_um, nf, id_a, top, 0.0, diode=True)
         miss = abs(vgs - vgs_target_v)
         if best is None or miss < best[0] - 1e-9:
             best = (miss, l_um, wf_um, nf, vgs)
@@ -233,13 +229,10 @@ def _vgs_at(role, nf, corner_name, id_a, vsb_v, table_dir=None):
     """Gate voltage at which NF fingers of ROLE carry ID_A with the source VSB_V off the bulk."""
     table = tables.cached_table(role["device"], corner_name, table_dir)
     w_um = nf * role["wf_um"]
-
-    def excess(v):
-        return table.current(role["l_um"], w_um, nf, VDS_CASCODE_V, vsb_v, v) - id_a
     top = float(tables.VGS[-1])
-    if excess(top) < 0:
+    if table.current(role["l_um"], w_um, nf, VDS_CASCODE_V, vsb_v, top) < id_a:
         raise SizeError(f"{role['device']} cannot carry {id_a * 1e6:.3g} uA")
-    return brentq(excess, 0.0, top, xtol=1e-7)
+    return table.vgs_for_current(role["l_um"], w_um, nf, id_a, VDS_CASCODE_V, vsb_v)
 
 
 # ---------------------------------------------------------------------------------------------

@@ -16,6 +16,7 @@ ratios to 4kT*gm and to gm**2, which vary smoothly, and scales those by the fine
 falls as 1/f**ef with ef below 1 in this kit, so its slope is stored too, from 1 Hz and 1 kHz.
 BSIM4's cgg, cgs and cgd leave the overlap capacitances out; the lookup adds them.
 """
+import bisect
 import functools
 import json
 import math
@@ -82,6 +83,11 @@ SAVE_CHUNK = 200
 RAIL_V = max(c.vdd_v for c in spice.CORNERS.values())
 # Terminal diffusion of one finger, as the kit's xschem symbols write it
 DIFFUSION_UM = 0.29
+
+
+# regula falsi of vgs_for_current()
+ROOT_STEPS = 100
+ROOT_TOLERANCE_V = 1e-12
 
 
 class TableError(ValueError):
@@ -363,6 +369,75 @@ def build_all(corners=None, devices=None, workers=None, out_dir=BUILD):
 # ---------------------------------------------------------------------------------------------
 # Looking up
 
+def _stencil(axis, x):
+    """Start index and the four Lagrange weights of the cubic around X (an array or a scalar)."""
+    x = np.asarray(x, dtype=float)
+    start = np.clip(np.searchsorted(axis, x) - 2, 0, len(axis) - 4)
+    d = x[..., None] - axis[start[..., None] + np.arange(4)]
+    d0, d1, d2, d3 = (d[..., j] for j in range(4))
+    products = np.stack([d1 * d2 * d3, d0 * d2 * d3, d0 * d1 * d3, d0 * d1 * d2], axis=-1)
+    return start, products / _denominators(axis)[start]
+
+
+def _denominators(axis):
+    """For each start of a four-point stencil on AXIS, the Lagrange denominators of its nodes."""
+    key = (id(axis), len(axis))
+    if key not in _DENOMINATORS:
+        nodes = np.lib.stride_tricks.sliding_window_view(np.asarray(axis, dtype=float), 4)
+        _DENOMINATORS[key] = np.stack(
+            [np.prod([nodes[:, i] - nodes[:, j] for j in range(4) if j != i], axis=0)
+             for i in range(4)], axis=-1)
+    return _DENOMINATORS[key]
+
+
+_DENOMINATORS = {}
+
+
+def _weights(axis, x):
+    """_stencil() of one scalar X, without numpy's per-call cost."""
+    start, weights = _weights_list(axis, x)
+    return start, np.array(weights)
+
+
+def _weights_list(axis, x):
+    nodes, denominators = _scalar_axis(axis)
+    x = float(x)
+    start = min(max(bisect.bisect_left(nodes, x) - 2, 0), len(nodes) - 4)
+    n0, n1, n2, n3 = nodes[start:start + 4]
+    d0, d1, d2, d3 = x - n0, x - n1, x - n2, x - n3
+    e0, e1, e2, e3 = denominators[start]
+    return start, (d1 * d2 * d3 / e0, d0 * d2 * d3 / e1, d0 * d1 * d3 / e2, d0 * d1 * d2 / e3)
+
+
+def _scalar_axis(axis):
+    key = (id(axis), len(axis))
+    if key not in _SCALAR_AXES:
+        _SCALAR_AXES[key] = ([float(v) for v in axis],
+                             [tuple(float(e) for e in row) for row in _denominators(axis)])
+    return _SCALAR_AXES[key]
+
+
+_SCALAR_AXES = {}
+
+
+@functools.cache
+def _diode_drains():
+    """The VDS stencil of a diode at each gate bias of the grid (VDS = VGS)."""
+    return _stencil(VDS, VGS)
+
+
+def _cubic1(curve, stencil):
+    start, weights = stencil
+    return np.einsum("...i,...i->...", curve[start[..., None] + np.arange(4)], weights)
+
+
+def _cubic2(surface, rows, columns):
+    (start_r, weights_r), (start_c, weights_c) = rows, columns
+    block = surface[(start_r[..., None] + np.arange(4))[..., :, None],
+                    (start_c[..., None] + np.arange(4))[..., None, :]]
+    return np.einsum("...ij,...i,...j->...", block, weights_r, weights_c)
+
+
 def reachable(vsb, vds, vgs):
     """Whether a device between the rails can see this bias: drain and gate within VDD of bulk."""
     return (vsb + vds <= RAIL_V + 1e-9) & (vsb + vgs <= RAIL_V + 1e-9)
@@ -436,6 +511,7 @@ class Table:
         except Exception as e:  # a damaged npz raises many kinds of error
             raise TableError(f"{path}: garbled table: {type(e).__name__}: {e}") from None
         self.device, self.corner = device, corner_name
+        self._blends = {}
 
     def _axis(self, axis, x, label):
         if not axis[0] * (1 - 1e-9) <= x <= axis[-1] * (1 + 1e-9):
@@ -459,6 +535,12 @@ class Table:
         widths = axis_weights(self.wf_um, wf_um, 2, np.reciprocal)
         return [(self.index[(self.l_um[il], self.wf_um[iw])], a * b, thresholds[il] * b)
                 for il, a in lengths for iw, b in widths]
+
+    def blend_cached(self, l_um, wf_um):
+        key = (l_um, wf_um)
+        if key not in self._blends:
+            self._blends[key] = self.blend(l_um, wf_um)
+        return self._blends[key]
 
     def _mix(self, parts, wf_um, per_width=True, in_log=False):
         """One finger's figure from [(k, weight, value)] of its grid devices.
@@ -489,13 +571,20 @@ class Table:
         The grid devices are read at the same overdrive VGS - VTH as the point, because their
         thresholds differ by up to 0.12 V between neighbouring short lengths.
         """
-        blend = blend or self.blend(l_um, wf_um)
+        return self.fingers([name], l_um, wf_um, vsb, vds, vgs, blend, aligned)[name]
+
+    def fingers(self, names, l_um, wf_um, vsb, vds, vgs, blend=None, aligned=None):
+        """finger() of every quantity in NAMES, the grid read once for all of them."""
+        blend = blend or self.blend_cached(l_um, wf_um)
         gates, vth_point = aligned or self.align(blend, vsb, vds, vgs)
-        if name == "vth":
-            return vth_point
-        parts = [(k, w, self._interp(self.data[name][k], vsb, vds, gate))
-                 for (k, w, _), gate in zip(blend, gates)]
-        return self._mix(parts, wf_um, name not in INTENSIVE, name in LOG_BLEND)
+        read = [name for name in names if name != "vth"]
+        values = [self._interp_many([self.data[name][k] for name in read], vsb, vds, gate)
+                  for (k, _, _), gate in zip(blend, gates)] if read else []
+        out = {"vth": vth_point} if "vth" in names else {}
+        for i, name in enumerate(read):
+            parts = [(k, w, float(v[i])) for (k, w, _), v in zip(blend, values)]
+            out[name] = self._mix(parts, wf_um, name not in INTENSIVE, name in LOG_BLEND)
+        return out
 
     @staticmethod
     def _check_bias(name, value, axis):
@@ -503,24 +592,24 @@ class Table:
             raise TableError(f"{name} {value:g} V is outside the grid ({axis[0]:g} to {axis[-1]:g} V)")
 
     def _interp(self, array, vsb, vds, vgs, axes=(VSB, VDS, VGS), method="cubic"):
-        point = (vsb, vds, vgs)
         if method == "cubic":
-            # the cubic through the 4 x 4 x 4 neighbours, in Lagrange form
-            index, weights = [], []
-            for axis, x in zip(axes, point):
-                start = int(np.clip(np.searchsorted(axis, x) - 2, 0, len(axis) - 4))
-                nodes = axis[start:start + 4]
-                w = np.ones(4)
-                for i in range(4):
-                    for j in range(4):
-                        if i != j:
-                            w[i] *= (x - nodes[j]) / (nodes[i] - nodes[j])
-                index.append(slice(start, start + 4))
-                weights.append(w)
-            block = array[tuple(index)]
-            return float(np.einsum("ijk,i,j,k->", block, *weights))
+            return float(self._interp_many([array], vsb, vds, vgs, axes)[0])
         f = RegularGridInterpolator(axes, array, method=method)
-        return float(f([point])[0])
+        return float(f([(vsb, vds, vgs)])[0])
+
+    @staticmethod
+    def _interp_many(arrays, vsb, vds, vgs, axes=(VSB, VDS, VGS)):
+        """The cubic through the 4 x 4 x 4 neighbours, in Lagrange form, of each of ARRAYS."""
+        index, weights = [], []
+        for axis, x in zip(axes, (vsb, vds, vgs)):
+            start, w = _weights(axis, x)
+            index.append(slice(start, start + 4))
+            weights.append(w)
+        index = tuple(index)
+        if len(arrays) == 1:
+            return np.einsum("ijk,i,j,k->", arrays[0][index], *weights)[None]
+        block = np.stack([array[index] for array in arrays])
+        return np.einsum("nijk,i,j,k->n", block, *weights)
 
     def vgs_for_gm_id(self, l_um, wf_um, gm_id, vds, vsb):
         """VGS on the strong-inversion side of the gm/ID peak where gm/ID equals GM_ID."""
@@ -555,13 +644,12 @@ class Table:
         if nf < 1 or int(nf) != nf:
             raise TableError(f"nf {nf} is not a positive whole number")
         wf_um = w_um / nf
-        blend = self.blend(l_um, wf_um)
+        blend = self.blend_cached(l_um, wf_um)
         self._check_bias("VDS", vds, VDS)
         self._check_bias("VSB", vsb, VSB)
         self._check_bias("VGS", vgs, VGS)
         aligned = self.align(blend, vsb, vds, vgs)
-        per = {p: self.finger(p, l_um, wf_um, vsb, vds, vgs, blend, aligned)
-               for p in PARAMS + ["qch"]}
+        per = self.fingers(PARAMS + ["qch"], l_um, wf_um, vsb, vds, vgs, blend, aligned)
         out = {
             "id_a": nf * per["id"],
             "gm_s": nf * per["gm"],
@@ -599,6 +687,132 @@ class Table:
     def current(self, l_um, w_um, nf, vds, vsb, vgs):
         """Drain current of W_UM in NF fingers (a magnitude for PMOS)."""
         return nf * self.finger("id", l_um, w_um / nf, vsb, vds, vgs)
+
+    def current_curve(self, l_um, w_um, nf, vds, vsb, diode=False):
+        """current() as a function of an array of VGS at one VDS and VSB, or with VDS = VGS.
+
+        The table is reduced once to curves over VGS (over VDS and VGS for a diode), so that many
+        gate biases cost one interpolation each. The figures are those of current() to rounding.
+        """
+        wf_um = w_um / nf
+        blend = self.blend_cached(l_um, wf_um)
+        start, weights = _stencil(VSB, vsb)
+        rows = slice(int(start), int(start) + 4)
+        if diode:
+            def reduce(array):
+                return np.einsum("ijk,i->jk", array[rows], weights)
+        else:
+            start_d, weights_d = _stencil(VDS, vds)
+            columns = slice(int(start_d), int(start_d) + 4)
+
+            def reduce(array):
+                return np.einsum("ijk,i,j->k", array[rows, columns], weights, weights_d)
+        parts = [(w, wv, self.wf_of[k], reduce(self.data["id"][k]),
+                  reduce(self.data["vth"][k]) if len(blend) > 1 else None)
+                 for k, w, wv in blend]
+
+        def at(vgs_v):
+            vgs_v = np.asarray(vgs_v, dtype=float)
+            if diode:
+                drain = _stencil(VDS, vgs_v)
+
+                def read(curve, gate_v):
+                    return _cubic2(curve, drain, _stencil(VGS, gate_v))
+            else:
+                def read(curve, gate_v):
+                    return _cubic1(curve, _stencil(VGS, gate_v))
+            if len(parts) == 1:
+                return nf * read(parts[0][3], vgs_v)
+            vth = [read(part[4], vgs_v) for part in parts]
+            vth_point = sum(wv * v for (_, wv, *_), v in zip(parts, vth))
+            densities = [read(id_curve, np.clip(vgs_v + v - vth_point, VGS[0], VGS[-1])) / wf
+                         for (_, _, wf, id_curve, _), v in zip(parts, vth)]
+            linear = sum(w * d for (w, *_), d in zip(parts, densities))
+            with np.errstate(divide="ignore", invalid="ignore"):
+                logs = sum(w * np.log(d) for (w, *_), d in zip(parts, densities))
+            positive = np.logical_and.reduce([d > 0 for d in densities])
+            return nf * wf_um * np.where(positive, np.exp(logs), linear)
+
+        return at
+
+    def vgs_for_current(self, l_um, w_um, nf, id_a, vds, vsb, diode=False):
+        """VGS at which W_UM in NF fingers carries ID_A, on the same interpolation as current().
+
+        The curve is read at every gate bias of the grid, and the root is taken in the bracket of
+        the highest crossing by regula falsi (the Illinois variant) to 1e-12 V.
+        """
+        single = self._scalar_current(l_um, w_um, nf, vds, vsb, diode)
+        if single:
+            point, nodes = single
+        else:
+            curve = self.current_curve(l_um, w_um, nf, vds, vsb, diode)
+            nodes = curve(VGS)
+
+            def point(v):
+                return float(curve(np.array([v]))[0])
+        excess = nodes - id_a
+        rising = np.flatnonzero((excess[:-1] < 0) & (excess[1:] >= 0))
+        if not rising.size:
+            if excess[-1] < 0:
+                raise TableError(f"{self.device} cannot carry {id_a * 1e6:.3g} uA within "
+                                 f"VGS {VGS[-1]:g} V at {self.corner}")
+            raise TableError(f"{self.device} carries more than {id_a * 1e6:.3g} uA at every "
+                             f"VGS from {VGS[0]:g} V at {self.corner}")
+        i = int(rising[-1])
+        low, high = float(VGS[i]), float(VGS[i + 1])
+        below, above = float(excess[i]), float(excess[i + 1])
+        last = 0
+        for _ in range(ROOT_STEPS):
+            vgs = (low * above - high * below) / (above - below)
+            here = point(vgs) - id_a
+            if here < 0:
+                low, below = vgs, here
+                if last < 0:
+                    above /= 2
+                last = -1
+            else:
+                high, above = vgs, here
+                if last > 0:
+                    below /= 2
+                last = 1
+            if high - low < ROOT_TOLERANCE_V or here == 0:
+                return vgs
+        raise TableError(f"{self.device}: no VGS for {id_a * 1e6:.3g} uA within "
+                         f"{ROOT_STEPS} steps at {self.corner}")
+
+    def _scalar_current(self, l_um, w_um, nf, vds, vsb, diode):
+        """current() of one swept device as a plain function of VGS and its values at the gate
+        biases of the grid, or None for a blend."""
+        blend = self.blend_cached(l_um, w_um / nf)
+        if len(blend) > 1:
+            return None
+        start, weights = _weights(VSB, vsb)
+        block = self.data["id"][blend[0][0]][start:start + 4]
+        if diode:
+            surface = np.einsum("ijk,i->jk", block, weights)
+            drain_start, drain_weights = _diode_drains()
+            nodes = nf * np.einsum("ni,ni->n", surface[drain_start[:, None] + np.arange(4),
+                                                       np.arange(len(VGS))[:, None]],
+                                   drain_weights)
+            surface = surface.tolist()
+
+            def current(vgs):
+                a, wa = _weights_list(VDS, vgs)
+                b, wb = _weights_list(VGS, vgs)
+                rows = [surface[a + i][b:b + 4] for i in range(4)]
+                return nf * sum(w * (r[0] * wb[0] + r[1] * wb[1] + r[2] * wb[2] + r[3] * wb[3])
+                                for w, r in zip(wa, rows))
+            return current, nodes
+        start_d, weights_d = _weights(VDS, vds)
+        curve = np.einsum("ijk,i,j->k", block[:, start_d:start_d + 4], weights, weights_d)
+        nodes = nf * curve
+        curve = curve.tolist()
+
+        def current(vgs):
+            b, wb = _weights_list(VGS, vgs)
+            c = curve[b:b + 4]
+            return nf * (c[0] * wb[0] + c[1] * wb[1] + c[2] * wb[2] + c[3] * wb[3])
+        return current, nodes
 
     def channel_conductance(self, l_um, w_um, nf, vsb, vgs, dv=0.005):
         """Slope of the terminal current at VDS = 0, drain and source resistances included."""

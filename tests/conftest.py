@@ -6,6 +6,14 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+# modules whose fixtures run long transients, started first so that the other workers fill the
+# cores meanwhile (the Makefile's --no-loadscope-reorder keeps this order)
+FIRST = ["test_network_gain.py", "test_switch_step.py"]
+
+
+def pytest_collection_modifyitems(config, items):
+    items.sort(key=lambda item: FIRST.index(item.path.name) if item.path.name in FIRST
+               else len(FIRST))
 
 
 @pytest.fixture(scope="session")

@@ -303,3 +303,39 @@ def test_ss_hot_budget_half_tail_loses_gain(ss_hot_budget):
     print(f"ss_hot gain error: {full_pct:.4f} % at full tail, {half_pct:.4f} % at half width")
 
     assert half_pct < full_pct < 0
+
+
+# ---------------------------------------------------------------------------------------------
+# Figures of the root-finding operating point
+
+def printed_figures(path):
+    """{corner: {name: value}} of the committed output of `celvo budget` at three corners."""
+    out, corner = {}, None
+    for line in path.read_text().splitlines():
+        if line.startswith("#"):
+            continue
+        name, value = line.split(" = ")
+        if name == "corner":
+            corner = value
+            out[corner] = {}
+        else:
+            out[corner][name] = float(value)
+    return out
+
+
+def test_budget_prints_the_root_finding_figures(capsys):
+    # the operating point from the inverted tables against the figures that brentq over scalar
+    # look-ups printed at commit aadae03, each within 1e-4 of itself, a zero exactly
+    need_tables()
+    committed = printed_figures(CASES / "figures_aadae03.txt")
+    for corner_name, figures in committed.items():
+        assert cli.main(["budget", str(DESIGN), "--corner", corner_name]) == 0
+        printed = printed_figures_text(capsys.readouterr().out)
+        assert printed.keys() == figures.keys()
+        for name, value in figures.items():
+            assert printed[name] == pytest.approx(value, rel=1e-4, abs=0), (corner_name, name)
+
+
+def printed_figures_text(text):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in text.splitlines() if not line.startswith("corner"))}

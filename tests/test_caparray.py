@@ -45,6 +45,30 @@ def test_every_capacitor_is_point_symmetric(name):
         assert sum(1 for value in placement.values() if value == cap.name) == cap.units
 
 
+# Pairs of side-by-side units of one capacitor, worked out from each floor plan:
+#   scia_caps, 11 x 4, C3 in the centre column, C1 around it, each row one summing node:
+#     C1P fills rows 1 and 2 but the centre, two runs of five a row (4 + 4 pairs a row) and ten
+#     units above one another (10), 26; C1N the same in rows 0 and 3 without the vertical, 16;
+#     C3P the two centre units, one above the other, 1; C3N at the top and bottom, 0
+#   cmfb_caps, 5 x 4: CSP and CSN alternate like a chessboard, 0 each; CRP the centre column's
+#     middle pair, 1; CRN its ends, 0
+LIKE_NEIGHBOURS = {
+    "scia_caps": {"C1P": 26, "C1N": 16, "C3P": 1, "C3N": 0},
+    "cmfb_caps": {"CSP": 0, "CSN": 0, "CRP": 1, "CRN": 0},
+}
+
+
+@pytest.mark.parametrize("name", ARRAYS)
+def test_like_neighbours_as_the_floor_plan_has_them(name):
+    spec = caparray.load(DESIGN, name)
+    placement = caparray.place(spec)
+    pairs = {cap.name: 0 for cap in spec.caps}
+    for (column, row), cap in placement.items():
+        for other in ((column + 1, row), (column, row + 1)):
+            pairs[cap] += placement.get(other) == cap
+    assert pairs == LIKE_NEIGHBOURS[name]
+
+
 # Each row of scia_caps carries one summing node (no SUMP track beside a SUMN one), so C3N sits at
 # the centre of the outer rows, 1.5 pitches from the array centre, where C1P units sit at 1.1.
 # In cmfb_caps the rows that hold CRP cannot also hold CRN, which goes to the outer rows likewise.

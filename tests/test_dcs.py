@@ -148,6 +148,28 @@ def test_density_refuses_bad_terms(white, flicker):
 
 
 # ---------------------------------------------------------------------------------------------
+# Density of trrandom's held value
+
+def test_trrandom_density_at_half_the_rate():
+    # a value held for TS has the hold's sinc^2: at f = 1/(2 TS) that is (2/pi)^2 = 0.405
+    sigma_v, ts_s = 3e-3, 40e-9
+    density = dcs.trrandom_density(sigma_v, ts_s)
+    white_v2_hz = 2 * ts_s * sigma_v ** 2
+    assert density(0.0) == pytest.approx(white_v2_hz, rel=1e-12, abs=0)
+    assert density(0.5 / ts_s) == pytest.approx(white_v2_hz * (2 / math.pi) ** 2, rel=1e-12, abs=0)
+    assert density(1 / ts_s) == pytest.approx(0, abs=1e-12 * white_v2_hz)
+
+
+def test_trrandom_density_holds_the_variance():
+    # Parseval: the one-sided density integrates to SIGMA^2. The sinc^2 tail beyond 2000/TS
+    # holds 1/(2000 pi^2) of the power, under 1e-4, and 64 points a lobe integrate it closely.
+    sigma_v, ts_s = 3e-3, 40e-9
+    f_hz = np.linspace(0, 2000 / ts_s, 2000 * 64 + 1)
+    power_v2 = np.trapezoid(dcs.trrandom_density(sigma_v, ts_s)(f_hz), f_hz)
+    assert power_v2 == pytest.approx(sigma_v ** 2, rel=2e-4, abs=0)
+
+
+# ---------------------------------------------------------------------------------------------
 # Discrete-time run
 
 class Run:

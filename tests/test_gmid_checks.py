@@ -185,6 +185,21 @@ def test_vth_against_constant_current_threshold(tmp_path):
     assert upper - lower == pytest.approx(simulated_rise_v, abs=0.025)
 
 
+@pytest.mark.parametrize("size", [NFET_FINGERS, PFET], ids=["nfet-nf8", "pfet"])
+def test_overlaps_against_op(tmp_path, size):
+    # the model's own overlap capacitances of the whole device, read from one op; the table
+    # holds one finger's and the lookup multiplies by nf
+    device = size[0]
+    control = ["op"]
+    for name in ("cgso", "cgdo"):
+        control += [f"let {name}_op = {probe(device, name)}", f"echo {name}_op = $&{name}_op"]
+    figures = simulate(tmp_path, size, BIAS[device], control, ["cgso_op", "cgdo_op"])
+    table = lookup(size, BIAS[device])
+
+    assert table["cgso_f"] == pytest.approx(figures["cgso_op"], rel=0.01, abs=0)
+    assert table["cgdo_f"] == pytest.approx(figures["cgdo_op"], rel=0.01, abs=0)
+
+
 # ---------------------------------------------------------------------------------------------
 # Drain current
 

@@ -7,9 +7,11 @@ the Appendix B estimate within 20 % of network_gain's nonlinearity; the noise pe
 each phase's part of it, within 10 % of the phase-held network_noise.
 """
 import math
+import os
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -61,8 +63,19 @@ APPENDIX_B_MISSES = {
 }
 
 
+# signoff sim writes build/signoff/network.BENCH.CORNER, which no other module touches; pytest's
+# --dist loadscope (Makefile) keeps this module, and so its fixture, in one worker
+# the longest runs first, so that no corner of the slow deck is left to run alone at the end
+ORDER = ["network_gain_slow", "network_gain", "network_noise", "network_nodes", "ota_ac",
+         "caps_scia", "switch_ron"]
+
+
+def out_folder(bench, corner):
+    return ROOT / "build" / "signoff" / f"network.{bench}.{corner}"
+
+
 def run_folder(bench, corner):
-    return ROOT / "build" / "signoff" / f"network.sim.{bench}" / "spec" / bench / corner
+    return out_folder(bench, corner) / "spec" / bench / corner
 
 
 def read_run(bench, corner, names):
@@ -77,19 +90,25 @@ def read_run(bench, corner, names):
     return figures
 
 
+def simulate(bench, corner):
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1",
+               "--out", str(out_folder(bench, corner).relative_to(ROOT))]
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+
+
 @pytest.fixture(scope="module")
 def measured():
     if shutil.which("signoff") is None:
         pytest.fail("signoff not found on PATH")
-    out = {}
-    for bench, (corners, names) in BENCHES.items():
-        command = ["signoff", "sim", CONFIG, bench]
-        if corners != CORNERS:
-            command += ["--corner", corners[0]]
-        r = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-        assert r.returncode == 0, r.stdout + r.stderr
-        out[bench] = {corner: read_run(bench, corner, names) for corner in corners}
-    return out
+    assert sorted(ORDER) == sorted(BENCHES)
+    jobs = [(bench, corner) for bench in ORDER for corner in BENCHES[bench][0]]
+    # the slow deck's three corners start together, whatever the cores
+    with ThreadPoolExecutor(max(len(CORNERS), len(os.sched_getaffinity(0)))) as pool:
+        runs = dict(zip(jobs, pool.map(lambda job: simulate(*job), jobs)))
+    for (bench, corner), r in runs.items():
+        assert r.returncode == 0, f"{bench} at {corner}:\n{r.stdout}{r.stderr}"
+    return {bench: {corner: read_run(bench, corner, names) for corner in corners}
+            for bench, (corners, names) in BENCHES.items()}
 
 
 @pytest.fixture(scope="module")

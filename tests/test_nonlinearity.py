@@ -4,6 +4,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -226,3 +227,76 @@ def test_command_refusals(words, reason):
     assert result.returncode == 2
     assert result.stdout == ""
     assert len(result.stderr.splitlines()) == 1 and reason in result.stderr, result.stderr
+
+
+# ---------------------------------------------------------------------------------------------
+# The listing's values and a second rendering of loop 650
+
+# the listing's assignments, copied from its text
+LISTING = dict(E1=0.047, E2=-0.15, E4=0.24, C1=10.0, C3=1.0, CP1v0=4.0, CP10=0.1, CP3v0=0.0,
+               CP30=0.67, CPS=0.03, Vbb=7.5, Vphi=0.55, GAMMA=0.373)
+
+
+def test_defaults_are_the_listings():
+    p = Params()
+    assert (p.e1_pct, p.e2_pct, p.e3_pct, p.e4_pct) == (LISTING["E1"], LISTING["E2"],
+                                                         LISTING["E1"], LISTING["E4"])
+    assert (p.c1, p.c3, p.cp1v0, p.cp10, p.cp3v0, p.cp30, p.cps) == (
+        LISTING["C1"], LISTING["C3"], LISTING["CP1v0"], LISTING["CP10"], LISTING["CP3v0"],
+        LISTING["CP30"], LISTING["CPS"])
+    assert (p.vbb_v, p.vphi_v, p.gamma) == (LISTING["Vbb"], LISTING["Vphi"], LISTING["GAMMA"])
+    assert p.vk_v == LISTING["Vbb"] + LISTING["Vphi"]
+
+
+def rendered_point(values, av0, vot_v):
+    """Loop 650 again, with each pass's hold-mode equations solved as one matrix.
+
+    As in the listing, Av comes from the output of the pass before (two passes), the charge loop
+    runs five times and V33 keeps its first guess.
+    """
+    v = dict(values)
+    c1, c3 = v["C1"], v["C3"]
+    c2, c4 = c1 * (1 + v["E1"] / 100), c3 * (1 + v["E2"] / 100)
+    cp10, cp20 = v["CP10"], v["CP10"] * (1 + v["E1"] / 100)
+    cp1v0, cp2v0 = v["CP1v0"], v["CP1v0"] * (1 + v["E1"] / 100)
+    cp30, cp40 = v["CP30"], v["CP30"] * (1 + v["E4"] / 100)
+    cp3v0, cp4v0 = v["CP3v0"], v["CP3v0"] * (1 + v["E4"] / 100)
+    vk = v["Vbb"] + v["Vphi"]
+
+    def root(x):
+        return math.sqrt(vk + x) - math.sqrt(vk)
+
+    errors = []
+    for vdm in (0.01, 0.3):
+        vo1 = c1 / c3 * vdm
+        for _ in range(2):
+            if math.isinf(vot_v):
+                av = av0
+            else:
+                av = vo1 / (vot_v / av0 * math.atanh(abs(vo1) / vot_v))
+            q = np.array([vdm * (c1 + cp10) + cp1v0 * root(vdm) + cp2v0 * root(0.0),
+                          -vdm * c1, 0.0])
+            t = np.array([[c1 + c2 + cp10 + cp20 + v["CPS"], -(c1 + c2), -c2 / av],
+                          [-c1, c1 + c3 + cp30, -c3],
+                          [-c2, c2 + c4 + cp40, (c2 + c4 + cp40) / av]])
+            v1, v2 = vdm / 2, c1 / c3 * vdm / 2
+            v3 = v2 + c1 / c3 * vdm / av
+            for _ in range(5):
+                charges = q - [(cp1v0 + cp2v0 + v["CPS"] * v["GAMMA"]) * root(v1),
+                               cp3v0 * root(v2), cp4v0 * root(v3)]
+                v1, v2, vo = np.linalg.solve(t, charges)
+            vo1 = vo
+        errors.append(100 * (vo / vdm - c1 / c3) / (c1 / c3))
+    return errors[0], errors[1] - errors[0]
+
+
+@pytest.mark.parametrize("cp3v0", [0.0, 0.25, 1.0])
+@pytest.mark.parametrize("av0, vot_v", [(200.0, 3.5), (200.0, math.inf), (12800.0, 23.0)])
+def test_listing_point_against_a_second_rendering(cp3v0, av0, vot_v):
+    # CP3v0 above zero gives node 2 and, through E4, node 3 a junction, so the first guesses of
+    # V2 and V3 reach the figures; the held V33 moves them by up to 0.15 % (ROOT_APART)
+    values = dict(LISTING, CP3v0=cp3v0)
+    gain_error_pct, nonlinearity_pct = rendered_point(values, av0, vot_v)
+    port = listing_point(Params(cp3v0=cp3v0), av0, vot_v)
+    assert port.gain_error_pct == pytest.approx(gain_error_pct, rel=0, abs=1e-9)
+    assert port.nonlinearity_pct_fs == pytest.approx(nonlinearity_pct, rel=0, abs=1e-9)

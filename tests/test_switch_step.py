@@ -27,6 +27,8 @@ RON_BAND = 0.10
 CELLS = {"in": "sw_in", "fb": "sw_fb", "s3": "sw_s3"}
 DUMMIES = ["in", "fb"]
 RUNS = ROOT / "build" / "signoff" / "scia.sim.switch_step" / "spec" / "switch_step"
+# signoff sim writes build/signoff/scia.sim.switch_step, which no other module touches; pytest's
+# --dist loadscope (Makefile) keeps this module, and so its fixture, in one worker
 
 
 def figure_names(short):

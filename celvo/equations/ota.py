@@ -11,8 +11,6 @@ Using MOS VLSI Technology*, section 4.4.1, and section 2.1 for the noise of a MO
 import math
 from dataclasses import dataclass, field
 
-from scipy.optimize import brentq
-
 from celvo import spice, tables
 
 BOLTZMANN = 1.380649e-23
@@ -49,6 +47,7 @@ class Ota:
         self.vdd_v = self.corner.vdd_v
         self.vcm_v = vcm_v
         self.table_dir = table_dir
+        self._sides = {}
 
     # -----------------------------------------------------------------------------------------
     # Devices
@@ -69,13 +68,12 @@ class Ota:
 
     def vgs_for(self, name, id_a, vds, vsb, diode=False):
         """VGS at which device NAME carries ID_A; a diode has VDS = VGS."""
-        def excess(vgs):
-            return self.current(name, vgs, vgs if diode else vds, vsb) - id_a
-        low, high = 0.0, float(tables.VGS[-1])
-        if excess(high) < 0:
-            raise OtaError(f"{name} cannot carry {id_a * 1e6:.3g} uA within VGS "
-                           f"{high:g} V at {self.corner.name}")
-        return brentq(excess, low, high, xtol=1e-9)
+        l_um, w_um, nf = self._geometry(name)
+        vds, vsb = _clip(vds, tables.VDS), _clip(vsb, tables.VSB)
+        try:
+            return self._table(name).vgs_for_current(l_um, w_um, nf, id_a, vds, vsb, diode)
+        except tables.TableError as e:
+            raise OtaError(f"{name}: {e}") from None
 
     def small_signal(self, name, vgs, vds, vsb):
         l_um, w_um, nf = self._geometry(name)
@@ -95,6 +93,11 @@ class Ota:
     def solve(self, vout_v=None):
         """Node voltages and device figures of one half with its output at VOUT_V."""
         vout_v = self.vcm_v if vout_v is None else vout_v
+        if vout_v not in self._sides:
+            self._sides[vout_v] = self._solve(vout_v)
+        return self._sides[vout_v]
+
+    def _solve(self, vout_v):
         vdd = self.vdd_v
         n = {"vbp": vdd - 0.7, "vbpc": vdd - 1.2, "vbnc": 1.0, "tail": 0.3, "x1": vdd - 0.3,
              "y1": 0.3}

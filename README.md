@@ -42,14 +42,16 @@ on PATH.
     make          # gm/ID tables (ngspice), netlists (xschem), layouts (Magic), compiled cells
     make test     # make, the array check, pytest, `signoff run signoff/scia.toml`, signoff/pending
 
-`make` installs numpy, scipy, sympy, matplotlib, pytest, jinja2 and klayout with pip when this python3
-lacks them, and
-`.ci/run` calls `make test` after the same install. A missing tool or kit file stops `make` with a message that names it.
+`make` installs numpy, scipy, sympy, matplotlib, pytest, pytest-xdist, jinja2 and klayout with
+pip when this python3 lacks them, and `.ci/run` calls `make test` after the same install.
+pytest runs one worker a core (`JOBS`, by default what `nproc` says). A missing tool or kit file
+stops `make` with a message that names it.
 
-Three more targets are for design work and never run in CI. `make size` runs `celvo size` after
+Four more targets are for design work and never run in CI. `make size` runs `celvo size` after
 a change of the design file; `make` then rebuilds the tables and the views that follow
 `sizing.json`, and `tests/test_size.py` holds the committed `sizing.json` and report to a fresh
-run. `make explore` runs the ota's
+run. `make bench` times `celvo budget` a corner and `celvo size` against the root-finding path they
+left (`doc/budget.md`). `make explore` runs the ota's
 schematic-level decks at the three corners and writes their tables to `build/explore/`.
 `make crossings` runs the benches of the ota, the arrays and the switches, extracted, at the
 crossings of the specification's ranges (`signoff/crossings.toml`). `make check-arrays`, which `make test` also runs, is the symmetry
