@@ -281,3 +281,68 @@ def test_tables_command_refuses_unknown_names(capsys):
     assert "unknown device" in capsys.readouterr().err
     assert cli.main(["tables", "--corner", "nokit"]) == 2
     assert "unknown corner" in capsys.readouterr().err
+
+
+# ---------------------------------------------------------------------------------------------
+# VGS for a current
+
+# (device, corner, L, W, nf, VDS, VSB): one swept device (the ota's M1), one blended between
+# four grid devices, and a PMOS diode blended the same way
+SOLVE_CASES = [("nfet_01v8_lvt", "tt", 0.5, 40.0, 8, 0.9, 0.2),
+               ("nfet_01v8", "ss_hot", 0.7, 13.0, 4, 0.63, 0.2),
+               ("pfet_01v8", "ff_cold", 3.0, 50.0, 9, 0.63, 0.0)]
+
+
+@pytest.mark.parametrize("diode", [False, True], ids=["fixed-vds", "diode"])
+@pytest.mark.parametrize("case", SOLVE_CASES, ids=["swept", "blended", "pmos-blended"])
+def test_current_curve_is_the_lookups_current(case, diode):
+    need_tables()
+    device, corner, l_um, w_um, nf, vds_v, vsb_v = case
+    table = tables.Table(device, corner)
+    vgs_v = np.array([0.13, 0.41, 0.77, 1.2, 1.97, 1.98])
+    curve = table.current_curve(l_um, w_um, nf, vds_v, vsb_v, diode)(vgs_v)
+    one_by_one = [table.current(l_um, w_um, nf, v if diode else vds_v, vsb_v, v) for v in vgs_v]
+    assert curve == pytest.approx(one_by_one, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("id_a", [2e-7, 2e-5, 4e-4])
+@pytest.mark.parametrize("diode", [False, True], ids=["fixed-vds", "diode"])
+@pytest.mark.parametrize("case", SOLVE_CASES, ids=["swept", "blended", "pmos-blended"])
+def test_vgs_for_current_against_brentq(case, diode, id_a):
+    # the root that brentq finds on the scalar look-up, weak inversion to strong
+    from scipy.optimize import brentq
+    need_tables()
+    device, corner, l_um, w_um, nf, vds_v, vsb_v = case
+    table = tables.Table(device, corner)
+    vgs_v = table.vgs_for_current(l_um, w_um, nf, id_a, vds_v, vsb_v, diode)
+    reference = brentq(lambda v: table.current(l_um, w_um, nf, v if diode else vds_v, vsb_v, v)
+                       - id_a, 0.0, float(tables.VGS[-1]), xtol=1e-13)
+    assert vgs_v == pytest.approx(reference, rel=0, abs=1e-10)
+
+
+@pytest.mark.parametrize("diode", [False, True], ids=["fixed-vds", "diode"])
+def test_vgs_for_current_at_the_top_of_the_grid(diode):
+    # just under the current at the grid's top VGS is found, just over it is refused
+    need_tables()
+    table = tables.Table("nfet_01v8", "tt")
+    top_v = float(tables.VGS[-1])
+    top_a = table.current(1.0, 4.0, 1, top_v if diode else 0.9, 0.0, top_v)
+    assert table.vgs_for_current(1.0, 4.0, 1, top_a * (1 - 1e-6), 0.9, 0.0, diode) < top_v
+    with pytest.raises(tables.TableError, match="cannot carry"):
+        table.vgs_for_current(1.0, 4.0, 1, top_a * (1 + 1e-6), 0.9, 0.0, diode)
+
+
+@pytest.mark.parametrize("id_a", [0.0, -1e-6])
+def test_vgs_for_current_refuses_no_current(id_a):
+    need_tables()
+    table = tables.Table("nfet_01v8", "tt")
+    with pytest.raises(tables.TableError, match="at every VGS"):
+        table.vgs_for_current(1.0, 4.0, 1, id_a, 0.9, 0.0)
+
+
+def test_vgs_for_current_out_of_steps(monkeypatch):
+    need_tables()
+    monkeypatch.setattr(tables, "ROOT_STEPS", 1)
+    table = tables.Table("nfet_01v8", "tt")
+    with pytest.raises(tables.TableError, match="within 1 steps"):
+        table.vgs_for_current(1.0, 4.0, 1, 2e-5, 0.9, 0.0)
