@@ -65,6 +65,7 @@ APPENDIX_B_MISSES = {
 
 # signoff sim writes build/signoff/network.BENCH.CORNER, which no other module touches; pytest's
 # --dist loadscope (Makefile) keeps this module, and so its fixture, in one worker
+
 # the longest runs first, so that no corner of the slow deck is left to run alone at the end
 ORDER = ["network_gain_slow", "network_gain", "network_noise", "network_nodes", "ota_ac",
          "caps_scia", "switch_ron"]

@@ -48,6 +48,7 @@ class Ota:
         self.vcm_v = vcm_v
         self.table_dir = table_dir
         self._sides = {}
+        self._known = {}
 
     # -----------------------------------------------------------------------------------------
     # Devices
@@ -61,19 +62,27 @@ class Ota:
 
     def current(self, name, vgs, vds, vsb):
         """Drain current of device NAME (magnitudes for PMOS); biases clipped into the grid."""
-        l_um, w_um, nf = self._geometry(name)
-        vgs, vds, vsb = (_clip(v, axis) for v, axis in
-                         ((vgs, tables.VGS), (vds, tables.VDS), (vsb, tables.VSB)))
-        return self._table(name).current(l_um, w_um, nf, vds, vsb, vgs)
+        key = ("current", name, vgs, vds, vsb)
+        if key not in self._known:
+            l_um, w_um, nf = self._geometry(name)
+            vgs, vds, vsb = (_clip(v, axis) for v, axis in
+                             ((vgs, tables.VGS), (vds, tables.VDS), (vsb, tables.VSB)))
+            self._known[key] = self._table(name).current(l_um, w_um, nf, vds, vsb, vgs)
+        return self._known[key]
 
     def vgs_for(self, name, id_a, vds, vsb, diode=False):
         """VGS at which device NAME carries ID_A; a diode has VDS = VGS."""
-        l_um, w_um, nf = self._geometry(name)
-        vds, vsb = _clip(vds, tables.VDS), _clip(vsb, tables.VSB)
-        try:
-            return self._table(name).vgs_for_current(l_um, w_um, nf, id_a, vds, vsb, diode)
-        except tables.TableError as e:
-            raise OtaError(f"{name}: {e}") from None
+        # the bias chain does not depend on the output, so every operating point repeats it
+        key = ("vgs", name, id_a, vds, vsb, diode)
+        if key not in self._known:
+            l_um, w_um, nf = self._geometry(name)
+            vds, vsb = _clip(vds, tables.VDS), _clip(vsb, tables.VSB)
+            try:
+                self._known[key] = self._table(name).vgs_for_current(l_um, w_um, nf, id_a, vds,
+                                                                     vsb, diode)
+            except tables.TableError as e:
+                raise OtaError(f"{name}: {e}") from None
+        return self._known[key]
 
     def small_signal(self, name, vgs, vds, vsb):
         l_um, w_um, nf = self._geometry(name)
