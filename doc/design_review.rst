@@ -7,7 +7,7 @@ review of the ``ota`` landing, R4-1 to R4-5 from the reading of the plan as chan
 to R5-4 from the review of the tool, R6-1 to R6-5 from the reading of the plan that followed,
 R7-1 and R7-2 from the first transient of the block's network, and R8-2 and R8-3 from the review
 of the plan as changed after it. R6-4 has its row since the part it concerns, the sizing, is
-built. A finding
+built. R9-1 and R9-2 come from the measurements on the sized block. A finding
 is *serious* when it would let a binding row fail or pass wrongly, or break the CI budget, and
 *ordinary* otherwise.
 
@@ -433,3 +433,38 @@ table is in ``doc/ota.md`` as of that commit, unless a row names commit 9635937,
        is short. The committed sizing meets every margin at the three corners
        (``doc/scia-sizing.md``, commit 9635937), so ``signoff/pending`` carries no ``celvo:``
        row for it. Closed.
+   * - R9-1
+     - CI would not hold every bench in 60 minutes on 2 cores. pytest ran in one process, 13 to
+       15 of the run's 17 to 19 minutes, and with the plan's other stages the total came to
+       about 54 minutes. ``celvo budget`` spent 4.6 of 5.4 s a corner in brentq over scalar
+       table look-ups, and ``celvo size`` calls it dozens of times.
+     - serious
+     - pytest runs one worker a core, each module whole in a worker, the network decks first
+       and one ``signoff sim`` a bench and corner in its own folder. The budget's operating
+       point takes VGS from the tables' reduced curves (``Table.vgs_for_current``).
+     - ``tests/test_budget.py`` holds every printed figure to commit aadae03 within 1e-4 (the
+       largest difference is 5e-6), ``tests/test_size.py`` the committed sizing and report, and
+       ``tests/test_gmid.py`` the root to brentq within 1e-10 V. ``make bench`` and the CI
+       stage times are in ``doc/budget.md``. On today's slower machine, side by side on two
+       cores each, pytest took 21 min 7 s at commit 5893363 against 33 min 28 s at commit
+       aadae03. Alone at commit 534b277 it took 18 min 25 s, the whole run 24 min. With the
+       plan's other stages the total is about 58 of 60 minutes. Open until the scia benches
+       are timed, and the slow network deck (13 core-minutes) is the next lever.
+   * - R9-2
+     - Four planted bugs of the draw with seed 20261228 survived ``make test``: the listing's
+       first guess of V2 (it matters only with CP3v0 above zero), the default CP10, the
+       density of trrandom at f = 1/(2 TS) and the overlap ``cgso_f`` of several fingers. A
+       fifth, the like-neighbour rule of the array placement, was caught only because it moved
+       a strict listed miss.
+     - serious
+     - A test for each, on a second route or a hand figure.
+     - Each test was run with its change applied and fails. ``tests/test_nonlinearity.py``:
+       the defaults against the listing's assignments, and loop 650 rendered again with the
+       hold-mode equations solved as one matrix, at CP3v0 = 0, 0.25 and 1 at three points
+       each. The first guess ×4 fails the six cases with CP3v0 above zero, and CP10 = 0.2
+       fails the defaults test and all nine cases.
+       ``tests/test_dcs.py``: 2 TS σ² (2/π)² at half the rate and σ² by Parseval (sinc³ fails
+       both). ``tests/test_gmid_checks.py``: cgso and cgdo of eight fingers against one op of
+       the model (nf divided fails). ``tests/test_caparray.py``: the like-neighbour pairs of
+       both arrays against the counts worked out from their floor plans (the max rule fails
+       ``cmfb_caps``). Closed.

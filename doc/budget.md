@@ -195,6 +195,79 @@ make 3 min 21 s, pytest 15 min 30 s (853 passed, 73 expected failures), the test
 (`taskset -c 0,1` and `2,3`) and took 19 minutes too, so both shared the machine's memory and
 read about a minute slower than the run of commit 336a667 alone.
 
+## The budget without root-finding
+
+The ota's operating point used to solve each VGS by brentq over scalar look-ups of the current,
+480 solves and 7,508 look-ups a corner. It now reduces the table of the device once to the current
+at every gate bias of the grid (over VDS and VGS for a diode), takes the bracket of the highest
+crossing from those values and the root by regula falsi on the same cubic, to 1e-12 V. A device
+that falls between grid points is read on the blended curve of its four neighbours. The figures
+are those of the old path. `celvo budget` prints every figure of commit aadae03 within 5e-6 at
+the three corners (`tests/cases/budget/figures_aadae03.txt`, held within 1e-4 by
+`tests/test_budget.py`), and `celvo size` writes the same `sizing.json` and report.
+
+`make bench` (`bench/speed.py`) times both paths in one process with the tables loaded, the old
+one patched in for the second run of each pair. At commit 0a985c0, on one core
+(`taskset -c 6`) of the 8-core AMD EPYC machine with other runs on other cores:
+
+| run | inverted tables | root-finding path | ratio |
+|---|---|---|---|
+| `celvo budget`, `tt` | 71.9 ms | 202.3 ms | 2.8 |
+| `celvo budget`, `ss_hot` | 174.9 ms | 439.9 ms | 2.5 |
+| `celvo budget`, `ff_cold` | 71.4 ms | 219.3 ms | 3.1 |
+| `celvo size`, with the report's studies | 10.7 s | 36.9 s | 3.4 |
+
+The two paths differ by at most 4.8e-6 in any figure and give the same sizing. At `ss_hot` the
+budget also sizes the fault `tail_half_width`, a second operating point. The aim of 50 ms a
+corner is not reached. The root-finding path in the benchmark already runs on today's look-ups
+(cached blends, one read of the grid for every quantity of a device, one operating point for
+each output voltage, the bias chain solved once), so the whole commands gain more than the
+ratios say. On the same core, `python3 -m celvo budget designs/scia/design.toml --corner C` took
+3.76, 6.39 and 3.90 s at commit aadae03 and takes 1.90, 1.56 and 1.61 s at commit 0a985c0, of
+which about 1.3 s is Python's imports and the tables' loading. `python3 -m celvo size
+designs/scia/design.toml` took 209 s and takes 10.7 s.
+
+## pytest in workers
+
+pytest runs one worker a core (`-n`, `nproc` by default) with each test module whole in one
+worker (`--dist loadscope`), so a module's fixtures run once. The modules that run long
+transients, `tests/test_network_gain.py` and `tests/test_switch_step.py`, start first
+(`tests/conftest.py`, with `--no-loadscope-reorder`). The network fixture runs one `signoff sim`
+for each bench and corner, one ngspice thread each, in its own folder
+`build/signoff/network.BENCH.CORNER`, three at a time so that the three corners of the slow deck
+start together.
+
+The slow deck dominates. Its `tt` run is 183,270 time points at the 0.1 ns maximum step over
+18 µs and took 264 s of one otherwise idle core, 1.44 ms a point, 183 s of it in device load
+(ngspice's `rusage`, the deck of commit 534b277 copied out of its `signoff sim` folder). The
+three corners take about 13 minutes of one core.
+
+`.ci/run` on clean clones pinned to two cores with an empty HOME and `CI=true`. The first column
+ran alone, the other two side by side on cores 0,1 and 2,3, so that commit aadae03, whose pytest
+runs in one process, was timed on the machine as it is today.
+
+| stage | 534b277, alone | 5893363 | aadae03 |
+|---|---|---|---|
+| install | 1 s | 1 s | 1 s |
+| make | 4 min 52 s | 4 min 51 s | 4 min 51 s |
+| pytest | 18 min 25 s (870 passed, 73 expected failures) | 21 min 7 s (899, 73) | 33 min 28 s (853, 73) |
+| `signoff run signoff/scia.toml` | 1 min 0 s | 1 min 7 s | 1 min 0 s |
+| total | 24 min | 27 min | 39 min |
+
+The workers take pytest from 33 to 21 minutes on the same machine at the same time. The machine
+is slower than in the runs of the section before: `make` took 3 min 11 s at commit 336a667 and
+4 min 51 s here, and commit aadae03, whose pytest took 13 min 14 s then, took 33 min 28 s beside
+another run.
+
+With the plan's other stages (architecture section 6: `make` with every cell ≤ 8, DRC, LVS and
+extraction ≤ 8, the scia benches, power-up, samples and faults ≈ 23 minutes of wall time) and
+pytest at 18 min 25 s, the total is about 58 of 60 minutes. Those estimates were made on the
+faster machine. The slow network deck is the lever left. Its 13 core-minutes are more than a
+third of pytest's, and it runs three corners where one would hold the static comparison's
+sense, or it could let ngspice choose its step between the clock edges as the scia benches
+must.
+
+
 ## What this means for the scia benches
 
 The 18-device `ota` costs at most about 0.5 ms of one core per time step (at least 20,000 steps
