@@ -1,4 +1,5 @@
-"""Datasheet tables from ngspice run logs and from the values.csv that `signoff` writes."""
+"""Datasheet tables from ngspice run logs, from the values.csv that `signoff` writes and from the
+wiring capacitors of an extracted netlist."""
 import csv
 import math
 import re
@@ -11,6 +12,9 @@ FIGURE = re.compile(r"^(\w+) =(?: (.*))?$")
 # meas and echo print the same figure with different digits
 SAME_REL = 1e-4
 
+
+# a wiring capacitor of Magic's extraction: "Cw12 NET_A NET_B 1.2e-15"
+WIRING = re.compile(r"^(Cw\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 
 # signoff's 'where' of a mismatch row: the corner, then the statistic and the sample count
 SAMPLES = re.compile(r"^(\w+), (\S+) of (\d+) samples$")
@@ -117,6 +121,40 @@ def read_values(path, samples=None):
     return table, units, corners
 
 
+def read_wiring(text, where="netlist"):
+    """{net: {neighbour: farads}} from the Cw lines of an extracted netlist, both ways round."""
+    caps = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.startswith("Cw"):
+            continue
+        match = WIRING.match(line)
+        if not match:
+            raise ReportError(f"{where}:{number}: unreadable wiring capacitor: {line}")
+        _, a, b, value = match.groups()
+        c_f = _number(value, f"{where}:{number}")
+        if c_f <= 0 or a == b:
+            raise ReportError(f"{where}:{number}: {line} is not a capacitor between two nets")
+        for net, other in ((a, b), (b, a)):
+            neighbours = caps.setdefault(net, {})
+            neighbours[other] = neighbours.get(other, 0.0) + c_f
+    if not caps:
+        raise ReportError(f"{where}: no Cw wiring capacitor")
+    return caps
+
+
+def wiring_markdown(caps, nets, neighbours=3):
+    """Each net's wiring capacitance in fF and its largest neighbours, the largest first."""
+    lines = ["| net | wiring (fF) | largest neighbours (fF) |", "|---|---|---|"]
+    for net in nets:
+        if net not in caps:
+            raise ReportError(f"net {net} has no wiring capacitance")
+        total_ff = sum(caps[net].values()) * 1e15
+        ranked = sorted(caps[net].items(), key=lambda item: (-item[1], item[0]))[:neighbours]
+        largest = ", ".join(f"{other} {c_f * 1e15:.2f}" for other, c_f in ranked)
+        lines.append(f"| {net} | {total_ff:.2f} | {largest} |")
+    return "\n".join(lines) + "\n"
+
+
 def markdown(table, corners, units=None, digits=4):
     """A markdown table, a row for each figure and a column for each corner."""
     units = units or {}
@@ -143,7 +181,8 @@ def samples_markdown(samples, units, digits=4):
 
 def main(argv):
     usage = ("usage: python3 -m celvo.report values VALUES_CSV\n"
-             "       python3 -m celvo.report runs FOLDER CORNER[,CORNER...]")
+             "       python3 -m celvo.report runs FOLDER CORNER[,CORNER...]\n"
+             "       python3 -m celvo.report wiring NETLIST NET[,NET...]")
     try:
         if len(argv) == 2 and argv[0] == "values":
             samples = {}
@@ -155,6 +194,12 @@ def main(argv):
         elif len(argv) == 3 and argv[0] == "runs":
             corners = argv[2].split(",")
             sys.stdout.write(markdown(read_runs(argv[1], corners), corners))
+        elif len(argv) == 3 and argv[0] == "wiring":
+            path = Path(argv[1])
+            if not path.is_file():
+                raise ReportError(f"{path}: no such netlist")
+            sys.stdout.write(wiring_markdown(read_wiring(path.read_text(), str(path)),
+                                             argv[2].split(",")))
         else:
             print(usage, file=sys.stderr)
             return 2

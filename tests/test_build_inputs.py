@@ -80,6 +80,49 @@ def test_layout_refuses_narrow_finger(tmp_path):
     assert "below the 1.0 um" in refused_layout(tmp_path, narrow)
 
 
+def pair_fingers(width_um, nf=8):
+    def edit(devs):
+        for name in ("M1", "M2"):
+            devs[name]["w_um"] = width_um * nf
+            devs[name]["nf"] = nf
+    return edit
+
+
+def test_layout_refuses_a_pair_that_makes_no_abba_units(tmp_path):
+    out = refused_layout(tmp_path, pair_fingers(5.0, nf=6))
+    assert "does not make A B B A units" in out
+
+
+def test_layout_refuses_unequal_pair_halves(tmp_path):
+    def longer(devs):
+        devs["M2"]["l_um"] = devs["M1"]["l_um"] + 0.1
+    assert "M1 and M2 differ in l_um" in refused_layout(tmp_path, longer)
+
+
+def test_layout_refuses_more_rows_than_fingers(tmp_path):
+    def few(devs):  # M9 stands in four rows
+        devs["M9"]["w_um"] = 4.0 * 3
+        devs["M9"]["nf"] = 3
+    assert "M9 has 3 fingers for 4 rows" in refused_layout(tmp_path, few)
+
+
+def test_layout_refuses_pair_fingers_too_short_for_its_bars(tmp_path):
+    # four bars need 5 x 0.45 um of strip, which a 2.37 um finger gives
+    assert "too short for four bars" in refused_layout(tmp_path, pair_fingers(2.3))
+
+
+def test_layout_takes_pair_fingers_just_long_enough(tmp_path):
+    sizing = json.loads((ROOT / "designs/scia/sizing.json").read_text())
+    pair_fingers(2.5)(sizing["ota"]["devices"])
+    path = tmp_path / "sizing.json"
+    path.write_text(json.dumps(sizing))
+    r = magic_ota(tmp_path, path)
+    out = r.stdout + r.stderr
+    assert "too short" not in out
+    assert r.returncode == 0, out[-2000:]
+    assert "magic drc errors: 0" in out
+
+
 def tcl(script):
     # a script file (not stdin), so that an error ends tclsh with a non-zero code
     return subprocess.run(["tclsh", "/dev/stdin"], input=script, cwd=ROOT, capture_output=True,
@@ -115,3 +158,42 @@ def test_missing_symbol_stops_the_netlist(tmp_path):
     r = run(["bash", str(folder / "netlist.sh"), "lost", str(tmp_path / "out")])
     assert r.returncode != 0
     assert "lost.sch" in r.stderr
+
+
+# Bars of two nets must keep metal2's 0.14 um apart: 0.30 um bars, so centres 88 units apart.
+STUB = "proc box {args} {}\nproc paint {args} {}\n"
+
+
+def trunks(bars):
+    lines = "".join(f"rows::bar {net} {y} {x0} {x1}\n" for net, y, x0, x1 in bars)
+    return tcl(f"source designs/scia/mag/lib/rows.tcl\n{STUB}"
+               "set rows::trunk_x(a) -400\nset rows::trunk_x(b) 400\n"
+               f"{lines}rows::trunks\n")
+
+
+@pytest.mark.parametrize("bars", [
+    [("a", 0, -400, 100), ("b", 87, -100, 400)],
+    [("b", 87, -100, 400), ("a", 0, -400, 100)],
+    [("a", 0, -400, 100), ("b", 0, 127, 400)],
+])
+def test_trunks_refuse_bars_of_two_nets_that_touch(bars):
+    r = trunks(bars)
+    assert r.returncode != 0
+    assert "overlap" in r.stderr
+
+
+@pytest.mark.parametrize("bars", [
+    [("a", 0, -400, 100), ("b", 88, -100, 400)],
+    [("b", 88, -100, 400), ("a", 0, -400, 100)],
+    [("a", 0, -400, 100), ("a", 20, -400, 400)],
+    [("a", 0, -400, 100), ("b", 0, 128, 400)],
+])
+def test_trunks_take_bars_apart_or_of_one_net(bars):
+    r = trunks(bars)
+    assert r.returncode == 0, r.stderr
+
+
+def test_trunks_refuse_a_net_without_trunk():
+    r = trunks([("c", 0, 0, 100)])
+    assert r.returncode != 0
+    assert "net c has no trunk" in r.stderr

@@ -6,7 +6,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from celvo.report import ReportError, main, markdown, read_log, read_runs, read_values  # noqa: E402
+from celvo.report import (ReportError, main, markdown, read_log, read_runs, read_values,  # noqa: E402
+                          read_wiring, wiring_markdown)
 
 CASES = ROOT / "tests" / "cases" / "report"
 
@@ -119,3 +120,44 @@ def test_values_command_prints_both_tables(capsys):
     text = capsys.readouterr().out
     assert "| ratio_error_p | % | -0.09150 | -0.08040 |" in text
     assert "| ratio_mismatch_p | % | tt | 3sigma | 40 | -0.2517 | 0.06520 |" in text
+
+
+# ---------------------------------------------------------------------------------------------
+# Wiring capacitance of an extracted netlist
+
+@pytest.mark.parametrize("case", ["wiring_good.spice", "wiring_reversed.spice"])
+def test_wiring_sums_each_net_and_ranks_its_neighbours(case):
+    caps = read_wiring((CASES / case).read_text(), case)
+    assert sum(caps["x1"].values()) == pytest.approx(7.5e-15, rel=1e-12, abs=0)
+    assert sum(caps["x2"].values()) == pytest.approx(4e-15, rel=1e-12, abs=0)
+    assert caps["x2"]["x1"] == caps["x1"]["x2"] == 1e-15
+    text = wiring_markdown(caps, ["x1", "x2"])
+    assert "| x1 | 7.50 | VDD 4.00, VSS 2.50, x2 1.00 |" in text
+    assert "| x2 | 4.00 | VDD 3.00, x1 1.00 |" in text
+
+
+def test_wiring_keeps_only_the_largest_neighbours():
+    caps = read_wiring((CASES / "wiring_good.spice").read_text())
+    assert "| x1 | 7.50 | VDD 4.00, VSS 2.50 |" in wiring_markdown(caps, ["x1"], neighbours=2)
+
+
+@pytest.mark.parametrize("case, reason", [
+    ("wiring_garbled.spice", "unreadable wiring capacitor"),
+    ("wiring_not_number.spice", "not a number"),
+    ("wiring_negative.spice", "not a capacitor between two nets"),
+    ("wiring_none.spice", "no Cw wiring capacitor"),
+])
+def test_bad_wiring_is_refused(case, reason):
+    with pytest.raises(ReportError, match=reason):
+        read_wiring((CASES / case).read_text(), case)
+
+
+def test_a_net_without_wiring_is_refused():
+    caps = read_wiring((CASES / "wiring_good.spice").read_text())
+    with pytest.raises(ReportError, match="net y1 has no wiring"):
+        wiring_markdown(caps, ["x1", "y1"])
+
+
+def test_wiring_command_fails_on_a_missing_netlist(tmp_path, capsys):
+    assert main(["wiring", str(tmp_path / "none.spice"), "x1"]) == 1
+    assert "no such netlist" in capsys.readouterr().err

@@ -1,10 +1,10 @@
 # Layout of the cell `ota` (fully differential folded cascode), drawn in Magic batch mode:
 #   SIZING=designs/scia/sizing.json GDS=build/gds/ota.gds LEF=build/lef/ota.lef WORK=build/mag/ota \
 #     magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc designs/scia/mag/ota.tcl
-# Device sizes come from sizing.json (total W, L, nf per device, as in the schematic). Each
-# device is one generated instance, or two halves of nf/2 fingers for the matched pairs, which
-# stand in the order A B B A down the column (common centroid in y): the input pair M1/M2, the
-# PMOS sources M3/M4 and the NMOS sinks M9/M10.
+# Two columns mirrored about a bus of metal3 trunks: the side of M1 (x1, y1, VOUTN) on the left,
+# the side of M2 on the right. The input pair is one device in the middle, its fingers in units
+# A B B A A B B A with a dummy at each end, and the tail sits below it. Sizes come from
+# sizing.json; a device listed in k rows has its fingers spread over them.
 
 package require json
 foreach v {SIZING GDS LEF WORK} {
@@ -46,27 +46,85 @@ if {[lsort [dict keys $devices]] ne [lsort [array names conn]]} {
     exit 1
 }
 
-# Rows from top to bottom: {instance device halves}; halves 2 = this row holds nf/2 fingers.
-set pmos_rows {
-    {xMB3 MB3 1} {xM3a M3 2} {xM4a M4 2} {xM4b M4 2} {xM3b M3 2} {xMB6 MB6 1} {xMB5 MB5 1}
-    {xM5 M5 1} {xM6 M6 1}
-}
-set nmos_rows {
-    {xM7 M7 1} {xM8 M8 1} {xM1a M1 2} {xM2a M2 2} {xM2b M2 2} {xM1b M1 2} {xMTAIL MTAIL 1}
-    {xM9a M9 2} {xM10a M10 2} {xM10b M10 2} {xM9b M9 2} {xMB1 MB1 1} {xMB2 MB2 1} {xMB4 MB4 1}
-    {xMB7 MB7 1}
+# Rows from the top. A row holds a left and a right device, or one centred device; each entry is
+# {column instance device}, and the pair is {C xM12 M1 M2}. The groups are separated by the gap
+# that the well edges need.
+set groups {
+    pmos {
+        {{L xM3a M3} {R xM4a M4}}
+        {{L xM3b M3} {R xM4b M4}}
+        {{L xM5 M5} {R xM6 M6}}
+    }
+    nmos {
+        {{C xM12 M1 M2}}
+        {{C xMTAIL MTAIL}}
+        {{L xM7a M7} {R xM8a M8}}
+        {{L xM7b M7} {R xM8b M8}}
+        {{L xM9a M9} {R xM10a M10}}
+        {{L xM9b M9} {R xM10b M10}}
+        {{L xM9c M9} {R xM10c M10}}
+        {{L xM9d M9} {R xM10d M10}}
+        {{L xMB1 MB1} {R xMB2 MB2}}
+        {{L xMB4 MB4} {R xMB7 MB7}}
+    }
+    bias_pmos {
+        {{L xMB5 MB5} {R xMB3 MB3}}
+        {{R xMB6 MB6}}
+    }
 }
 
-# Trunk order in the bus, left to right, and the port order of the schematic.
-set trunk_order {VDD vbp vbpc x1 x2 VOUTN VOUTP vbnc y1 y2 VINP VINN tail IBIAS VCMFB VSS}
+# Trunks from left to right, mirrored about the centre; the schematic's port order
+set trunk_order {x1 VOUTN y1 IBIAS vbpc VINP tail VDD VSS VINN vbp vbnc VCMFB y2 VOUTP x2}
 set ports {VDD VSS IBIAS VINP VINN VOUTP VOUTN VCMFB}
+set top_pins {VINP VINN VOUTP VOUTN VCMFB}
+set bottom_pins {IBIAS}
 set pitch [rows::u 0.8]
-set x_col [expr {[llength $trunk_order] * $pitch + [rows::u 1.5]}]
+set n_trunks [llength $trunk_order]
 set i 0
 foreach net $trunk_order {
-    set rows::trunk_x($net) [expr {$i * $pitch + [rows::u 0.5]}]
+    set rows::trunk_x($net) [expr {int(round(($i - ($n_trunks - 1) / 2.0) * $pitch))}]
     incr i
 }
+# the columns stand this far either side of the centre line
+set x_col [expr {$n_trunks * $pitch / 2 + [rows::u 0.4]}]
+
+# fingers of each row: a device's nf spread over the rows that list it, the first rows taking
+# the extra fingers
+array set rows_of {}
+foreach {group rowlist} $groups {
+    foreach row $rowlist {
+        foreach entry $row {
+            foreach name [lrange $entry 2 end] { lappend rows_of($name) [lindex $entry 1] }
+        }
+    }
+}
+array set fingers {}
+foreach name [array names rows_of] {
+    set nf [dict get $devices $name nf]
+    set k [llength $rows_of($name)]
+    if {$nf < $k} { error "ota.tcl: $name has $nf fingers for $k rows" }
+    set j 0
+    foreach inst $rows_of($name) {
+        set fingers($inst) [expr {$nf / $k + ($j < $nf % $k ? 1 : 0)}]
+        incr j
+    }
+}
+
+# the pair: equal devices, units of two fingers in A B B A order, a dummy at each end
+set pa [dict get $devices M1]
+set pb [dict get $devices M2]
+foreach key {type w_um l_um nf} {
+    if {[dict get $pa $key] ne [dict get $pb $key]} { error "ota.tcl: M1 and M2 differ in $key" }
+}
+set nf_pair [dict get $pa nf]
+if {$nf_pair % 4 != 0} { error "ota.tcl: the pair's nf $nf_pair does not make A B B A units of two fingers" }
+set pattern D
+for {set u 0} {$u < $nf_pair} {incr u} {
+    set unit [expr {($u % 4 == 0 || $u % 4 == 3) ? "A" : "B"}]
+    lappend pattern $unit $unit
+}
+lappend pattern D
+set fingers(xM12) [llength $pattern]
 
 set gds_path [file normalize $::env(GDS)]
 set lef_path [file normalize $::env(LEF)]
@@ -78,41 +136,107 @@ load ota -force
 snap internal
 tech unlock *
 
-# Stack from the top (y decreasing); a row's height is that of its device's FIXED_BBOX.
-proc stack {rowlist y_top} {
-    global devices conn x_col
-    set y $y_top
-    foreach row $rowlist {
-        lassign $row inst name halves
-        set d [dict get $devices $name]
-        set nf [dict get $d nf]
-        if {$nf % $halves != 0} { error "ota.tcl: $name nf $nf does not split in $halves" }
-        set nf_row [expr {$nf / $halves}]
-        set w_f [expr {[dict get $d w_um] / double($nf)}]
-        set type [dict get $d type]
-        # place once at y=0 to learn the height, then move: simpler to place at a guess and shift
-        set dev [rows::place_dev $inst $type $w_f [dict get $d l_um] $nf_row $x_col 0]
-        lassign [dict get $dev bbox] bx0 by0 bx1 by1
-        set h [expr {$by1 - $by0}]
-        select cell $inst
-        delete
-        set y [expr {$y - $h}]
-        set dev [rows::place_dev $inst $type $w_f [dict get $d l_um] $nf_row $x_col $y]
-        lassign $conn($name) dn gn sn bn
-        rows::wire_dev $dev $dn $gn $sn $bn
-    }
-    return $y
+# Place a device with its FIXED_BBOX's lower-left corner at (x, y); y_mid centres it in y
+proc place {inst name x y_mid} {
+    global devices fingers
+    set d [dict get $devices $name]
+    set w_f [expr {[dict get $d w_um] / double([dict get $d nf])}]
+    set dev [rows::place_dev $inst [dict get $d type] $w_f [dict get $d l_um] $fingers($inst) $x 0]
+    lassign [dict get $dev bbox] bx0 by0 bx1 by1
+    select cell $inst
+    delete
+    return [rows::place_dev $inst [dict get $d type] $w_f [dict get $d l_um] $fingers($inst) \
+                $x [expr {$y_mid - ($by1 - $by0) / 2}]]
 }
 
-set y_p [stack $pmos_rows 0]
-# a gap between the NMOS and PMOS rows for the well edges
-set y_n [stack $nmos_rows [expr {$y_p - [rows::u 1.6]}]]
+# Size of a device as generated, from a trial placement
+proc measure {inst name} {
+    global devices fingers
+    set d [dict get $devices $name]
+    set w_f [expr {[dict get $d w_um] / double([dict get $d nf])}]
+    set dev [rows::place_dev $inst [dict get $d type] $w_f [dict get $d l_um] $fingers($inst) 0 0]
+    lassign [dict get $dev bbox] bx0 by0 bx1 by1
+    select cell $inst
+    delete
+    return [list [expr {$bx1 - $bx0}] [expr {$by1 - $by0}]]
+}
 
-set hi [rows::trunks]
-# labels at the upper end of each port's trunk
+# Stack a group's rows down from y_top; returns the group's lower edge and its x extent
+proc stack {rowlist y_top} {
+    global conn x_col pattern
+    set y $y_top
+    set x_lo 0
+    set x_hi 0
+    foreach row $rowlist {
+        set h 0
+        foreach entry $row {
+            lassign [measure [lindex $entry 1] [lindex $entry 2]] w_e h_e
+            dict set size [lindex $entry 1] [list $w_e $h_e]
+            set h [expr {max($h, $h_e)}]
+        }
+        # even heights keep the centre on the grid
+        set h [expr {$h + $h % 2}]
+        set y_mid [expr {$y - $h / 2}]
+        foreach entry $row {
+            lassign $entry column inst name
+            lassign [dict get $size $inst] w_e h_e
+            switch $column {
+                L { set x [expr {-$x_col - $w_e}] }
+                R { set x $x_col }
+                C { set x [expr {-$w_e / 2}] }
+                default { error "ota.tcl: column $column of $inst is not L, R or C" }
+            }
+            set dev [place $inst $name $x $y_mid]
+            if {$inst eq "xM12"} {
+                lassign $conn(M1) da ga sa ba
+                lassign $conn(M2) db gb sb bb
+                rows::wire_pair $dev $pattern $da $ga $db $gb $sa $ba
+            } else {
+                lassign $conn($name) dn gn sn bn
+                rows::wire_dev $dev $dn $gn $sn $bn
+            }
+            lassign [dict get $dev bbox] bx0 by0 bx1 by1
+            set x_lo [expr {min($x_lo, $bx0)}]
+            set x_hi [expr {max($x_hi, $bx1)}]
+        }
+        set y [expr {$y - $h}]
+    }
+    return [list $y $x_lo $x_hi]
+}
+
+set gap [rows::u 1.6]
+set y 0
+set x_lo 0
+set x_hi 0
+foreach {group rowlist} $groups {
+    lassign [stack $rowlist $y] y_end g_lo g_hi
+    set x_lo [expr {min($x_lo, $g_lo)}]
+    set x_hi [expr {max($x_hi, $g_hi)}]
+    set y [expr {$y_end - $gap}]
+}
+set y_bottom [expr {$y + $gap}]
+
+# rails above and below the rows, pins at the cell's upper and lower edges
+set rail_off [rows::u 0.8]
+set y_vdd [expr {$rail_off}]
+set y_vss [expr {$y_bottom - $rail_off}]
 set n 1
 foreach p $ports {
-    rows::pin $p $n [expr {[dict get $hi $p] + 20}]
+    switch $p {
+        VDD { rows::rail VDD $n $y_vdd $x_lo $x_hi }
+        VSS { rows::rail VSS $n $y_vss $x_lo $x_hi }
+    }
+    incr n
+}
+set y_pin_top [expr {$y_vdd + [rows::u 1.0]}]
+set y_pin_bottom [expr {$y_vss - [rows::u 1.0]}]
+foreach p $top_pins { rows::reach $p $y_pin_top }
+foreach p $bottom_pins { rows::reach $p $y_pin_bottom }
+rows::trunks
+set n 1
+foreach p $ports {
+    if {$p in $top_pins} { rows::pin $p $n $y_pin_top }
+    if {$p in $bottom_pins} { rows::pin $p $n $y_pin_bottom }
     incr n
 }
 
