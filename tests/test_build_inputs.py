@@ -88,9 +88,10 @@ def pair_fingers(width_um, nf=8):
     return edit
 
 
-def test_layout_refuses_a_pair_that_makes_no_abba_units(tmp_path):
-    out = refused_layout(tmp_path, pair_fingers(5.0, nf=6))
-    assert "does not make A B B A units" in out
+@pytest.mark.parametrize("nf", [4, 12])
+def test_layout_refuses_a_pair_without_abba_units_on_each_half(tmp_path, nf):
+    out = refused_layout(tmp_path, pair_fingers(5.0, nf=nf))
+    assert f"nf {nf} is not a multiple of 8" in out
 
 
 def test_layout_refuses_unequal_pair_halves(tmp_path):

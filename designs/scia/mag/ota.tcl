@@ -3,7 +3,8 @@
 #     magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc designs/scia/mag/ota.tcl
 # Two columns mirrored about a bus of metal3 trunks: the side of M1 (x1, y1, VOUTN) on the left,
 # the side of M2 on the right. The input pair is one device in the middle, its fingers in units
-# A B B A A B B A with a dummy at each end, and the tail sits below it. Sizes come from
+# A B B A B A A B with a dummy at each end, the tail sits below it and the NMOS cascodes above it,
+# so that no output trunk passes over the pair. Sizes come from
 # sizing.json; a device listed in k rows has its fingers spread over them.
 
 package require json
@@ -56,10 +57,10 @@ set groups {
         {{L xM5 M5} {R xM6 M6}}
     }
     nmos {
-        {{C xM12 M1 M2}}
-        {{C xMTAIL MTAIL}}
         {{L xM7a M7} {R xM8a M8}}
         {{L xM7b M7} {R xM8b M8}}
+        {{C xM12 M1 M2}}
+        {{C xMTAIL MTAIL}}
         {{L xM9a M9} {R xM10a M10}}
         {{L xM9b M9} {R xM10b M10}}
         {{L xM9c M9} {R xM10c M10}}
@@ -73,8 +74,9 @@ set groups {
     }
 }
 
-# Trunks from left to right, mirrored about the centre; the schematic's port order
-set trunk_order {x1 VOUTN y1 IBIAS vbpc VINP tail VDD VSS VINN vbp vbnc VCMFB y2 VOUTP x2}
+# Trunks from left to right, the two sides mirrored about the centre. The inputs stand between
+# trunks that run the cell's whole height (VDD, vbp, VSS), which keep the outputs off them.
+set trunk_order {x1 VOUTN y1 vbpc IBIAS VDD VINP tail vbp VINN VSS VCMFB vbnc y2 VOUTP x2}
 set ports {VDD VSS IBIAS VINP VINN VOUTP VOUTN VCMFB}
 set top_pins {VINP VINN VOUTP VOUTN VCMFB}
 set bottom_pins {IBIAS}
@@ -110,19 +112,26 @@ foreach name [array names rows_of] {
     }
 }
 
-# the pair: equal devices, units of two fingers in A B B A order, a dummy at each end
+# the pair: equal devices in units of two fingers, A B B A down the left half and its mirror with
+# A and B swapped down the right half, so that both have their centroid on the centre line and
+# the mirror of every A finger is a B finger; a dummy at each end
 set pa [dict get $devices M1]
 set pb [dict get $devices M2]
 foreach key {type w_um l_um nf} {
     if {[dict get $pa $key] ne [dict get $pb $key]} { error "ota.tcl: M1 and M2 differ in $key" }
 }
 set nf_pair [dict get $pa nf]
-if {$nf_pair % 4 != 0} { error "ota.tcl: the pair's nf $nf_pair does not make A B B A units of two fingers" }
-set pattern D
-for {set u 0} {$u < $nf_pair} {incr u} {
-    set unit [expr {($u % 4 == 0 || $u % 4 == 3) ? "A" : "B"}]
-    lappend pattern $unit $unit
+if {$nf_pair % 8 != 0} {
+    error "ota.tcl: the pair's nf $nf_pair is not a multiple of 8, which A B B A units on each half need"
 }
+set half {}
+for {set u 0} {$u < $nf_pair / 2} {incr u} {
+    lappend half [expr {($u % 4 == 0 || $u % 4 == 3) ? "A" : "B"}]
+}
+set units $half
+foreach unit [lreverse $half] { lappend units [expr {$unit eq "A" ? "B" : "A"}] }
+set pattern D
+foreach unit $units { lappend pattern $unit $unit }
 lappend pattern D
 set fingers(xM12) [llength $pattern]
 
