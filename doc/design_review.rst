@@ -150,7 +150,9 @@ table is in ``doc/ota.md`` as of that commit, unless a row names commit 9635937,
        ``celvo size`` at commit 9635937: every binding own row met at every crossing, least
        phase margin 60.23° at ``sf_cold_low``, least gain 74.31 dB at ``ff_hot_low``, least
        GBW 76.24 MHz at ``ss_hot_passives_low``, and ``ota_gain_edge_db`` met everywhere
-       (72.55 dB least). The phase margin is the thin row, for the redraw of the next issue.
+       (72.55 dB least). The two-column redraw at commit 83f1b2e takes the least phase margin
+       to 61.70° at ``sf_cold_low`` and the least GBW to 77.07 MHz, with the least gain
+       unchanged (``doc/ota.md``, At the crossings).
    * - R3-3
      - ``settling_5msps``, ``psrr`` and ``area`` have no bench or layout, yet the open list named
        none of them.

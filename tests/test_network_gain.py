@@ -1,11 +1,15 @@
-"""celvo budget against the network of scia: gain error, nonlinearity, node capacitances, noise.
+"""celvo budget against the network of scia: gain error, nonlinearity, node capacitances, noise;
+and the ota's equations against its own benches on the extracted cell.
 
 The network benches run by `signoff sim signoff/network.toml` on the extracted ota, scia_caps,
 cmfb_caps and switches at the three corners of the specification. The budget's gain error must
 come within 15 % of network_gain (2 MS/s) and its static part within 15 % of network_gain_slow;
 the Appendix B estimate within 20 % of network_gain's nonlinearity; the noise per sample, and
-each phase's part of it, within 10 % of the phase-held network_noise.
+each phase's part of it, within 10 % of the phase-held network_noise. The ota's gain, GBW, phase
+margin, follower settling and follower noise hold the bands of tests/test_budget.py and
+tests/test_ota_noise.py against ota_ac, ota_settle and ota_noise on the extracted ota.
 """
+import json
 import math
 import os
 import shutil
@@ -19,6 +23,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from celvo import budget, spice  # noqa: E402
+from celvo.equations import noise, settling  # noqa: E402
+from celvo.equations.ota import Ota  # noqa: E402
 
 CORNERS = ["tt", "ss_hot", "ff_cold"]
 CONFIG = "signoff/network.toml"
@@ -38,29 +44,29 @@ BENCHES = {
     "network_nodes": (CORNERS, ["c_out_ff", "c_sum_ff", "c_bottom_ff"]),
     "network_noise": (CORNERS, ["noise_uv", "noise_phase1_uv", "noise_phase2_uv",
                                 "noise_flicker_uv", "c1_ff"]),
-    "ota_ac": (CORNERS, ["gain_db", "gain_edge_db", "vod_edge_v"]),
+    "ota_ac": (CORNERS, ["gain_db", "gain_edge_db", "vod_edge_v", "gbw_mhz", "pm_deg"]),
+    "ota_settle": (CORNERS, ["settle_ns"]),
+    "ota_noise": (CORNERS, ["noise_12_uv", "noise_35_uv"]),
     "caps_scia": (["tt"], ["ratio_error_p_pct", "ratio_error_n_pct"]),
     "switch_ron": (["tt"], ["cab_fb_ff"]),
 }
 # The budget's own estimate is the static Appendix B model on the tables' ota. At ff_cold the
 # tables read the ota's compression at the swing edge 0.27 dB short of the extracted ota_ac (0.24
-# against 0.52 dB), so the estimate is 56 % low. At tt and ss_hot the tables' compression matches
+# against 0.52 dB), so the estimate is 56 % low. At ss_hot the tables' compression matches
 # ota_ac's within 0.02 dB, and the estimate misses as the static model does below. Figures of
-# commit 9635937: the sizes of sizing.json, VCM 0.8 V, reltol 1e-6, maximum step 0.1 ns.
+# commit 83f1b2e: the sizes of sizing.json, VCM 0.8 V, reltol 1e-6, maximum step 0.1 ns. At tt
+# the estimate reads 0.00281 against the deck's 0.00346 % FS (-18.7 %), inside the bar since the
+# two-column ota (the one-column cell's deck read 0.00377).
 BUDGET_NONLINEARITY_MISSES = {
-    "tt": "static model: the estimate reads 0.00281 against the deck's 0.00377 % FS and the "
-          "slow clock's 0.00359",
-    "ss_hot": "static model: the estimate reads 0.01467 against the deck's 0.01892 % FS and the "
-              "slow clock's 0.01554",
-    "ff_cold": "the tables' gain at the swing edge: the estimate reads 0.00132 against 0.00302 % FS",
+    "ss_hot": "static model: the estimate reads 0.01467 against the deck's 0.01888 % FS and the "
+              "slow clock's 0.01540",
+    "ff_cold": "the tables' gain at the swing edge: the estimate reads 0.00132 against 0.00311 % FS",
 }
-# Appendix B is a static model on the extracted ota's gain. At tt it reads 0.00298 % FS against
-# the deck's 0.00377 (-20.9 %), 17 % under the slow clock's static 0.00359 as well. At ss_hot it
-# reads 0.01515 against 0.01892 (-19.96 %, inside the bar by 0.04 points): the slow clock
-# reads 0.01554, so most of the gap is the settling at 2 MS/s.
-APPENDIX_B_MISSES = {
-    "tt": "static model: 0.00298 against the deck's 0.00377 % FS and the slow clock's 0.00359",
-}
+# Appendix B is a static model on the extracted ota's gain. At ss_hot it reads 0.01515 against
+# 0.01888 (-19.8 %, inside the bar by 0.2 points): the slow clock reads 0.01540, so most of the
+# gap is the settling at 2 MS/s. At tt it reads 0.00298 against 0.00346 (-14.0 %, commit
+# 83f1b2e); the one-column cell's deck read 0.00377 there (-20.9 %).
+APPENDIX_B_MISSES = {}
 
 
 # signoff sim writes build/signoff/network.BENCH.CORNER, which no other module touches; pytest's
@@ -68,7 +74,7 @@ APPENDIX_B_MISSES = {
 
 # the longest runs first, so that no corner of the slow deck is left to run alone at the end
 ORDER = ["network_gain_slow", "network_gain", "network_noise", "network_nodes", "ota_ac",
-         "caps_scia", "switch_ron"]
+         "ota_settle", "ota_noise", "caps_scia", "switch_ron"]
 
 
 def out_folder(bench, corner):
@@ -230,3 +236,70 @@ def test_s3_candidates_are_grid_widths_narrowest_first():
     assert candidates[:4] == [(1.25, 1), (2.5, 1), (3.0, 1), (3.75, 3)]
     assert dict(candidates)[9.0] == 3 and dict(candidates)[10.0] == 2
     assert all(math.isclose(w / nf, round(w / nf, 2)) for w, nf in candidates)
+
+
+# ---------------------------------------------------------------------------------------------
+# The ota's equations against its own benches on the extracted cell, in the bands of
+# tests/test_budget.py and tests/test_ota_noise.py
+
+# the benches put 1.2 pF on each output, the noise bench's second figure 3.5 pF
+BENCH_LOAD_F = 1.2e-12
+NOISE_LOADS_F = {"noise_12_uv": 1.2e-12, "noise_35_uv": 3.5e-12}
+OTA_BANDS = {"gain_db": 2.0, "gbw": 0.10, "pm_deg": 5.0, "settle": 0.20, "noise": 0.20}
+# Settling at ss_hot: the slewing model leaves out the recovery of the side whose cascode is cut
+# off (tests/test_budget.py), and the extracted cell settles slower still than the schematic:
+# 20.79 ns against 27.53 ns (-24.5 %, commit 83f1b2e).
+EXTRACTED_SETTLE_MISSES = {"ss_hot": "the slewing model leaves out the cut-off cascode's "
+                                     "recovery (-24.5 % at commit 83f1b2e)"}
+
+
+@pytest.fixture(scope="module")
+def ota_figures():
+    sizing = json.loads(SIZING.read_text())["ota"]
+    vcm_v = budget.read_design(DESIGN)["block"]["vcm_v"]
+    figures = {}
+    for corner in CORNERS:
+        ota = Ota(sizing, corner, vcm_v)
+        fig = ota.figures(BENCH_LOAD_F)
+        noise_uv = {}
+        for name, load_f in NOISE_LOADS_F.items():
+            loaded = ota.figures(load_f)
+            density_v2_hz = ota.input_noise_density(loaded["side"])[0]
+            noise_uv[name] = math.sqrt(noise.follower_v2(density_v2_hz, loaded["gm_eff_s"],
+                                                         loaded["c_out_f"])) * 1e6
+        figures[corner] = dict(fig, noise_uv=noise_uv)
+    return figures
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_ota_gain_gbw_and_margin_against_extracted_ota_ac(measured, ota_figures, corner):
+    bench = measured["ota_ac"][corner]
+    own = ota_figures[corner]
+    print(f"{corner}: gain {own['gain_db']:.2f} / {bench['gain_db']:.2f} dB, "
+          f"GBW {own['gbw_hz'] / 1e6:.2f} / {bench['gbw_mhz']:.2f} MHz, "
+          f"PM {own['pm_deg']:.2f} / {bench['pm_deg']:.2f} deg (equations / extracted)")
+    assert own["gain_db"] == pytest.approx(bench["gain_db"], abs=OTA_BANDS["gain_db"])
+    assert own["gbw_hz"] == pytest.approx(bench["gbw_mhz"] * 1e6, rel=OTA_BANDS["gbw"], abs=0)
+    assert own["pm_deg"] == pytest.approx(bench["pm_deg"], abs=OTA_BANDS["pm_deg"])
+
+
+@pytest.mark.parametrize("corner", [
+    pytest.param(c, marks=pytest.mark.xfail(strict=True, reason=EXTRACTED_SETTLE_MISSES[c]))
+    if c in EXTRACTED_SETTLE_MISSES else c for c in CORNERS])
+def test_ota_settling_against_extracted_ota_settle(measured, ota_figures, corner):
+    fig = ota_figures[corner]
+    timing = settling.settle(0.5, 1e-3, 1.0, fig["gbw_hz"], fig["slew_v_s"], fig["p2_hz"])
+    deck_s = measured["ota_settle"][corner]["settle_ns"] * 1e-9
+    print(f"{corner}: settling {timing['settle_s'] * 1e9:.2f} ns, extracted ota_settle "
+          f"{deck_s * 1e9:.2f} ns ({relative(timing['settle_s'], deck_s):+.1%})")
+    assert timing["settle_s"] == pytest.approx(deck_s, rel=OTA_BANDS["settle"], abs=0)
+
+
+@pytest.mark.parametrize("figure", list(NOISE_LOADS_F))
+@pytest.mark.parametrize("corner", CORNERS)
+def test_ota_follower_noise_against_extracted_ota_noise(measured, ota_figures, corner, figure):
+    own = ota_figures[corner]["noise_uv"][figure]
+    deck = measured["ota_noise"][corner][figure]
+    print(f"{corner} {figure}: equations {own:.2f} uV, extracted ota_noise {deck:.2f} uV "
+          f"({relative(own, deck):+.1%})")
+    assert own == pytest.approx(deck, rel=OTA_BANDS["noise"], abs=0)

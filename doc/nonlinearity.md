@@ -194,29 +194,34 @@ The network decks `network_gain` (2 MS/s) and `network_gain_slow` (a four times 
 the static part) run the drawn ota, `scia_caps`, the switches and the CMFB's sense capacitors in
 the benches' wiring (*scia budget*, section "The network of the block"), with the outputs at
 the output common mode of 0.8 V and the input at 0.9 V. Their figures are from `python3 -m
-pytest -q -s tests/test_network_gain.py` at commit 9635937 after `make -j8 all` (the sizes of
-`designs/scia/sizing.json`, `reltol` 1e-6, maximum step 0.1 ns), and the estimates are those of
-the table above.
+pytest -q -s tests/test_network_gain.py` at commit 83f1b2e, the two-column ota, after `make all`
+(the sizes of `designs/scia/sizing.json`, `reltol` 1e-6, maximum step 0.1 ns), and the
+estimates are those of the table above.
 
 | % of 0.5 V | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| `nonlinearity_pct_fs`, 2 MS/s | 0.00377 | 0.01892 | 0.00302 |
-| `nonlinearity_pct_fs`, slow clock | 0.00359 | 0.01554 | 0.00323 |
-| `nonlinearity_fit_pct_fs`, 2 MS/s | 0.00101 | 0.00455 | 0.00078 |
+| `nonlinearity_pct_fs`, 2 MS/s | 0.00346 | 0.01888 | 0.00311 |
+| `nonlinearity_pct_fs`, slow clock | 0.00327 | 0.01540 | 0.00310 |
+| `nonlinearity_fit_pct_fs`, 2 MS/s | 0.00088 | 0.00452 | 0.00076 |
 | estimate on `ota_ac`'s ota (% FS) | 0.00298 | 0.01515 | 0.00296 |
-| the same, against 2 MS/s | −20.9 % | −20.0 % | −1.8 % |
-| the same, against the slow clock | −17.1 % | −2.5 % | −8.4 % |
+| the same, against 2 MS/s | −14.0 % | −19.8 % | −4.7 % |
+| the same, against the slow clock | −8.9 % | −1.6 % | −4.6 % |
 | estimate on the tables' ota (`celvo budget`, % FS) | 0.00281 | 0.01467 | 0.00132 |
-| the same, against 2 MS/s | −25.3 % | −22.5 % | −56.1 % |
+| the same, against 2 MS/s | −18.7 % | −22.3 % | −57.4 % |
 
 Both estimates are static models. At `ss_hot`, the corner that binds the row, the estimate on
-the extracted ota lies 2.5 % under the slow clock, but at 2 MS/s the settling adds 0.0034 % FS
-that grows with the level. It reads 20.0 % under the deck (19.96 % before rounding), just inside
-the test's bar of 20 %. At `tt` it misses the bar at 20.9 % under the deck and lies 17 % under
-the slow clock as well. At `ff_cold` it lies 1.8 % under the deck. The budget's own estimate
-misses at all three corners, at `tt` and `ss_hot` for the same reason and at `ff_cold` through
-the tables' gain at the swing edge. The four misses are listed in `tests/test_network_gain.py`.
-The deck's 0.0189 % at `ss_hot` leaves 62 % of the specification's 0.05 %.
+the extracted ota lies 1.6 % under the slow clock, but at 2 MS/s the settling adds 0.0035 % FS
+that grows with the level. It reads 19.8 % under the deck, just inside the test's bar of 20 %.
+At `tt` it lies 14.0 % under the deck and at `ff_cold` 4.7 %. The budget's own estimate misses
+at `ss_hot` for the same reason and at `ff_cold` through the tables' gain at the swing edge, and
+holds at `tt` (18.7 % under). The two misses are listed in `tests/test_network_gain.py`. The
+deck's 0.0189 % at `ss_hot` leaves 62 % of the specification's 0.05 %.
+
+On the one-column ota (commit 9635937) the 2 MS/s deck read 0.00377, 0.01892 and 0.00302 % FS,
+and both estimates missed at `tt` as well (−20.9 % and −25.3 %). The redraw changed the ota's
+coupling from its inputs to its outputs (0.10 fF from VINP to VOUTP before, 0.04 fF from the
+inputs to the opposite outputs now) and the wiring on its folding nodes (`doc/ota.md`, What the
+extraction costs). Which of the two moved the `tt` figure was not separated.
 
 The decks take a maximum step of 0.1 ns. On these sizes a step of 0.5 ns read the `tt` figure
 3.4 % low, while 0.1 and 0.05 ns agree within 0.3 % (the run folders of the test, the `tran`

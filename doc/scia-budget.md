@@ -63,6 +63,25 @@ Against the network of the drawn cells:
 either clock. At `ss_hot` the network leaves 0.52 points to the specification's ±1 % before
 the clock generator's edges and the layout of the whole block.
 
+On the two-column ota of commit 83f1b2e the same decks read more gain error, and the budget,
+whose figures did not change, reads hopeful by 9 % to 12 %:
+
+| gain error (%) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| `network_gain`, 2 MS/s | −0.4388 | −0.5171 | −0.4566 |
+| `celvo budget` `gain_error_pct` | −0.3985 (−9.2 %) | −0.4743 (−8.3 %) | −0.4035 (−11.6 %) |
+| `network_gain_slow` | −0.4353 | −0.4751 | −0.4562 |
+| `celvo budget` `gain_error_static_pct` | −0.3946 (−9.4 %) | −0.4321 (−9.1 %) | −0.4029 (−11.7 %) |
+
+Run: `python3 -m pytest -q -s tests/test_network_gain.py` at commit 83f1b2e. The shift is the
+same on both clocks, so it is static. A capacitor from an ota input to its own side's output
+takes its value off that side's C3, one to the opposite output adds it, and the differential
+gain follows the mean of the two sides (C3 is 200 fF). The one-column cell had 0.10 fF of the
+first kind on one side (+0.026 % of gain), the new one 0.044 fF of the second kind over both
+(−0.011 %). The difference of 0.037 points is close to the 0.036 to 0.047 points seen, but no
+run has separated it from the rest of the redraw, and the budget models the ota's own coupling
+neither way. At `ss_hot` the network leaves 0.48 points to the specification's ±1 %.
+
 ### S3 sized for settling
 
 `celvo budget` prints `s3_w_for_settling_um`, the narrowest width of the tables' grid at which
