@@ -145,17 +145,13 @@ load ota -force
 snap internal
 tech unlock *
 
-# Place a device with its FIXED_BBOX's lower-left corner at (x, y); y_mid centres it in y
-proc place {inst name x y_mid} {
+# Place a device of height h with its FIXED_BBOX's lower-left corner at x, centred on y_mid
+proc place {inst name x y_mid h} {
     global devices fingers
     set d [dict get $devices $name]
     set w_f [expr {[dict get $d w_um] / double([dict get $d nf])}]
-    set dev [rows::place_dev $inst [dict get $d type] $w_f [dict get $d l_um] $fingers($inst) $x 0]
-    lassign [dict get $dev bbox] bx0 by0 bx1 by1
-    select cell $inst
-    delete
     return [rows::place_dev $inst [dict get $d type] $w_f [dict get $d l_um] $fingers($inst) \
-                $x [expr {$y_mid - ($by1 - $by0) / 2}]]
+                $x [expr {$y_mid - $h / 2}]]
 }
 
 # Size of a device as generated, from a trial placement
@@ -195,7 +191,7 @@ proc stack {rowlist y_top} {
                 C { set x [expr {-$w_e / 2}] }
                 default { error "ota.tcl: column $column of $inst is not L, R or C" }
             }
-            set dev [place $inst $name $x $y_mid]
+            set dev [place $inst $name $x $y_mid $h_e]
             if {$inst eq "xM12"} {
                 lassign $conn(M1) da ga sa ba
                 lassign $conn(M2) db gb sb bb

@@ -268,6 +268,30 @@ sense, or it could let ngspice choose its step between the clock edges as the sc
 must.
 
 
+## The two-column ota
+
+The redraw adds six runs to the network fixture (`ota_settle` and `ota_noise` at three corners,
+each a `signoff sim` of one ngspice thread), two `ota_xnode` runs in `tests/test_ota_layout.py`,
+the Magic runs of the new refusal tests in `tests/test_build_inputs.py`, and
+`tests/test_mismatch.py`. `.ci/run` on a clean clone pinned to cores 0,1 with an empty HOME and
+`CI=true`. During its `make` stage and the first third of its pytest, a second pytest ran on
+cores 2 to 7 of the same machine.
+
+| stage | 7d447fe |
+|---|---|
+| install | 1 s |
+| make | 5 min 58 s |
+| pytest | 20 min 46 s (953 passed, 72 expected failures) |
+| `signoff run signoff/scia.toml` | 51 s |
+| total | 27 min |
+
+pytest grew by 1 min 45 s against the clean-clone run of commit b8f4ef9 (19 min 1 s, `make`
+4 min 38 s, total 24 min), and `make` by 1 min 20 s, which the other run's load may account for
+in part. With the plan's other stages as in the section before (`make` and sign-off of every
+cell at most 8 minutes each, the scia benches, power-up, samples and faults about 23) the total
+comes to about 60 of 60 minutes, so the slow network deck's three corners are now the first
+thing to cut when the scia benches land.
+
 ## What this means for the scia benches
 
 The 18-device `ota` costs at most about 0.5 ms of one core per time step (at least 20,000 steps

@@ -142,7 +142,8 @@ The one-column plan coupled x1 to x2 by 8.7 fF, which the differential mode sees
 new one by 0.3 fF. The pole moves from 209 to 228 MHz and the phase margin gains 1.5°. The 49 fF
 that are left are almost all inside the devices, where the metal-1 strips of the drains of M3
 and M5 run beside their sources and gates (16.3 fF to VDD, 10.4 fF to VOUTN, 9.2 fF to vbp on
-x1). The trunks and bars carry a few fF. `tests/test_ota_layout.py` holds the wiring sum on x1,
+x1), and the other 13 fF are spread over eleven nets. `tests/test_ota_layout.py` holds the wiring
+sum on x1,
 with the x1-x2 capacitor counted twice, to the capacitance that `ota_xnode` adds on the
 extracted cell within 10 %, and the two sides of each node within 5 % of each other.
 
@@ -175,10 +176,9 @@ on the extracted cell. Every figure holds its band but the settling at `ss_hot`,
 as it does on the schematic (Known limits) and is a listed miss of the test. The equations
 leave out the wiring, so GBW and phase margin read 7 % to 8 % and 2.3° to 2.5° high against the
 extracted cell, against 4 % to 5 % and within 0.3° against the schematic figures of
-Schematic and extracted. gm1 is compared
-on the schematic only (`tests/test_budget.py`, within 5 %), because a deck can name a device's
-operating point only on the schematic netlist, and the extracted pair's devices are the
-schematic's at the same sizes.
+Schematic and extracted. gm1 is compared on the schematic only (`tests/test_budget.py`, within
+5 %), because a deck can name a device's operating point only on the schematic netlist, and the
+extracted pair's devices are the schematic's at the same sizes.
 
 ## Offset
 
@@ -266,8 +266,7 @@ The devices of the M1 side (x1, y1, VOUTN) stand in the left column and those of
 the right one, mirrored about a bus of sixteen metal-3 trunks on the centre line. Every device
 terminal runs on a metal-2 bar to its trunk. The trunks of the two sides are mirrored too
 (x1 and x2 outermost, then the outputs and y1/y2), and the shared nets stand in the middle.
-The inputs sit between VDD, vbp and VSS, which run the cell's whole height. From
-the top:
+The inputs sit between VDD, vbp and VSS, which run the cell's whole height. From the top:
 
 | rows | left column | centre | right column |
 |---|---|---|---|
@@ -280,11 +279,12 @@ the top:
 The input pair is one generated device of 18 fingers in the middle: a dummy, eight units of
 two fingers around their drain strip in the order A B B A B A A B (A is M1, B is M2), and a
 second dummy. Both devices have their centroid on the centre line, and the mirror of every M1
-finger about it is an M2 finger, as the rest of the cell is mirrored. Each dummy has its gate tied on metal 1 to its outer strip, so gate,
-drain and source are on the tail and Netgen leaves it out of the comparison. Four metal-2 bars
-cross the pair: the drains of M1, the tail, the drains of M2 and the body. M1's gates are joined
-on their top contacts and M2's on their bottom ones. The NMOS cascodes sit above the pair and the tail device right below it, so no output trunk
-crosses the pair, and the bias chain is at the lower end of the cell.
+finger about it is an M2 finger, as the rest of the cell is mirrored. Each dummy has its gate
+tied on metal 1 to its outer strip, so gate, drain and source are on the tail and Netgen leaves
+it out of the comparison. Four metal-2 bars cross the pair: the drains of M1, the tail, the
+drains of M2 and the body. M1's gates are joined on their top contacts and M2's on their bottom
+ones. The NMOS cascodes sit above the pair and the tail device right below it, so no output
+trunk crosses the pair, and the bias chain is at the lower end of the cell.
 
 Each device is generated in its own guard ring of its type (p-tap around the NMOS, n-tap in the
 well around the PMOS). Rows of one column share the horizontal sides of their rings, so each
@@ -295,8 +295,8 @@ IBIAS at the bottom edge beside the bias chain.
 
 The layout follows `sizing.json`. A device listed in k rows has its fingers spread over them,
 and the script stops with a message when the pair's nf is not a multiple of eight (no A B B A
-units on each half), when M1 and M2 differ, when a device has fewer fingers than rows, when the pair's fingers
-are too short for its four bars, or when two bars of different nets would touch
+units on each half), when M1 and M2 differ, when a device has fewer fingers than rows, when the
+pair's fingers are too short for its four bars, or when two bars of different nets would touch
 (`tests/test_build_inputs.py`).
 
 ## Supply current and operating point
