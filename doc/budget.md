@@ -273,24 +273,23 @@ must.
 The redraw adds six runs to the network fixture (`ota_settle` and `ota_noise` at three corners,
 each a `signoff sim` of one ngspice thread), two `ota_xnode` runs in `tests/test_ota_layout.py`,
 the Magic runs of the new refusal tests in `tests/test_build_inputs.py`, and
-`tests/test_mismatch.py`. `.ci/run` on a clean clone pinned to cores 0,1 with an empty HOME and
-`CI=true`. During its `make` stage and the first third of its pytest, a second pytest ran on
-cores 2 to 7 of the same machine.
+`tests/test_mismatch.py`. `.ci/run` on clean clones pinned to cores 0,1 with an empty HOME and
+`CI=true`. During the `make` stage and the first third of the pytest of the first run, a second
+pytest ran on cores 2 to 7 of the same machine. The second run had the machine to itself.
 
-| stage | 7d447fe |
-|---|---|
-| install | 1 s |
-| make | 5 min 58 s |
-| pytest | 20 min 46 s (953 passed, 72 expected failures) |
-| `signoff run signoff/scia.toml` | 51 s |
-| total | 27 min |
+| stage | 7d447fe, beside a second pytest | 16c694c, alone |
+|---|---|---|
+| install | 1 s | 2 s |
+| make | 5 min 58 s | 4 min 39 s |
+| pytest | 20 min 46 s (953 passed, 72 expected failures) | 18 min 26 s (953, 72) |
+| `signoff run signoff/scia.toml` | 51 s | 1 min 3 s |
+| total | 27 min | 24 min |
 
-pytest grew by 1 min 45 s against the clean-clone run of commit b8f4ef9 (19 min 1 s, `make`
-4 min 38 s, total 24 min), and `make` by 1 min 20 s, which the other run's load may account for
-in part. With the plan's other stages as in the section before (`make` and sign-off of every
-cell at most 8 minutes each, the scia benches, power-up, samples and faults about 23) the total
-comes to about 60 of 60 minutes, so the slow network deck's three corners are now the first
-thing to cut when the scia benches land.
+Commit 16c694c changes only a placement loop and documents against 7d447fe. Alone, pytest takes
+what it took at commit b8f4ef9 (19 min 1 s, total 24 min). That suggests the new runs fit in the
+time the second worker has while the first one runs the slow network deck, and that the other
+run's load made the first column's extra minutes. Neither was timed apart. With the plan's other stages the total stays about 58 of 60
+minutes, as in the section before.
 
 ## What this means for the scia benches
 
