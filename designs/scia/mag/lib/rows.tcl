@@ -125,13 +125,11 @@ proc rows::xt {net} {
     return $trunk_x($net)
 }
 
-# The element of a list of x values (or of rectangles, by their centre) nearest to x.
-proc rows::nearest {items x} {
-    set best [lindex $items 0]
-    foreach it $items {
-        set c [expr {[llength $it] == 4 ? ([lindex $it 0] + [lindex $it 2]) / 2 : $it}]
-        set cb [expr {[llength $best] == 4 ? ([lindex $best 0] + [lindex $best 2]) / 2 : $best}]
-        if {abs($c - $x) < abs($cb - $x)} { set best $it }
+# Index of the x value in a list nearest to x
+proc rows::nearest {xs x} {
+    set best 0
+    for {set i 1} {$i < [llength $xs]} {incr i} {
+        if {abs([lindex $xs $i] - $x) < abs([lindex $xs $best] - $x)} { set best $i }
     }
     return $best
 }
@@ -189,7 +187,9 @@ proc rows::wire_dev {dev d_net g_net s_net b_net} {
     lassign [lindex $gates 0] gx0 gy0 gx1 gy1
     set glast [lindex $gates end]
     rows::rect m1 [expr {$gx0 - 12}] [expr {$gy0 - 6}] [expr {[lindex $glast 2] + 12}] [expr {$gy1 + 6}]
-    lassign [rows::nearest $gates [rows::xt $g_net]] gx0 gy0 gx1 gy1
+    set centres {}
+    foreach g $gates { lappend centres [expr {([lindex $g 0] + [lindex $g 2]) / 2}] }
+    lassign [lindex $gates [rows::nearest $centres [rows::xt $g_net]]] gx0 gy0 gx1 gy1
     set gxc [expr {($gx0 + $gx1) / 2}]
     set gyc [expr {($gy0 + $gy1) / 2}]
     rows::via1 $gxc $gyc h
@@ -198,7 +198,8 @@ proc rows::wire_dev {dev d_net g_net s_net b_net} {
     # body, at the height of the bottom gate contacts
     lassign [lindex $bgates 0] bgx0 bgy0 bgx1 bgy1
     set byc [expr {($bgy0 + $bgy1) / 2}]
-    set rx [rows::nearest [list [dict get $dev ring] [dict get $dev ring_r]] [rows::xt $b_net]]
+    set rings [list [dict get $dev ring] [dict get $dev ring_r]]
+    set rx [lindex $rings [rows::nearest $rings [rows::xt $b_net]]]
     rows::ring_via $rx $byc
     rows::bar $b_net $byc {*}[rows::span $rx]
 }
@@ -280,7 +281,8 @@ proc rows::wire_pair {dev pattern a_d a_g b_d b_g s_net b_net} {
     rows::bar $b_g $bgyc {*}[rows::span $gb]
 
     # body
-    set rx [rows::nearest [list [dict get $dev ring] [dict get $dev ring_r]] [rows::xt $b_net]]
+    set rings [list [dict get $dev ring] [dict get $dev ring_r]]
+    set rx [lindex $rings [rows::nearest $rings [rows::xt $b_net]]]
     rows::ring_via $rx $y_body
     rows::bar $b_net $y_body {*}[rows::span $rx]
 }
